@@ -1,0 +1,345 @@
+// ----------------------------------------------------------------------------
+// finger.rs : multi-finger nfet in its own guard ring
+// ----------------------------------------------------------------------------
+
+use crate::circuit::{Circuit, Device, Element, Mos};
+use crate::geometry::{cut_row, Nm, Rect};
+use crate::kit::{Kit, Layer};
+use crate::layout::Layout;
+use crate::ring::{draw_ring, MIN_RING_WIDTH};
+use crate::rules::*;
+use crate::{Error, Primitive};
+
+/// Most fingers in one device; a wider device is two cells.
+pub const MAX_FINGERS: u32 = 64;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Flavour {
+    Regular,
+    LowVt,
+    Native,
+}
+
+impl Flavour {
+    pub fn model(self) -> &'static str {
+        match self {
+            Flavour::Regular => "sky130_fd_pr__nfet_01v8",
+            Flavour::LowVt => "sky130_fd_pr__nfet_01v8_lvt",
+            Flavour::Native => "sky130_fd_pr__nfet_03v3_nvt",
+        }
+    }
+
+    /// Prefix of the cell name.
+    pub fn prefix(self) -> &'static str {
+        match self {
+            Flavour::Regular => "nfet",
+            Flavour::LowVt => "nfet_lvt",
+            Flavour::Native => "nfet_nvt",
+        }
+    }
+
+    /// The binned model card behind the kit's subcircuit.
+    pub fn bin_model(self) -> &'static str {
+        match self {
+            Flavour::Regular => "nshort_model",
+            Flavour::LowVt => "nlowvt_model",
+            Flavour::Native => "ntvnative_model",
+        }
+    }
+
+    pub fn min_width(self) -> i64 {
+        420
+    }
+
+    pub fn min_length(self) -> i64 {
+        match self {
+            Flavour::Regular | Flavour::LowVt => 150,
+            Flavour::Native => 500,
+        }
+    }
+
+    pub fn from_prefix(prefix: &str) -> Option<Flavour> {
+        [Flavour::Regular, Flavour::LowVt, Flavour::Native]
+            .into_iter()
+            .find(|f| f.prefix() == prefix)
+    }
+}
+
+/// An nfet of `fingers` gates of one width and length, with alternating
+/// source and drain strips, contacted gates and its own p-tap ring.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FingerDevice {
+    flavour: Flavour,
+    finger_width: Nm,
+    length: Nm,
+    fingers: u32,
+}
+
+impl FingerDevice {
+    pub fn new(
+        kit: &Kit,
+        flavour: Flavour,
+        finger_width: i64,
+        length: i64,
+        fingers: u32,
+    ) -> Result<FingerDevice, Error> {
+        if flavour == Flavour::Native {
+            return Err(Error::Unsupported(format!(
+                "the native flavour {} is not drawn yet",
+                flavour.model()
+            )));
+        }
+        let finger_width = Nm::on_grid(finger_width, "finger width")?;
+        let length = Nm::on_grid(length, "length")?;
+        let what = flavour.model().to_string();
+        if finger_width.0 < flavour.min_width() {
+            return Err(Error::BelowMinimum {
+                parameter: "finger width".to_string(),
+                value: finger_width.0,
+                minimum: flavour.min_width(),
+                what,
+            });
+        }
+        if length.0 < flavour.min_length() {
+            return Err(Error::BelowMinimum {
+                parameter: "length".to_string(),
+                value: length.0,
+                minimum: flavour.min_length(),
+                what,
+            });
+        }
+        if fingers == 0 || fingers > MAX_FINGERS {
+            return Err(Error::Fingers {
+                value: fingers,
+                maximum: MAX_FINGERS,
+            });
+        }
+        let bins = kit.bins(flavour.bin_model())?;
+        if !bins.iter().any(|b| b.holds(finger_width.0, length.0)) {
+            let wmax = bins.iter().map(|b| b.wmax).max().unwrap_or(0);
+            let lmax = bins.iter().map(|b| b.lmax).max().unwrap_or(0);
+            let wmin = bins.iter().map(|b| b.wmin).min().unwrap_or(0);
+            let lmin = bins.iter().map(|b| b.lmin).min().unwrap_or(0);
+            return Err(Error::OutsideBins {
+                model: what,
+                width: finger_width.0,
+                length: length.0,
+                limits: format!("w {wmin} to {wmax} nm, l {lmin} to {lmax} nm"),
+            });
+        }
+        Ok(FingerDevice {
+            flavour,
+            finger_width,
+            length,
+            fingers,
+        })
+    }
+
+    pub fn flavour(&self) -> Flavour {
+        self.flavour
+    }
+
+    /// Drain strips are the odd ones, counted from the left.
+    fn strips(&self) -> (u32, u32) {
+        let total = self.fingers + 1;
+        let drains = total / 2;
+        (drains, total - drains)
+    }
+}
+
+impl Primitive for FingerDevice {
+    fn cell_name(&self) -> String {
+        format!(
+            "{}_w{}_l{}_nf{}",
+            self.flavour.prefix(),
+            self.finger_width.0,
+            self.length.0,
+            self.fingers
+        )
+    }
+
+    fn kind(&self) -> &'static str {
+        "finger device"
+    }
+
+    fn description(&self) -> String {
+        format!(
+            "{}, {} fingers of {} x {} um",
+            self.flavour.model(),
+            self.fingers,
+            self.finger_width.um_text(),
+            self.length.um_text()
+        )
+    }
+
+    fn circuit(&self) -> Circuit {
+        let (drains, sources) = self.strips();
+        let w = self.finger_width.um();
+        let strip = SD_STRIP as f64 / 1000.0;
+        let area = strip * w;
+        let inner_perimeter = 2.0 * strip;
+        let drain_ends = if self.fingers % 2 == 1 { 1.0 } else { 0.0 };
+        let source_ends = 2.0 - drain_ends;
+
+        let mut circuit = Circuit::new(self.cell_name(), &["D", "G", "S", "B"]);
+        circuit.devices.push(Device {
+            name: "M0".to_string(),
+            element: Element::Mos(Mos {
+                flavour: self.flavour,
+                finger_width: self.finger_width,
+                length: self.length,
+                fingers: self.fingers,
+                drain_area: drains as f64 * area,
+                source_area: sources as f64 * area,
+                drain_perimeter: drains as f64 * inner_perimeter + drain_ends * w,
+                source_perimeter: sources as f64 * inner_perimeter + source_ends * w,
+            }),
+            nets: ["D", "G", "S", "B"].map(String::from).to_vec(),
+        });
+        circuit
+    }
+
+    fn layout(&self) -> Layout {
+        let circuit = self.circuit();
+        let mut device = Layout::new(circuit.name.clone());
+        for (instance, mos) in circuit.mos() {
+            draw_fingers(&mut device, mos, &instance.nets);
+        }
+
+        let outline = device.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+        let inner = outline.bloat(RING_CLEARANCE);
+        let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
+        let mut layout = Layout::new(circuit.name.clone());
+        layout.merge(&device, shift - inner.x0, shift - inner.y0);
+        draw_ring(
+            &mut layout,
+            inner.shift(shift - inner.x0, shift - inner.y0),
+            MIN_RING_WIDTH,
+            &circuit.ports[3],
+        );
+        layout
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Drawing
+// ----------------------------------------------------------------------------
+
+// Heights above the diffusion's top edge
+const BAR_BOTTOM: i64   = 150;
+const GATE_CUT: i64     = 200;
+const BAR_TOP: i64      = GATE_CUT + LICON + LICON_POLY_SIDE;
+const DRAIN_BUS: i64    = 560;
+const BUS_HEIGHT: i64   = 290;
+
+// Below the diffusion's bottom edge
+const SOURCE_BUS: i64   = -520;
+
+// Gate contact left of the diffusion
+const GATE_PAD: i64     = -400;
+
+/// Fingers with the diffusion's lower-left corner at the origin; `nets` are
+/// drain, gate, source and body.
+fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
+    let (drain, gate, source) = (&nets[0], &nets[1], &nets[2]);
+    let w = mos.finger_width.0;
+    let l = mos.length.0;
+    let pitch = l + SD_STRIP;
+    let strips = mos.fingers as i64 + 1;
+    let diff_right = strips * SD_STRIP + mos.fingers as i64 * l;
+    let last_gate = diff_right - SD_STRIP;
+
+    let diff = Rect::new(0, 0, diff_right, w);
+    layout.draw(Layer::Diff, diff);
+    layout.draw(Layer::Nsdm, diff.bloat(IMPLANT_ENCLOSURE));
+    if mos.flavour == Flavour::LowVt {
+        layout.draw(Layer::Lvtn, diff.bloat(LVTN_ENCLOSURE));
+    }
+
+    // gates and their bar
+    for finger in 0..mos.fingers as i64 {
+        let x = SD_STRIP + finger * pitch;
+        layout.draw_net(Layer::Poly, Rect::new(x, -POLY_ENDCAP, x + l, w + BAR_TOP), gate);
+    }
+    layout.draw_net(Layer::Poly, Rect::new(GATE_PAD, w + BAR_BOTTOM, last_gate, w + BAR_TOP), gate);
+
+    let bar_length = last_gate - GATE_PAD;
+    let gate_cuts = cut_row(bar_length, LICON, LICON_SPACE, LICON_POLY_END);
+    for &x in &gate_cuts {
+        let x = GATE_PAD + x;
+        layout.draw(Layer::Licon, Rect::new(x, w + GATE_CUT, x + LICON, w + GATE_CUT + LICON));
+    }
+    let first_cut = GATE_PAD + gate_cuts[0];
+    let last_cut = GATE_PAD + gate_cuts[gate_cuts.len() - 1] + LICON;
+    layout.draw(
+        Layer::Npc,
+        Rect::new(first_cut, w + GATE_CUT, last_cut, w + GATE_CUT + LICON).bloat(NPC_ENCLOSURE),
+    );
+    layout.draw_net(Layer::Li, Rect::new(GATE_PAD, w + GATE_CUT, last_gate, w + GATE_CUT + LICON), gate);
+
+    let pad_cut = Rect::new(GATE_PAD, w + GATE_CUT, GATE_PAD + MCON, w + GATE_CUT + MCON);
+    layout.draw(Layer::Mcon, pad_cut);
+    let pad = Rect::new(
+        pad_cut.x0 - MET1_SIDE,
+        w + GATE_CUT - NPC_ENCLOSURE,
+        pad_cut.x1 + MET1_SIDE,
+        w + GATE_CUT + MCON + NPC_ENCLOSURE,
+    );
+    layout.draw_net(Layer::Met1, pad, gate);
+    layout.port(Layer::Met1, pad, gate);
+
+    // source and drain strips
+    let last_source = (strips - 1) / 2 * 2;
+    let last_drain = (strips - 2) / 2 * 2 + 1;
+    let rows = cut_row(w, LICON, LICON_SPACE, LICON_DIFF_END);
+    let li_bottom = (rows[0] - LI_END).min(0);
+    let li_top = (rows[rows.len() - 1] + LICON + LI_END).max(w);
+    let mcons = cut_row(li_top - li_bottom, MCON, MCON_SPACE, 0);
+    let mcon_bottom = li_bottom + mcons[0];
+    let mcon_top = li_bottom + mcons[mcons.len() - 1] + MCON;
+
+    for strip in 0..strips {
+        let x = strip * pitch;
+        let is_drain = strip % 2 == 1;
+        let net = if is_drain { drain } else { source };
+        for &y in &rows {
+            layout.draw(
+                Layer::Licon,
+                Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + LICON, y + LICON),
+            );
+        }
+        layout.draw_net(
+            Layer::Li,
+            Rect::new(x + LICON_DIFF_END, li_bottom, x + LICON_DIFF_END + LI_WIDTH, li_top),
+            net,
+        );
+        for &y in &mcons {
+            let y = li_bottom + y;
+            layout.draw(Layer::Mcon, Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + MCON, y + MCON));
+        }
+        let (bottom, top) = if is_drain {
+            (mcon_bottom - MET1_END, w + DRAIN_BUS + BUS_HEIGHT)
+        } else {
+            (SOURCE_BUS, mcon_top + MET1_END)
+        };
+        layout.draw_net(
+            Layer::Met1,
+            Rect::new(x + LICON_DIFF_END - MET1_SIDE, bottom, x + LICON_DIFF_END + MCON + MET1_SIDE, top),
+            net,
+        );
+    }
+
+    // buses
+    let strap = |strip: i64| strip * pitch + LICON_DIFF_END - MET1_SIDE;
+    let source_bus = Rect::new(strap(0), SOURCE_BUS, strap(last_source) + CONTACT_STRAP, SOURCE_BUS + BUS_HEIGHT);
+    layout.draw_net(Layer::Met1, source_bus, source);
+    layout.port(Layer::Met1, source_bus, source);
+    let drain_bus = Rect::new(
+        strap(1),
+        w + DRAIN_BUS,
+        strap(last_drain) + CONTACT_STRAP,
+        w + DRAIN_BUS + BUS_HEIGHT,
+    );
+    layout.draw_net(Layer::Met1, drain_bus, drain);
+    layout.port(Layer::Met1, drain_bus, drain);
+}

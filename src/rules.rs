@@ -1,0 +1,63 @@
+// ----------------------------------------------------------------------------
+// rules.rs : SKY130 drawing rules used by the drawers, in nm
+// ----------------------------------------------------------------------------
+
+// Diffusion and tap
+pub const DIFF_SPACE: i64        = 270;
+pub const IMPLANT_ENCLOSURE: i64 = 125;
+pub const IMPLANT_WIDTH: i64     = 380;
+pub const LVTN_ENCLOSURE: i64    = 180;
+
+// Poly
+pub const POLY_SPACE: i64        = 210;
+pub const POLY_ENDCAP: i64       = 130;
+pub const DIFF_EXTENSION: i64    = 250;
+
+// Local interconnect contact
+pub const LICON: i64             = 170;
+pub const LICON_SPACE: i64       = 170;
+pub const LICON_DIFF_END: i64    = 60;
+pub const LICON_GATE_SPACE: i64  = 55;
+pub const LICON_POLY_END: i64    = 80;
+pub const LICON_POLY_SIDE: i64   = 50;
+pub const POLY_LICON_DIFF: i64   = 190;
+pub const LICON_TAP_END: i64     = 120;
+pub const NPC_ENCLOSURE: i64     = 100;
+
+// Local interconnect
+pub const LI_WIDTH: i64          = 170;
+pub const LI_SPACE: i64          = 170;
+pub const LI_END: i64            = 80;
+pub const LI_AREA: i64           = 56_100;
+
+// Metal 1 contact and metal 1
+pub const MCON: i64              = 170;
+pub const MCON_SPACE: i64        = 190;
+pub const MET1_SIDE: i64         = 30;
+pub const MET1_END: i64          = 60;
+pub const MET1_WIDTH: i64        = 140;
+pub const MET1_SPACE: i64        = 140;
+pub const MET1_AREA: i64         = 83_000;
+
+// Derived widths
+pub const SD_STRIP: i64          = LICON + 2 * LICON_DIFF_END;
+pub const CONTACT_STRAP: i64     = MCON + 2 * MET1_SIDE;
+
+// Clearance between a device's outline and its guard ring's tap
+pub const RING_CLEARANCE: i64    = 300;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn strips_hold_their_rules() {
+        assert!(SD_STRIP >= DIFF_EXTENSION);
+        assert!(SD_STRIP >= LICON + 2 * LICON_GATE_SPACE);
+        assert!(CONTACT_STRAP >= MET1_WIDTH);
+        assert!(RING_CLEARANCE + IMPLANT_ENCLOSURE >= DIFF_SPACE);
+        assert!(IMPLANT_WIDTH <= 2 * IMPLANT_ENCLOSURE + 420);
+        assert!(POLY_SPACE <= SD_STRIP);
+        assert!(LI_SPACE <= LI_WIDTH + MCON_SPACE);
+    }
+}
