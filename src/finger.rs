@@ -173,13 +173,13 @@ impl Primitive for FingerDevice {
     }
 
     fn circuit(&self) -> Circuit {
+        // Perimeters include the gate edges, as the kit's extraction writes
+        // them and as the models (permod = 1) expect.
         let (drains, sources) = self.strips();
         let w = self.finger_width.um();
         let strip = SD_STRIP as f64 / 1000.0;
         let area = strip * w;
-        let inner_perimeter = 2.0 * strip;
-        let drain_ends = if self.fingers % 2 == 1 { 1.0 } else { 0.0 };
-        let source_ends = 2.0 - drain_ends;
+        let perimeter = 2.0 * (strip + w);
 
         let mut circuit = Circuit::new(self.cell_name(), &["D", "G", "S", "B"]);
         circuit.devices.push(Device {
@@ -191,8 +191,8 @@ impl Primitive for FingerDevice {
                 fingers: self.fingers,
                 drain_area: drains as f64 * area,
                 source_area: sources as f64 * area,
-                drain_perimeter: drains as f64 * inner_perimeter + drain_ends * w,
-                source_perimeter: sources as f64 * inner_perimeter + source_ends * w,
+                drain_perimeter: drains as f64 * perimeter,
+                source_perimeter: sources as f64 * perimeter,
             }),
             nets: ["D", "G", "S", "B"].map(String::from).to_vec(),
         });

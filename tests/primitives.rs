@@ -111,6 +111,20 @@ fn spice_matches_committed_case() {
 }
 
 #[test]
+fn junctions_follow_hand_calculation() {
+    // Two fingers of 1 um: one drain strip and two source strips, each
+    // 0.29 um wide, perimeters counting the gate edges.
+    let cell = device(Flavour::Regular, 1000, 500, 2).unwrap();
+    let spice = cell.circuit().to_spice(cell.kind(), &cell.description());
+    assert!(spice.contains("ad=0.29 as=0.58 pd=2.58 ps=5.16"), "{spice}");
+
+    // Three fingers: drains and sources swap ends, two strips each.
+    let cell = device(Flavour::Regular, 1000, 500, 3).unwrap();
+    let spice = cell.circuit().to_spice(cell.kind(), &cell.description());
+    assert!(spice.contains("ad=0.58 as=0.58 pd=5.16 ps=5.16"), "{spice}");
+}
+
+#[test]
 fn cell_names_round_trip() {
     let kit = kit();
     for cell in matrix::cells(&kit).unwrap() {

@@ -1,0 +1,49 @@
+<!-- ------------------------------------------------------------------------
+  README.md : ferry-readout, SKY130 readout primitives
+------------------------------------------------------------------------- -->
+
+# ferry-readout
+
+ferry-readout is a Rust crate of typed SKY130 layout primitives and the pixel readout column built from them.
+Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart, and the kit's DRC and LVS prove that they agree.
+The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky, and is built from these primitives in later steps.
+
+## 1. Commands
+
+Two commands do all the work on a fresh machine, from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the `ferry` command, writes every layout and netlist of the size matrix into build/, and runs `signoff run signoff/readout.toml` |
+| `make test` | runs the crate's tests, the checks' tests and the ring check, then the full sign-off, and prints signoff/pending |
+
+CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
+
+`ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix, as DIR/spice, DIR/gds and DIR/lef. A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
+
+## 2. Tools
+
+The project needs the tools below. The process kit is sky130A under $PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF and the specification's benches |
+| ngspice | simulation of the benches and studies |
+| Magic, netgen | extraction and LVS, run through signoff |
+| KLayout (Python module klayout.db) | the project's own layout checks under checks/ |
+| Rust (cargo) | the crate and the `ferry` command |
+
+## 3. Layout of the repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| src/ | the crate: lengths, kit layers, layout and GDS, circuit and SPICE, LEF, primitives |
+| src/bin/ | the `ferry` command |
+| signoff/ | readout.toml, the copied specification readout.limits.toml, and pending |
+| checks/ | KLayout Python checks |
+| tb/ | ngspice benches and probes |
+| doc/ | datasheets, design review and studies |
+| tests/ | the crate's and the checks' tests, with their cases in tests/cases/ |
