@@ -125,6 +125,20 @@ fn junctions_follow_hand_calculation() {
 }
 
 #[test]
+fn outline_follows_hand_calculation() {
+    // Smallest regular device: diffusion 0.29 + 0.15 + 0.29 um wide, gate pad
+    // 0.43 um to its left, nsdm 0.125 um to its right; source bus 0.52 um
+    // below and drain bus top 0.85 um above the 0.42 um finger; then 0.3 um
+    // clearance and 0.29 um of tap under 0.125 um of psdm on every side.
+    let cell = device(Flavour::Regular, 420, 150, 1).unwrap();
+    let outline = cell.layout().bbox().unwrap();
+    let ring = 2 * (300 + 290 + 125);
+    assert_eq!((outline.x0, outline.y0), (0, 0));
+    assert_eq!(outline.x1, 430 + 730 + 125 + ring);
+    assert_eq!(outline.y1, 520 + 420 + 850 + ring);
+}
+
+#[test]
 fn cell_names_round_trip() {
     let kit = kit();
     for cell in matrix::cells(&kit).unwrap() {
