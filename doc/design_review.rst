@@ -1,0 +1,228 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst : findings on the readout plan and their cover
+   ----------------------------------------------------------------------------
+
+=======================
+Readout design review
+=======================
+
+The readout is one column of four pixels with a low-Vt source follower (SF),
+the M6/M7 diode-connected column load, its bias mirror and a CDS column, held
+to the locked limits of the sign-off at 15 corners (the architecture,
+section 2).
+The plan was examined twice before any readout part was built.
+In the first review three people each searched the whole design for one kind
+of failure (ordinary operation, limits and mode changes, budgets), by reading
+and calculation.
+They found ten faults, each with a failing case, and all ten changed the plan
+without easing any requirement.
+The second review raised three more cases, which were then tested with short
+ngspice probes (Second review probes).
+
+Only the crate skeleton, the nfet finger device and the p-tap guard ring are
+being built now.
+No test or run that covers a finding of the first review exists yet, and the
+cases of the second review are covered so far only by their probes.
+Each row names the cover that will be added with its part.
+
+
+1. First review
+===============
+
+The ten findings of the first review are listed below with the fix that the
+architecture took and the cover planned for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - 1
+     - The ac bench measured the reset switch. With RST at Vgs = Vds = 0 and
+       1.8 V of source-bulk bias, the native device sits in weak inversion
+       (effective threshold +0.14 V at tt_27, +0.26 V at ss_m40). Its few nS
+       on 2.5 fF put an FD pole near 0.4 MHz at -40 °C. The bandwidth row
+       then fails at every cold corner whatever the column does, and the M7
+       fault cannot be told apart from the design.
+     - high
+     - RST is off in the ac bench. The FD is driven through a large coupling
+       capacitor, its DC is held by a noiseless resistor of 1 TΩ or more, and
+       the bandwidth is read from v(col)/v(fd) (the architecture, section 2).
+     - The ac bench at ss_m40 and tt_m40. Not built yet.
+   * - 2
+     - A bright frame cannot settle in an 800 ns signal window. With the SF
+       off, only M6 (1.5 µA) and the fading M7 pull 4 pF from 0.85 V to
+       0.30 V, which takes about 1.0 µs at tt_27, 1.3 µs at ss_m40 and 1.8 µs
+       on M6 alone. The sample lands near 0.37 V and swing_v near 0.4 to
+       0.48 V.
+     - high
+     - The sizing study sets the SHS window from the worst-corner slew plus
+       seven time constants, and picks a wider window, more M6 current or a
+       pull-down ahead of SHS. The transfer bench prints settle_mv (the
+       architecture, section 3.5).
+     - The transfer bench at ss_m40 with settle_mv. Not built yet.
+   * - 3
+     - The FD capacitance raises the nonlinearity. The SF gate loads the FD as
+       Cgs(1 - A), about 1.2 fF of 2.5 fF in the dark and 0.5 fF near full
+       signal, while the junction adds only about 0.1 fF. With the gain rising
+       from 0.56 to 0.82, the incremental conversion gain grows by r = 1.9 and
+       the least-squares nonlinearity reaches about 5 %.
+     - high
+     - The sizing counts Cgs(1 - A) and holds r ≤ 1.27 through M7's share of
+       the current, a fixed FD capacitance, the SF's inversion level and M7's
+       flavour. If the diode load cannot meet it with the other rows met, the
+       row is printed as unmet after three recorded attempts (the
+       architecture, section 3.3).
+     - The transfer bench on the schematic at tt_27, then on the extracted
+       column at every corner. Not built yet.
+   * - 4
+     - Reset feedthrough and a soft reset shrink the swing. The falling RST
+       gate lowers the FD by about 0.1 V through about 0.16 fF, and a 200 ns
+       reset from 1.0 V reaches only about 1.67 V at ss_m40. With the barrier
+       at 1.03 V at tt_27 (VTXH 1.5 V) the FD swings 0.66 V (0.43 V at the
+       column), and with 1.15 V at ff_85 only 0.35 V.
+     - high
+     - The headroom starts the FD at 1.70 V after feedthrough, VTXH follows
+       from the ff_85 barrier (about 1.3 V expected), and the reset width,
+       VRST and the lag of a bright frame before a dark one are measured at
+       the cold corners (the architecture, section 3.2).
+     - The sizing study's headroom at all 15 corners and a lag case in the
+       transfer bench. Not built yet.
+   * - 5
+     - The noise budget assumed a driven FD. During the read the FD follows
+       the column through Cgs with k of about 0.7, so the conductance that
+       opposes a noise current is about 0.58 of the driven value, and the
+       53 µVrms budget becomes 69 to 91 µVrms. Any hold resistor under
+       64 GΩ would clamp the FD inside the band and understate the noise.
+     - high
+     - The noise bench leaves the FD floating, held only by a noiseless
+       resistor of 1 TΩ or more, and the budget uses gm4(1 - k) + gmb4 + gm7
+       (the architecture, section 3.4).
+     - The noise bench and the analytic noise model, which floats the FD in
+       the same way. Not built yet.
+   * - 6
+     - Bandwidth and conversion gain are tied at ss_85. Their product is
+       gm4 q/(2π CL CFD) whatever gm7 is. A follower small enough for 2.5 fF
+       gives gm4 of about 48 to 63 µS at ss_85 (2.5 to 3.2 MHz), and one wide
+       enough for the bandwidth makes CFD about 8 fF (about 12 µV/e-).
+     - high
+     - The sizing holds gm4/CFD ≥ 1.6e10 S/F at ss_85 with that corner's SF
+       current, may spend the whole 12 µA and keeps CS small (the
+       architecture, section 3.4).
+     - The sizing study's check against an ngspice operating point at ss_85.
+       Not built yet.
+   * - 7
+     - The datasheet cannot be a rebuilt view. It is made from report.json,
+       which every sign-off run empties first, so on a fresh checkout it
+       cannot exist before the run, and after two runs it carries the
+       earlier run's figures.
+     - high
+     - Only the LEF, the xschem symbol and the Verilog-A model are [[rebuilt]]
+       views. make datasheet writes the datasheet after a run, and make test
+       holds every committed figure equal to the kept report.json of the run
+       it names (the architecture, section 7).
+     - The datasheet test. Not built yet.
+   * - 8
+     - The conversion-gain check compared unlike quantities. The extracted
+       netlist holds only the FD wiring (about 0.5 fF), while junctions,
+       overlaps and the SF gate stay in the device models, so q/CFD gave
+       about 190 µV/e- against about 38 µV/e- simulated. Even with a correct
+       CFD, the dark-level gain sits 15 to 19 % away from a slope fitted over
+       the whole swing.
+     - medium
+     - CFD is measured on the extracted netlist with a known AC current into
+       the floating FD, and A q/CFD is compared with the slope of the first
+       two frames, within 15 % (the architecture, section 5.3).
+     - The conversion-gain check and its tests. Not built yet.
+   * - 9
+     - The bandwidth row sees only the dark level. At full signal M7 is off
+       and the SF runs on M6's current, so the bandwidth there is at most
+       about 1.8 to 2.3 MHz.
+     - medium
+     - No change to the row. The dark level is the reset sample's operating
+       point. M7 carries its full current there, and the acceptance case of
+       the opened M7 strap is defined there. Full-signal settling is judged by
+       the swing and nonlinearity rows of the transient, and the ac bench
+       prints bw_mid_mhz and bw_full_mhz beside the row (the architecture,
+       section 2).
+     - The ac bench at its three levels and the transfer bench's settle_mv.
+       Not built yet.
+   * - 10
+     - The fault stage does not fit CI's time. Six or seven [[fault]] entries,
+       each recompiling the crate and rebuilding every cell, spent 18 minutes
+       or more before the first check, and the whole run came to about
+       62 minutes against a limit of 60.
+     - medium
+     - Each fault rebuilds only the cell that its patch touches, with an
+       incremental cargo build, and the stage is timed once on two cores
+       with 10 minutes of margin in the whole run (the architecture,
+       section 8.4).
+     - The timed CI run on two cores. Not built yet.
+
+
+2. Second review
+================
+
+The three cases of the second review are listed below with the result of
+each probe at tt_27, the fix planned for the part and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 24 18
+
+   * - No.
+     - Case
+     - Severity
+     - Probe result
+     - Fix planned
+     - Cover
+   * - 11
+     - With ngspice's default gmin across its two junctions, the FD held
+       through 1 TΩ from 1.70 V settles far below its dark level in the ac
+       and noise benches.
+     - high
+     - Holds. The FD settles at 0.66 V with the default gmin and 4.7 mV low
+       at 1e-15 S. The planned rshunt of 1e15 Ω takes it to 9.7 mV low, and
+       at 85 °C the FD junction leakage alone drops it by 365 mV
+       (tb/probes/gmin_fd_hold.sp, Second review probes, section 2).
+     - gmin of 1e-15 S is already in the sign-off's [spice] options. The ac
+       and noise benches raise their hold source by the drop across the
+       1 TΩ resistor in two operating points, and fail unless the FD is then
+       within 10 mV of the level found after reset.
+     - The probe tb/probes/gmin_fd_hold.sp. The benches' FD check is not
+       built yet.
+   * - 12
+     - No binding row is checked with mismatch, so a column sized to its
+       12 µA budget fails the supply current in about one column in twenty.
+     - medium
+     - Holds in part. The supply current's sigma is 0.193 µA at a mean of
+       7.32 µA (100 samples). A column at 11.5 µA then exceeds 12 µA in 0.5 %
+       to 5 % of cases, depending on how sigma scales. The column level
+       sigma of 5.9 mV leaves the swing intact
+       (tb/probes/column_current_mismatch.sp, Second review probes,
+       section 3).
+     - The sizing holds the supply current at its worst corner to 12 µA less
+       three sigma, with sigma from 40 tt_mm samples of the sized column.
+       The ac bench's long form prints the mean and sigma of idd_ua over 40
+       fixed-seed samples. The locked row is unchanged.
+     - The probe tb/probes/column_current_mismatch.sp. The sizing margin and
+       the ac bench's mismatch figures are not built yet.
+   * - 13
+     - In a rising staircase of exposures CS already sits near the new level,
+       so the transfer bench never shows the slew of CS from the previous
+       row's dark level.
+     - medium
+     - Holds. At a 1.5 µs window the residue is 9.8 mV with CS from the
+       dark level and 2.5 mV with CS 35 mV from the final level. At 0.8 µs
+       both are far from settled, and at 2.5 µs both are below 0.03 mV
+       (tb/probes/cs_previous_row.sp, Second review probes, section 4).
+     - Each frame that feeds the swing, the nonlinearity and settle_mv is
+       preceded by a dark read in the transfer bench. The sizing study sizes
+       the SHS window with CS pulled down from the dark level.
+     - The probe tb/probes/cs_previous_row.sp. The transfer bench's dark
+       read is not built yet.
