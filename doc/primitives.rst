@@ -1,0 +1,197 @@
+..
+   ----------------------------------------------------------------------------
+   primitives.rst : finger device and p-tap guard ring datasheet
+   ----------------------------------------------------------------------------
+
+==============================================
+Finger device and p-tap guard ring, datasheet
+==============================================
+
+The finger device is an nfet drawn as parallel gates that share their
+diffusion, with source and drain strips alternating from a source strip at
+the left end.
+Every gate meets one poly bar above the diffusion, which is contacted along
+its length and brought out on metal 1 at its left end.
+Drain strips are strapped on metal 1 to a drain bus above the gate bar, and
+source strips to a source bus below the diffusion.
+The cell carries its own contacted p-tap ring at 0.3 µm from the device's
+outline, because a lone SKY130 cell shows tap faults in Magic's full rules.
+The ring alone is the second primitive.
+
+Both are written by ``ferry build`` from one circuit description, which the
+SPICE writer and the layout drawer both read, so every size and net lies in
+one place.
+
+
+1. Ports
+========
+
+The ports of the finger device are listed below. Each is labelled on metal 1
+in the top cell, and the LEF pin holds that net's metal 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Metal 1 shape
+     - Function
+   * - D
+     - drain bus
+     - drain, the odd strips
+   * - G
+     - gate pad
+     - gate, left end of the gate bar
+   * - S
+     - source bus
+     - source, the even strips
+   * - B
+     - ring
+     - body, the p-tap ring and the substrate
+
+The guard ring has the single port B, on its metal 1 band.
+
+
+2. Parameters and limits
+========================
+
+The limits below are enforced by the constructors, which return an error that
+names the parameter and the limit, and never round.
+Every length lies on the 5 nm manufacturing grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - nfet_01v8
+     - nfet_01v8_lvt
+     - nfet_03v3_nvt
+   * - finger width (nm)
+     - 420 to 1 010 000
+     - 420 to 1 010 000
+     - not drawn yet
+   * - length (nm)
+     - 150 to 20 200
+     - 150 to 20 200
+     - not drawn yet
+   * - fingers
+     - 1 to 64
+     - 1 to 64
+     - not drawn yet
+
+The width and length ranges are the union of the model's bins, read from the
+kit's continuous transistor models at run time, and the lower ends equal the
+kit's drawn minimums.
+The guard ring takes an inner width and height of at least 630 nm, so the
+hole of its psdm keeps the implant spacing, and a ring width of at least
+290 nm, one contact with its tap overlap.
+
+A cell name encodes every parameter, as in the examples below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Name
+     - Cell
+   * - nfet_w420_l150_nf1
+     - nfet_01v8, one finger of 0.42 x 0.15 µm
+   * - nfet_lvt_w1000_l500_nf2
+     - nfet_01v8_lvt, two fingers of 1 x 0.5 µm
+   * - ptap_ring_w1000_h1000_r290
+     - ring of 0.29 µm around a 1 x 1 µm opening
+
+
+3. Drawing rules
+================
+
+The finger pitch is the length plus a 0.29 µm strip, which holds one column
+of 0.17 µm contacts with 0.06 µm to each gate and to the diffusion's ends.
+The poly bar lies 0.15 µm above the diffusion, and its contacts 0.2 µm above
+it, under npc.
+The low-Vt flavour adds lvtn 0.18 µm around the diffusion.
+The SPICE instance carries the total width, nf, and the junction areas and
+perimeters of the drawn strips. The perimeters count the gate edges, as the
+kit's extraction writes them and as the models (permod = 1) expect.
+For two fingers of 1 µm this gives ad = 0.29 µm², as = 0.58 µm²,
+pd = 2.58 µm and ps = 5.16 µm, which a test holds against this hand
+calculation.
+
+
+4. Size matrix and sign-off
+===========================
+
+The cells below are listed in the sign-off configuration.
+The outline is the LEF size, and the area and the wiring capacitance are the
+sign-off's figures, all from ``make test`` on commit 9d07886, 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 14 14 20
+
+   * - Cell
+     - Outline (µm)
+     - Area (µm²)
+     - Wiring (fF)
+     - Sign-off
+   * - nfet_w420_l150_nf1
+     - 2.715 x 3.220
+     - 8.742
+     - 0.758
+     - drc, lvs, pex, lef pass
+   * - nfet_w1000_l500_nf2
+     - 3.855 x 3.800
+     - 14.649
+     - 1.703
+     - drc, lvs, pex, lef pass
+   * - nfet_w2000_l500_nf8
+     - 8.595 x 4.800
+     - 41.256
+     - 7.094
+     - drc, lvs, pex, lef pass
+   * - nfet_lvt_w420_l150_nf1
+     - 2.770 x 3.220
+     - 8.919
+     - 0.751
+     - drc, lvs, pex, lef pass
+   * - nfet_lvt_w1000_l500_nf2
+     - 3.910 x 3.800
+     - 14.858
+     - 1.694
+     - drc, lvs, pex, lef pass
+   * - nfet_lvt_w2000_l500_nf8
+     - 8.650 x 4.800
+     - 41.520
+     - 7.079
+     - drc, lvs, pex, lef pass
+   * - ptap_ring_w1000_h1000_r290
+     - 1.830 x 1.830
+     - 3.349
+     - 0
+     - drc, pex, lef pass, lvs open
+   * - ptap_ring_w10000_h4000_r410
+     - 11.070 x 5.070
+     - 56.125
+     - 0
+     - drc, pex, lef pass, lvs open
+
+DRC runs the kit's KLayout deck and Magic's full rules, and LVS compares pins
+and sizes with netgen. Antenna and density rules were not run.
+The sign-off's LVS refuses a schematic without a device, and a lone guard
+ring holds none, so lvs stays open for both rings under a pending row that
+names the tool.
+The ring-continuity check stands in for it (section 5).
+
+
+5. Ring continuity
+==================
+
+checks/ring_continuity.py reads a cell's GDS with KLayout and passes only if
+the merged tap is one closed loop under psdm, the li1 and metal 1 bands are
+each one closed loop over it, licons and mcons join tap, li1 and metal 1,
+the label of the ring's net lies on the metal 1 ring, and every diff and poly
+shape lies inside the ring's opening.
+A missing or unreadable file, a missing cell or an empty required layer fails.
+``make check-rings`` runs it on both rings, and its tests cut the tap or the
+metal, move the label, place poly outside the ring and damage the file.
