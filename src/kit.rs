@@ -120,12 +120,14 @@ impl Bin {
 // Kit
 // ----------------------------------------------------------------------------
 
+type LayerMap = HashMap<(Layer, Purpose), (i16, i16)>;
+
 /// A process kit under PDK_ROOT: its GDS layer numbers and model bins.
 #[derive(Clone, Debug)]
 pub struct Kit {
     pub name: String,
     pub root: PathBuf,
-    layers: HashMap<(Layer, Purpose), (i16, i16)>,
+    layers: LayerMap,
     bins: HashMap<String, Vec<Bin>>,
 }
 
@@ -196,7 +198,7 @@ impl Kit {
 }
 
 /// Entries such as `<name>diff.drawing - 65/20</name>`.
-fn parse_layer_properties(text: &str, kit: &str) -> Result<HashMap<(Layer, Purpose), (i16, i16)>, Error> {
+fn parse_layer_properties(text: &str, kit: &str) -> Result<LayerMap, Error> {
     let mut found: HashMap<(String, String), (i16, i16)> = HashMap::new();
     for line in text.lines() {
         let line = line.trim();
