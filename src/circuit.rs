@@ -4,8 +4,8 @@
 
 use std::fmt::Write;
 
-use crate::finger::Flavour;
 use crate::geometry::Nm;
+use crate::models::Flavour;
 
 /// A transistor drawn as parallel fingers that share their diffusion.
 #[derive(Clone, Debug, PartialEq)]

@@ -2,23 +2,26 @@
 // lib.rs : ferry-readout, typed SKY130 primitives
 // ----------------------------------------------------------------------------
 
-pub mod circuit;
-pub mod finger;
+// Imports run one way, from each group to the ones above it.
+
+// foundation
 pub mod geometry;
 pub mod kit;
-pub mod layout;
-pub mod lef;
-pub mod matrix;
-pub mod ring;
 pub mod rules;
 
-use std::fmt;
-use std::fs;
-use std::path::Path;
+// views
+pub mod models;
+pub mod circuit;
+pub mod layout;
+pub mod lef;
 
-use circuit::Circuit;
-use kit::Kit;
-use layout::Layout;
+// cells
+pub mod primitives;
+pub mod matrix;
+
+pub use primitives::{write_views, Primitive};
+
+use std::fmt;
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -65,40 +68,3 @@ impl fmt::Display for Error {
 }
 
 impl std::error::Error for Error {}
-
-// ----------------------------------------------------------------------------
-// Primitives
-// ----------------------------------------------------------------------------
-
-/// A typed cell: one circuit description, read by both the SPICE writer and
-/// the layout drawer.
-pub trait Primitive {
-    /// Encodes every parameter.
-    fn cell_name(&self) -> String;
-    /// Kind of primitive, such as finger device.
-    fn kind(&self) -> &'static str;
-    /// Model and sizes in a line.
-    fn description(&self) -> String;
-    fn circuit(&self) -> Circuit;
-    fn layout(&self) -> Layout;
-}
-
-/// Write a cell's SPICE, GDS and LEF under `out` (spice/, gds/, lef/).
-pub fn write_views(cell: &dyn Primitive, kit: &Kit, out: &Path) -> Result<(), Error> {
-    let name = cell.cell_name();
-    for folder in ["spice", "gds", "lef"] {
-        fs::create_dir_all(out.join(folder))
-            .map_err(|err| Error::Io(format!("{}: {err}", out.join(folder).display())))?;
-    }
-
-    let spice = out.join("spice").join(format!("{name}.spice"));
-    fs::write(&spice, cell.circuit().to_spice(cell.kind(), &cell.description()))
-        .map_err(|err| Error::Io(format!("{}: {err}", spice.display())))?;
-
-    let layout = cell.layout();
-    layout.write_gds(kit, &out.join("gds").join(format!("{name}.gds")))?;
-
-    let lef = out.join("lef").join(format!("{name}.lef"));
-    let text = lef::to_text(&lef::abstract_of(&layout, &cell.circuit().ports)?)?;
-    fs::write(&lef, text).map_err(|err| Error::Io(format!("{}: {err}", lef.display())))
-}

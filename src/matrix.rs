@@ -2,10 +2,12 @@
 // matrix.rs : the signed-off size matrix and cell names
 // ----------------------------------------------------------------------------
 
-use crate::finger::{FingerDevice, Flavour};
 use crate::kit::Kit;
-use crate::ring::GuardRing;
-use crate::{Error, Primitive};
+use crate::models::Flavour;
+use crate::primitives::finger::FingerDevice;
+use crate::primitives::ring::GuardRing;
+use crate::primitives::Primitive;
+use crate::Error;
 
 /// Finger devices of the matrix: finger width, length, fingers.
 const FINGER_SIZES: [(i64, i64, u32); 3] = [

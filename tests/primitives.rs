@@ -5,9 +5,10 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use ferry_readout::finger::{FingerDevice, Flavour};
+use ferry_readout::models::Flavour;
+use ferry_readout::primitives::finger::FingerDevice;
 use ferry_readout::kit::Kit;
-use ferry_readout::ring::GuardRing;
+use ferry_readout::primitives::ring::GuardRing;
 use ferry_readout::{lef, matrix, write_views, Error, Primitive};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary};
 use lef21::{LefGeometry, LefLibrary, LefShape};

@@ -2,12 +2,13 @@
 // ring.rs : p-tap guard ring
 // ----------------------------------------------------------------------------
 
+use super::Primitive;
 use crate::circuit::Circuit;
 use crate::geometry::{cut_row, floor_grid, Nm, Rect};
 use crate::kit::Layer;
 use crate::layout::Layout;
 use crate::rules::*;
-use crate::{Error, Primitive};
+use crate::Error;
 
 /// Narrowest ring: one row of tap contacts with their diffusion overlap.
 pub const MIN_RING_WIDTH: i64 = LICON + 2 * LICON_DIFF_END;

@@ -2,68 +2,18 @@
 // finger.rs : multi-finger nfet in its own guard ring
 // ----------------------------------------------------------------------------
 
+use super::ring::{draw_ring, MIN_RING_WIDTH};
+use super::Primitive;
 use crate::circuit::{Circuit, Device, Element, Mos};
 use crate::geometry::{cut_row, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::layout::Layout;
-use crate::ring::{draw_ring, MIN_RING_WIDTH};
+use crate::models::Flavour;
 use crate::rules::*;
-use crate::{Error, Primitive};
+use crate::Error;
 
 /// Most fingers in one device; a wider device is two cells.
 pub const MAX_FINGERS: u32 = 64;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
-pub enum Flavour {
-    Regular,
-    LowVt,
-    Native,
-}
-
-impl Flavour {
-    pub fn model(self) -> &'static str {
-        match self {
-            Flavour::Regular => "sky130_fd_pr__nfet_01v8",
-            Flavour::LowVt => "sky130_fd_pr__nfet_01v8_lvt",
-            Flavour::Native => "sky130_fd_pr__nfet_03v3_nvt",
-        }
-    }
-
-    /// Prefix of the cell name.
-    pub fn prefix(self) -> &'static str {
-        match self {
-            Flavour::Regular => "nfet",
-            Flavour::LowVt => "nfet_lvt",
-            Flavour::Native => "nfet_nvt",
-        }
-    }
-
-    /// The binned model card behind the kit's subcircuit.
-    pub fn bin_model(self) -> &'static str {
-        match self {
-            Flavour::Regular => "nshort_model",
-            Flavour::LowVt => "nlowvt_model",
-            Flavour::Native => "ntvnative_model",
-        }
-    }
-
-    pub fn min_width(self) -> i64 {
-        420
-    }
-
-    pub fn min_length(self) -> i64 {
-        match self {
-            Flavour::Regular | Flavour::LowVt => 150,
-            Flavour::Native => 500,
-        }
-    }
-
-    pub fn from_prefix(prefix: &str) -> Option<Flavour> {
-        [Flavour::Regular, Flavour::LowVt, Flavour::Native]
-            .into_iter()
-            .find(|f| f.prefix() == prefix)
-    }
-}
 
 /// An nfet of `fingers` gates of one width and length, with alternating
 /// source and drain strips, contacted gates and its own p-tap ring.
@@ -114,7 +64,7 @@ impl FingerDevice {
                 maximum: MAX_FINGERS,
             });
         }
-        let bins = kit.bins(flavour.bin_model())?;
+        let bins = flavour.bins(kit)?;
         if !bins.iter().any(|b| b.holds(finger_width.0, length.0)) {
             let wmax = bins.iter().map(|b| b.wmax).max().unwrap_or(0);
             let lmax = bins.iter().map(|b| b.lmax).max().unwrap_or(0);

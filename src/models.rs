@@ -1,0 +1,64 @@
+// ----------------------------------------------------------------------------
+// models.rs : the kit's transistor models and their names
+// ----------------------------------------------------------------------------
+
+use crate::kit::{Bin, Kit};
+use crate::Error;
+
+/// Flavours of the nfet that the primitives draw.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Flavour {
+    Regular,
+    LowVt,
+    Native,
+}
+
+impl Flavour {
+    pub fn model(self) -> &'static str {
+        match self {
+            Flavour::Regular => "sky130_fd_pr__nfet_01v8",
+            Flavour::LowVt => "sky130_fd_pr__nfet_01v8_lvt",
+            Flavour::Native => "sky130_fd_pr__nfet_03v3_nvt",
+        }
+    }
+
+    /// Prefix of the cell name.
+    pub fn prefix(self) -> &'static str {
+        match self {
+            Flavour::Regular => "nfet",
+            Flavour::LowVt => "nfet_lvt",
+            Flavour::Native => "nfet_nvt",
+        }
+    }
+
+    /// The binned model card behind the kit's subcircuit.
+    pub fn bin_model(self) -> &'static str {
+        match self {
+            Flavour::Regular => "nshort_model",
+            Flavour::LowVt => "nlowvt_model",
+            Flavour::Native => "ntvnative_model",
+        }
+    }
+
+    pub fn min_width(self) -> i64 {
+        420
+    }
+
+    pub fn min_length(self) -> i64 {
+        match self {
+            Flavour::Regular | Flavour::LowVt => 150,
+            Flavour::Native => 500,
+        }
+    }
+
+    /// The kit's bins for this flavour.
+    pub fn bins(self, kit: &Kit) -> Result<&[Bin], Error> {
+        kit.bins(self.bin_model())
+    }
+
+    pub fn from_prefix(prefix: &str) -> Option<Flavour> {
+        [Flavour::Regular, Flavour::LowVt, Flavour::Native]
+            .into_iter()
+            .find(|f| f.prefix() == prefix)
+    }
+}

@@ -40,7 +40,8 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| src/ | the crate: lengths, kit layers, layout and GDS, circuit and SPICE, LEF, primitives |
+| src/ | the crate: foundation (lengths, kit layers and bins, drawing rules), views (device models, circuit and SPICE, layout and GDS, LEF) and the size matrix |
+| src/primitives/ | the primitive cells and the writing of their three views |
 | src/bin/ | the `ferry` command |
 | signoff/ | readout.toml, the copied specification readout.limits.toml, and pending |
 | checks/ | KLayout Python checks |
