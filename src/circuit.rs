@@ -4,7 +4,7 @@
 
 use std::fmt::Write;
 
-use crate::geometry::Nm;
+use crate::geometry::{um_text, Nm};
 use crate::models::Flavour;
 
 /// A transistor drawn as parallel fingers that share their diffusion.
@@ -69,14 +69,14 @@ impl Circuit {
         for device in &self.devices {
             match &device.element {
                 Element::Mos(mos) => {
-                    let total = Nm(mos.finger_width.0 * mos.fingers as i64);
+                    let total = i128::from(mos.finger_width.0) * i128::from(mos.fingers);
                     let _ = writeln!(
                         text,
                         "X{} {} {} w={} l={} nf={} ad={} as={} pd={} ps={}",
                         device.name,
                         device.nets.join(" "),
                         mos.flavour.model(),
-                        total.um_text(),
+                        um_text(total),
                         mos.length.um_text(),
                         mos.fingers,
                         number(mos.drain_area),

@@ -29,18 +29,23 @@ impl Nm {
         self.0 as f64 / 1000.0
     }
 
-    /// Micrometres as SPICE and LEF write them, without trailing zeros.
     pub fn um_text(self) -> String {
-        let sign = if self.0 < 0 { "-" } else { "" };
-        let magnitude = self.0.unsigned_abs();
-        let whole = magnitude / 1000;
-        let fraction = magnitude % 1000;
-        if fraction == 0 {
-            return format!("{sign}{whole}");
-        }
-        let digits = format!("{fraction:03}");
-        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+        um_text(self.0.into())
     }
+}
+
+/// Micrometres as SPICE and LEF write them, without trailing zeros. It takes
+/// i128 so that a product of sizes, such as a total width, cannot overflow.
+pub fn um_text(nm: i128) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let magnitude = nm.unsigned_abs();
+    let whole = magnitude / 1000;
+    let fraction = magnitude % 1000;
+    if fraction == 0 {
+        return format!("{sign}{whole}");
+    }
+    let digits = format!("{fraction:03}");
+    format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
 }
 
 impl fmt::Display for Nm {
@@ -143,6 +148,8 @@ mod tests {
         assert_eq!(Nm(2000).um_text(), "2");
         assert_eq!(Nm(1415).um_text(), "1.415");
         assert_eq!(Nm(-60).um_text(), "-0.06");
+        assert_eq!(Nm(i64::MIN).um_text(), "-9223372036854775.808");
+        assert_eq!(um_text(i64::MAX as i128 * 64), "590295810358705651.648");
     }
 
     #[test]

@@ -76,6 +76,18 @@ impl Layer {
         }
     }
 
+    /// Entry of a layer and purpose in the layer properties, such as
+    /// diff.drawing. The outline layer alone draws on its boundary purpose.
+    pub fn entry(self, purpose: Purpose) -> String {
+        let purpose = match (self, purpose) {
+            (Layer::Boundary, Purpose::Drawing) => "boundary",
+            (_, Purpose::Drawing) => "drawing",
+            (_, Purpose::Pin) => "pin",
+            (_, Purpose::Label) => "label",
+        };
+        format!("{}.{purpose}", self.kit_name())
+    }
+
     /// Routing layers carry pins and labels and appear in the LEF.
     pub fn lef_name(self) -> Option<&'static str> {
         match self {
@@ -83,16 +95,6 @@ impl Layer {
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
             _ => None,
-        }
-    }
-}
-
-impl Purpose {
-    fn kit_names(self) -> &'static [&'static str] {
-        match self {
-            Purpose::Drawing => &["drawing", "boundary"],
-            Purpose::Pin => &["pin"],
-            Purpose::Label => &["label"],
         }
     }
 }
@@ -114,7 +116,22 @@ impl Bin {
     pub fn holds(&self, w: i64, l: i64) -> bool {
         w >= self.wmin && w <= self.wmax && l >= self.lmin && l <= self.lmax
     }
+
+    /// The smallest bin that covers every one of `bins`.
+    pub fn span(bins: &[Bin]) -> Option<Bin> {
+        bins.iter().copied().reduce(|a, b| Bin {
+            lmin: a.lmin.min(b.lmin),
+            lmax: a.lmax.max(b.lmax),
+            wmin: a.wmin.min(b.wmin),
+            wmax: a.wmax.max(b.wmax),
+        })
+    }
 }
+
+/// Sane bin edges, in nanometres. A card outside them holds a unit slip, and
+/// the upper edge also bounds every finger device drawn from the bins.
+pub const MIN_BIN_EDGE: i64 = 10;
+pub const MAX_BIN_EDGE: i64 = 2_000_000;
 
 // ----------------------------------------------------------------------------
 // Kit
@@ -167,7 +184,9 @@ impl Kit {
                 models.display()
             ))
         })?;
-        let bins = parse_bins(&text);
+        let bins = parse_bins(&text).map_err(|err| {
+            Error::Kit(format!("kit {name}: transistor models {}: {err}", models.display()))
+        })?;
         Ok(Kit {
             name: name.to_string(),
             root,
@@ -180,10 +199,9 @@ impl Kit {
     pub fn gds(&self, layer: Layer, purpose: Purpose) -> Result<(i16, i16), Error> {
         self.layers.get(&(layer, purpose)).copied().ok_or_else(|| {
             Error::Kit(format!(
-                "kit {}: no GDS layer for {}.{:?}",
+                "kit {}: layer {} is missing from its layer properties",
                 self.name,
-                layer.kit_name(),
-                purpose
+                layer.entry(purpose)
             ))
         })
     }
@@ -197,101 +215,162 @@ impl Kit {
     }
 }
 
-/// Entries such as `<name>diff.drawing - 65/20</name>`.
+/// Entries such as `<name>diff.drawing - 65/20</name>`. An entry that the
+/// primitives read must be whole, and every layer's drawing entry must be
+/// there; pins and labels are looked up when a cell is drawn.
 fn parse_layer_properties(text: &str, kit: &str) -> Result<LayerMap, Error> {
-    let mut found: HashMap<(String, String), (i16, i16)> = HashMap::new();
-    for line in text.lines() {
-        let line = line.trim();
-        let Some(body) = line.strip_prefix("<name>").and_then(|s| s.strip_suffix("</name>")) else {
-            continue;
-        };
-        let Some((name, numbers)) = body.split_once(" - ") else {
-            continue;
-        };
-        let Some((layer_name, purpose)) = name.split_once('.') else {
-            continue;
-        };
-        let Some((layer, datatype)) = numbers.split_once('/') else {
-            continue;
-        };
-        if let (Ok(layer), Ok(datatype)) = (layer.trim().parse(), datatype.trim().parse()) {
-            found.insert((layer_name.to_string(), purpose.to_string()), (layer, datatype));
+    let mut wanted = HashMap::new();
+    for layer in Layer::ALL {
+        for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Label] {
+            wanted.insert(layer.entry(purpose), (layer, purpose));
         }
     }
 
-    let mut layers = HashMap::new();
-    for layer in Layer::ALL {
-        for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Label] {
-            let hit = purpose
-                .kit_names()
-                .iter()
-                .find_map(|p| found.get(&(layer.kit_name().to_string(), p.to_string())));
-            if let Some(&numbers) = hit {
-                layers.insert((layer, purpose), numbers);
+    let mut layers = LayerMap::new();
+    for line in text.lines() {
+        let Some(body) = line.trim().strip_prefix("<name>").and_then(|s| s.strip_suffix("</name>")) else {
+            continue;
+        };
+        let mut words = body.split_whitespace();
+        let Some(&key) = words.next().and_then(|entry| wanted.get(entry)) else {
+            continue;
+        };
+        let numbers = match (words.next(), words.next(), words.next()) {
+            (Some("-"), Some(numbers), None) => gds_numbers(numbers),
+            _ => None,
+        };
+        let Some(numbers) = numbers else {
+            return Err(Error::Kit(format!(
+                "kit {kit}: layer properties entry {body} is garbled"
+            )));
+        };
+        if let Some(earlier) = layers.insert(key, numbers) {
+            if earlier != numbers {
+                return Err(Error::Kit(format!(
+                    "kit {kit}: layer {} appears twice in its layer properties, as {}/{} and {}/{}",
+                    key.0.entry(key.1),
+                    earlier.0,
+                    earlier.1,
+                    numbers.0,
+                    numbers.1
+                )));
             }
         }
+    }
+
+    for layer in Layer::ALL {
         if !layers.contains_key(&(layer, Purpose::Drawing)) {
             return Err(Error::Kit(format!(
                 "kit {kit}: layer {} is missing from its layer properties",
-                layer.kit_name()
+                layer.entry(Purpose::Drawing)
             )));
         }
     }
     Ok(layers)
 }
 
-/// Bins from `.model NAME.N nmos` cards with lmin, lmax, wmin and wmax in metres.
-fn parse_bins(text: &str) -> HashMap<String, Vec<Bin>> {
+/// GDS layer and datatype written as 65/20.
+fn gds_numbers(text: &str) -> Option<(i16, i16)> {
+    let (layer, datatype) = text.split_once('/')?;
+    let number = |text: &str| text.parse::<i16>().ok().filter(|n| *n >= 0);
+    Some((number(layer)?, number(datatype)?))
+}
+
+// ----------------------------------------------------------------------------
+// Model cards
+// ----------------------------------------------------------------------------
+
+const EDGES: [&str; 4] = ["lmin", "lmax", "wmin", "wmax"];
+
+/// One `.model NAME.N` card being read: name, bin number and its words.
+struct Card {
+    model: String,
+    number: String,
+    words: Vec<String>,
+}
+
+/// Bins from `.model NAME.N nmos` cards with lmin, lmax, wmin and wmax in
+/// metres. A binned card without all four, or with one garbled or out of
+/// range, is refused rather than dropped, because a missing bin would later
+/// be blamed on a legal size.
+fn parse_bins(text: &str) -> Result<HashMap<String, Vec<Bin>>, String> {
     let mut bins: HashMap<String, Vec<Bin>> = HashMap::new();
-    let mut current: Option<(String, [Option<i64>; 4])> = None;
-    let finish = |current: &mut Option<(String, [Option<i64>; 4])>, bins: &mut HashMap<String, Vec<Bin>>| {
-        if let Some((name, [Some(lmin), Some(lmax), Some(wmin), Some(wmax)])) = current.take() {
-            bins.entry(name).or_default().push(Bin { lmin, lmax, wmin, wmax });
-        }
-    };
+    let mut current: Option<Card> = None;
 
     for line in text.lines() {
         let line = line.trim();
-        if line.starts_with(".model") {
-            finish(&mut current, &mut bins);
-            let mut words = line.split_whitespace().skip(1);
-            if let Some(full) = words.next() {
-                if let Some((base, index)) = full.rsplit_once('.') {
-                    if index.chars().all(|c| c.is_ascii_digit()) {
-                        current = Some((base.to_string(), [None; 4]));
-                    }
-                }
+        if line.to_ascii_lowercase().starts_with(".model") {
+            if let Some(card) = current.take() {
+                add_card(card, &mut bins)?;
+            }
+            current = line.split_whitespace().nth(1).and_then(|full| {
+                let (model, number) = full.rsplit_once('.')?;
+                let binned = !number.is_empty() && number.chars().all(|c| c.is_ascii_digit());
+                binned.then(|| Card {
+                    model: model.to_string(),
+                    number: number.to_string(),
+                    words: Vec::new(),
+                })
+            });
+            continue;
+        }
+        if let Some(rest) = line.strip_prefix('+') {
+            if let Some(card) = current.as_mut() {
+                let spaced = rest.replace('=', " = ");
+                card.words.extend(spaced.split_whitespace().map(String::from));
             }
             continue;
         }
-        if !line.starts_with('+') {
-            if !line.is_empty() && !line.starts_with('*') {
-                finish(&mut current, &mut bins);
-            }
-            continue;
-        }
-        let Some((_, values)) = current.as_mut() else {
-            continue;
-        };
-        let words: Vec<&str> = line[1..].split_whitespace().collect();
-        for window in words.windows(3) {
-            if window[1] != "=" {
-                continue;
-            }
-            let slot = match window[0] {
-                "lmin" => 0,
-                "lmax" => 1,
-                "wmin" => 2,
-                "wmax" => 3,
-                _ => continue,
-            };
-            if let Ok(metres) = window[2].parse::<f64>() {
-                values[slot] = Some((metres * 1e9).round() as i64);
+        if !line.is_empty() && !line.starts_with('*') {
+            if let Some(card) = current.take() {
+                add_card(card, &mut bins)?;
             }
         }
     }
-    finish(&mut current, &mut bins);
-    bins
+    if let Some(card) = current.take() {
+        add_card(card, &mut bins)?;
+    }
+    Ok(bins)
+}
+
+fn add_card(card: Card, bins: &mut HashMap<String, Vec<Bin>>) -> Result<(), String> {
+    let name = format!("model card {} bin {}", card.model, card.number);
+    let mut values: [Option<i64>; 4] = [None; 4];
+    for window in card.words.windows(3) {
+        if window[1] != "=" {
+            continue;
+        }
+        let key = window[0].to_ascii_lowercase();
+        let Some(slot) = EDGES.iter().position(|edge| *edge == key) else {
+            continue;
+        };
+        let text = &window[2];
+        let metres: f64 = text
+            .parse()
+            .map_err(|_| format!("{name}: {key} of {text} is not a number"))?;
+        let nm = metres * 1e9;
+        if !(MIN_BIN_EDGE as f64..=MAX_BIN_EDGE as f64).contains(&nm) {
+            return Err(format!(
+                "{name}: {key} of {text} m lies outside {MIN_BIN_EDGE} nm to {MAX_BIN_EDGE} nm"
+            ));
+        }
+        if values[slot].replace(nm.round() as i64).is_some() {
+            return Err(format!("{name}: {key} is given twice"));
+        }
+    }
+
+    let mut edges = [0; 4];
+    for (slot, edge) in EDGES.iter().enumerate() {
+        edges[slot] = values[slot].ok_or_else(|| format!("{name}: {edge} is missing"))?;
+    }
+    let [lmin, lmax, wmin, wmax] = edges;
+    if lmin > lmax || wmin > wmax {
+        return Err(format!(
+            "{name}: lmin {lmin} nm, lmax {lmax} nm, wmin {wmin} nm and wmax {wmax} nm do not make a bin"
+        ));
+    }
+    bins.entry(card.model).or_default().push(Bin { lmin, lmax, wmin, wmax });
+    Ok(())
 }
 
 #[cfg(test)]
@@ -299,17 +378,134 @@ mod tests {
     use super::*;
 
     #[test]
+    fn span_of_bins() {
+        let low = Bin { lmin: 150, lmax: 180, wmin: 420, wmax: 1000 };
+        let high = Bin { lmin: 180, lmax: 500, wmin: 1000, wmax: 3000 };
+        let whole = Bin { lmin: 150, lmax: 500, wmin: 420, wmax: 3000 };
+        assert_eq!(Bin::span(&[low, high]), Some(whole));
+        assert_eq!(Bin::span(&[high, low]), Some(whole));
+        assert_eq!(Bin::span(&[]), None);
+    }
+
+    #[test]
     fn bins_from_cards() {
         let text = ".model nshort_model.1 nmos\n+ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = 4.2E-7\n+ wmax = 1E-6 version = 4.5\n\n.model nshort_model.2 nmos\n+ lmin = 1.8e-07 lmax = 2.5e-07 wmin = 4.2e-07 wmax = 1e-06\n";
-        let bins = parse_bins(text);
+        let bins = parse_bins(text).unwrap();
         let short = &bins["nshort_model"];
         assert_eq!(short.len(), 2);
         assert_eq!(short[0], Bin { lmin: 150, lmax: 180, wmin: 420, wmax: 1000 });
+    }
+
+    // ------------------------------------------------------------------------
+    // Model cards
+    // ------------------------------------------------------------------------
+
+    /// Bin 7 of nshort_model with its edges as given.
+    fn card(lmin: &str, lmax: &str, wmin: &str, wmax: &str) -> String {
+        format!(
+            ".model nshort_model.7 nmos\n+ level = 54 lmin = {lmin} lmax = {lmax}\n* comment\n+ wmin = {wmin} wmax = {wmax}\n"
+        )
+    }
+
+    fn card_error(text: &str) -> String {
+        parse_bins(text).expect_err("the card must be refused")
+    }
+
+    #[test]
+    fn garbled_edge_is_refused() {
+        let text = card_error(&card("5E-7x", "1E-6", "1E-6", "3E-6"));
+        assert!(text.contains("nshort_model bin 7") && text.contains("lmin of 5E-7x"), "{text}");
+        let text = card_error(&card("5E-7", "1E-6", "1E-6", "NaN"));
+        assert!(text.contains("nshort_model bin 7") && text.contains("wmax"), "{text}");
+    }
+
+    #[test]
+    fn missing_edge_is_refused() {
+        let whole = card("5E-7", "1E-6", "1E-6", "3E-6");
+        for edge in EDGES {
+            let text = whole.replace(&format!("{edge} = "), "skipped = ");
+            let message = card_error(&text);
+            assert!(message.contains("nshort_model bin 7") && message.contains(&format!("{edge} is missing")), "{message}");
+        }
+        let message = card_error(&format!("{whole}+ lmin = 5E-7\n"));
+        assert!(message.contains("lmin is given twice"), "{message}");
+    }
+
+    #[test]
+    fn edges_within_sanity_range() {
+        assert!(parse_bins(&card("1E-8", "1E-6", "1E-6", "2E-3")).is_ok());
+        let text = card_error(&card("1E-8", "1E-6", "1E-6", "2.000005E-3"));
+        assert!(text.contains("wmax of 2.000005E-3 m lies outside 10 nm to 2000000 nm"), "{text}");
+        let text = card_error(&card("5E-9", "1E-6", "1E-6", "2E-3"));
+        assert!(text.contains("lmin of 5E-9 m lies outside"), "{text}");
+        let text = card_error(&card("5E-7", "1E-6", "1E-6", "1E3"));
+        assert!(text.contains("wmax of 1E3 m"), "{text}");
+    }
+
+    #[test]
+    fn edges_in_order() {
+        assert!(parse_bins(&card("5E-7", "5E-7", "1E-6", "1E-6")).is_ok());
+        let text = card_error(&card("5.05E-7", "5E-7", "1E-6", "3E-6"));
+        assert!(text.contains("nshort_model bin 7") && text.contains("do not make a bin"), "{text}");
+        let text = card_error(&card("5E-7", "1E-6", "3.005E-6", "3E-6"));
+        assert!(text.contains("nshort_model bin 7") && text.contains("do not make a bin"), "{text}");
+    }
+
+    #[test]
+    fn unbinned_cards_and_spacing() {
+        let text = ".model sky130_base nmos\n+ lmin = garbled\n.model nshort_model.3 nmos\n+ lmin=5E-7 lmax =1E-6 wmin= 1E-6 wmax = 3E-6\n";
+        let bins = parse_bins(text).unwrap();
+        assert_eq!(bins["nshort_model"], [Bin { lmin: 500, lmax: 1000, wmin: 1000, wmax: 3000 }]);
+        assert!(!bins.contains_key("sky130_base"));
+    }
+
+    // ------------------------------------------------------------------------
+    // Layer properties
+    // ------------------------------------------------------------------------
+
+    /// Properties with every entry the primitives read, numbered in order.
+    fn properties() -> String {
+        let mut text = String::new();
+        for (index, layer) in Layer::ALL.iter().enumerate() {
+            text += &format!("  <name>{} - {index}/20</name>\n", layer.entry(Purpose::Drawing));
+        }
+        text + "  <name>met1.pin - 68/16</name>\n  <name>met1.label - 68/5</name>\n"
+    }
+
+    #[test]
+    fn whole_properties_load() {
+        let layers = parse_layer_properties(&properties(), "nokit").unwrap();
+        assert_eq!(layers[&(Layer::Met1, Purpose::Pin)], (68, 16));
+        assert_eq!(layers[&(Layer::Boundary, Purpose::Drawing)], (14, 20));
     }
 
     #[test]
     fn garbled_properties_fail() {
         let err = parse_layer_properties("<name>diff.drawing - 65/20</name>\n", "nokit").unwrap_err();
         assert!(err.to_string().contains("missing"), "{err}");
+
+        for garbled in ["0/2O", "0-20", "0/20 x", "-1/20", "0/", "0/40000"] {
+            let text = properties().replace("<name>diff.drawing - 0/20</name>", &format!("<name>diff.drawing - {garbled}</name>"));
+            let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
+            assert!(err.contains("diff.drawing") && err.contains("garbled") && err.contains(garbled), "{err}");
+        }
+        let text = properties().replace("<name>met1.pin - 68/16</name>", "<name>met1.pin 68/16</name>");
+        let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
+        assert!(err.contains("met1.pin") && err.contains("garbled"), "{err}");
+    }
+
+    #[test]
+    fn boundary_purpose_is_the_outline_layer_only() {
+        let text = properties().replace("<name>diff.drawing - 0/20</name>", "<name>diff.boundary - 65/4</name>");
+        let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
+        assert!(err.contains("diff.drawing is missing"), "{err}");
+    }
+
+    #[test]
+    fn entry_given_twice_fails() {
+        let text = properties() + "<name>met1.pin - 68/17</name>\n";
+        let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
+        assert!(err.contains("met1.pin appears twice"), "{err}");
+        assert!(parse_layer_properties(&(properties() + "<name>met1.pin - 68/16</name>\n"), "nokit").is_ok());
     }
 }

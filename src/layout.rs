@@ -3,9 +3,10 @@
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeSet;
+use std::fs;
 use std::path::Path;
 
-use chrono::NaiveDate;
+use chrono::{DateTime, NaiveDateTime};
 use gds21::{
     GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
     GdsTextElem, GdsUnits,
@@ -142,17 +143,19 @@ impl Layout {
     // ------------------------------------------------------------------------
 
     pub fn to_gds(&self, kit: &Kit) -> Result<GdsLibrary, Error> {
+        let dates = stamps()?;
         let mut library = GdsLibrary::new(self.name.clone());
         library.units = GdsUnits::new(1e-3, 1e-9);
-        library.dates = fixed_dates();
+        library.dates = dates.clone();
         let mut written = BTreeSet::new();
-        self.write_structs(kit, &mut library, &mut written)?;
+        self.write_structs(kit, &dates, &mut library, &mut written)?;
         Ok(library)
     }
 
     fn write_structs(
         &self,
         kit: &Kit,
+        dates: &GdsDateTimes,
         library: &mut GdsLibrary,
         written: &mut BTreeSet<String>,
     ) -> Result<(), Error> {
@@ -160,11 +163,11 @@ impl Layout {
             return Ok(());
         }
         for instance in &self.instances {
-            instance.cell.write_structs(kit, library, written)?;
+            instance.cell.write_structs(kit, dates, library, written)?;
         }
 
         let mut cell = GdsStruct::new(self.name.clone());
-        cell.dates = fixed_dates();
+        cell.dates = dates.clone();
         for shape in &self.shapes {
             let (layer, datatype) = kit.gds(shape.layer, shape.purpose)?;
             let r = shape.rect;
@@ -200,11 +203,18 @@ impl Layout {
         Ok(())
     }
 
+    /// The GDS stream in memory.
+    pub fn gds_bytes(&self, kit: &Kit) -> Result<Vec<u8>, Error> {
+        let mut bytes = Vec::new();
+        self.to_gds(kit)?
+            .write(&mut bytes)
+            .map_err(|err| Error::Io(format!("{}: GDS writer: {err}", self.name)))?;
+        Ok(bytes)
+    }
+
     pub fn write_gds(&self, kit: &Kit, path: &Path) -> Result<(), Error> {
-        let library = self.to_gds(kit)?;
-        library
-            .save(path)
-            .map_err(|err| Error::Io(format!("{}: {err:?}", path.display())))
+        let bytes = self.gds_bytes(kit)?;
+        fs::write(path, bytes).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
     }
 }
 
@@ -213,13 +223,34 @@ fn point(x: i64, y: i64) -> Result<GdsPoint, Error> {
     Ok(GdsPoint::new(fit(x)?, fit(y)?))
 }
 
-/// Fixed stamps, so that two builds of one cell give the same bytes.
-fn fixed_dates() -> GdsDateTimes {
-    let stamp = NaiveDate::from_ymd_opt(2026, 1, 1)
-        .and_then(|d| d.and_hms_opt(0, 0, 0))
-        .unwrap_or_default();
-    GdsDateTimes {
+/// Last second of the year 9999, the latest stamp taken.
+const LAST_STAMP: i64 = 253_402_300_799;
+
+/// Stamps from SOURCE_DATE_EPOCH, or the Unix epoch when unset, so builds repeat byte for byte.
+fn stamps() -> Result<GdsDateTimes, Error> {
+    let seconds = match std::env::var("SOURCE_DATE_EPOCH") {
+        Err(std::env::VarError::NotPresent) => 0,
+        Err(std::env::VarError::NotUnicode(raw)) => return Err(garbled_epoch(&raw.to_string_lossy())),
+        Ok(text) => parse_epoch(&text).ok_or_else(|| garbled_epoch(&text))?,
+    };
+    let stamp: NaiveDateTime = DateTime::from_timestamp(seconds, 0)
+        .ok_or_else(|| garbled_epoch(&seconds.to_string()))?
+        .naive_utc();
+    Ok(GdsDateTimes {
         modified: stamp,
         accessed: stamp,
+    })
+}
+
+fn parse_epoch(text: &str) -> Option<i64> {
+    if text.is_empty() || !text.chars().all(|c| c.is_ascii_digit()) {
+        return None;
     }
+    text.parse().ok().filter(|seconds| *seconds <= LAST_STAMP)
+}
+
+fn garbled_epoch(text: &str) -> Error {
+    Error::Io(format!(
+        "SOURCE_DATE_EPOCH of {text:?} is not a whole number of seconds from 0 to {LAST_STAMP}"
+    ))
 }

@@ -2,6 +2,31 @@
 // lib.rs : ferry-readout, typed SKY130 primitives
 // ----------------------------------------------------------------------------
 
+//! Typed SKY130 layout primitives. Each is a struct of checked sizes that
+//! writes its SPICE, GDS and LEF views from one circuit description.
+//!
+//! A two-finger low-Vt device from the kit under $PDK_ROOT, written to a
+//! temporary folder:
+//!
+//! ```
+//! use ferry_readout::kit::Kit;
+//! use ferry_readout::models::Flavour;
+//! use ferry_readout::primitives::finger::FingerDevice;
+//! use ferry_readout::{write_views, Primitive};
+//!
+//! let kit = Kit::from_env()?;
+//! let cell = FingerDevice::new(&kit, Flavour::LowVt, 1000, 500, 2)?;
+//! let out = std::env::temp_dir().join(format!("ferry_example_{}", std::process::id()));
+//! write_views(&cell, &kit, &out)?;
+//!
+//! for view in ["spice", "gds", "lef"] {
+//!     let path = out.join(view).join(format!("{}.{view}", cell.cell_name()));
+//!     assert!(path.is_file(), "{}", path.display());
+//! }
+//! # std::fs::remove_dir_all(&out).ok();
+//! # Ok::<(), ferry_readout::Error>(())
+//! ```
+
 // Imports run one way, from each group to the ones above it.
 
 // foundation
@@ -31,10 +56,13 @@ use std::fmt;
 pub enum Error {
     OffGrid { parameter: String, value: i64 },
     BelowMinimum { parameter: String, value: i64, minimum: i64, what: String },
+    AboveMaximum { parameter: String, value: i64, maximum: i64, what: String },
     OutsideBins { model: String, width: i64, length: i64, limits: String },
-    Fingers { value: u32, maximum: u32 },
+    Fingers { value: i64, maximum: u32 },
     Unsupported(String),
     UnknownCell(String),
+    NotCanonical { given: String, canonical: String },
+    NumberTooLarge { cell: String, number: String },
     Kit(String),
     Io(String),
 }
@@ -51,6 +79,10 @@ impl fmt::Display for Error {
                 f,
                 "{parameter} of {value} nm is below the minimum of {minimum} nm for {what}"
             ),
+            Error::AboveMaximum { parameter, value, maximum, what } => write!(
+                f,
+                "{parameter} of {value} nm is above the maximum of {maximum} nm for {what}"
+            ),
             Error::OutsideBins { model, width, length, limits } => write!(
                 f,
                 "finger width {width} nm and length {length} nm lie outside the bins of {model} ({limits})"
@@ -62,6 +94,14 @@ impl fmt::Display for Error {
             Error::UnknownCell(name) => write!(
                 f,
                 "unknown cell {name}: a name reads like nfet_lvt_w1000_l500_nf2 or ptap_ring_w1000_h1000_r290"
+            ),
+            Error::NotCanonical { given, canonical } => write!(
+                f,
+                "cell name {given} is not in canonical form, which is {canonical}"
+            ),
+            Error::NumberTooLarge { cell, number } => write!(
+                f,
+                "cell name {cell}: {number} does not fit a 64-bit integer"
             ),
         }
     }

@@ -2,10 +2,12 @@
 // matrix.rs : the signed-off size matrix and cell names
 // ----------------------------------------------------------------------------
 
-use crate::kit::Kit;
+use std::num::IntErrorKind;
+
+use crate::kit::{Bin, Kit};
 use crate::models::Flavour;
-use crate::primitives::finger::FingerDevice;
-use crate::primitives::ring::GuardRing;
+use crate::primitives::finger::{FingerDevice, MAX_FINGERS};
+use crate::primitives::ring::{GuardRing, MAX_INNER, MAX_RING_WIDTH, MIN_INNER, MIN_RING_WIDTH};
 use crate::primitives::Primitive;
 use crate::Error;
 
@@ -36,14 +38,96 @@ pub fn cells(kit: &Kit) -> Result<Vec<Box<dyn Primitive>>, Error> {
     Ok(cells)
 }
 
+// ----------------------------------------------------------------------------
+// Kinds of cell
+// ----------------------------------------------------------------------------
+
+/// A kind of cell: the pattern of its names and the range of each size.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Kind {
+    pub pattern: String,
+    pub description: String,
+    pub ranges: Vec<Range>,
+}
+
+/// Inclusive range of one parameter, the letter standing for it in the pattern.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Range {
+    pub letter: char,
+    pub parameter: &'static str,
+    pub minimum: i64,
+    pub maximum: i64,
+    pub unit: &'static str,
+}
+
+/// Every kind of cell that can be built, with the ranges its constructor
+/// takes; the finger device's come from the kit's bins.
+pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
+    let mut kinds = Vec::new();
+    for flavour in [Flavour::Regular, Flavour::LowVt] {
+        let span = Bin::span(flavour.bins(kit)?)
+            .ok_or_else(|| Error::Kit(format!("kit {}: no bins for {}", kit.name, flavour.model())))?;
+        kinds.push(Kind {
+            pattern: format!("{}_w<W>_l<L>_nf<F>", flavour.prefix()),
+            description: format!("finger device of {}", flavour.model()),
+            ranges: vec![
+                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
+                range('L', "length", span.lmin.max(flavour.min_length()), span.lmax, "nm"),
+                range('F', "fingers", 1, MAX_FINGERS.into(), ""),
+            ],
+        });
+    }
+    kinds.push(Kind {
+        pattern: "ptap_ring_w<W>_h<H>_r<R>".to_string(),
+        description: "p-tap guard ring".to_string(),
+        ranges: vec![
+            range('W', "inner width", MIN_INNER, MAX_INNER, "nm"),
+            range('H', "inner height", MIN_INNER, MAX_INNER, "nm"),
+            range('R', "ring width", MIN_RING_WIDTH, MAX_RING_WIDTH, "nm"),
+        ],
+    });
+    Ok(kinds)
+}
+
+fn range(letter: char, parameter: &'static str, minimum: i64, maximum: i64, unit: &'static str) -> Range {
+    Range {
+        letter,
+        parameter,
+        minimum,
+        maximum,
+        unit,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Names
+// ----------------------------------------------------------------------------
+
 /// A cell from its name, such as nfet_lvt_w1000_l500_nf2 or
-/// ptap_ring_w1000_h1000_r290; its sizes need not be in the matrix.
+/// ptap_ring_w1000_h1000_r290; its sizes need not be in the matrix, but the
+/// name must be the one the cell gives itself.
 pub fn by_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
+    let cell = parse_name(kit, name)?;
+    if cell.cell_name() != name {
+        return Err(Error::NotCanonical {
+            given: name.to_string(),
+            canonical: cell.cell_name(),
+        });
+    }
+    Ok(cell)
+}
+
+fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
     let unknown = || Error::UnknownCell(name.to_string());
     let number = |text: &str, key: &str| -> Result<i64, Error> {
-        text.strip_prefix(key)
-            .and_then(|v| v.parse::<i64>().ok())
-            .ok_or_else(unknown)
+        let digits = text.strip_prefix(key).ok_or_else(unknown)?;
+        digits.parse::<i64>().map_err(|err| match err.kind() {
+            IntErrorKind::PosOverflow | IntErrorKind::NegOverflow => Error::NumberTooLarge {
+                cell: name.to_string(),
+                number: digits.to_string(),
+            },
+            _ => unknown(),
+        })
     };
 
     if let Some(rest) = name.strip_prefix("ptap_ring_") {
@@ -63,12 +147,12 @@ pub fn by_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
         return Err(unknown());
     }
     let flavour = Flavour::from_prefix(parts[3]).ok_or_else(unknown)?;
-    let fingers = u32::try_from(number(parts[0], "nf")?).map_err(|_| unknown())?;
-    Ok(Box::new(FingerDevice::new(
-        kit,
-        flavour,
-        number(parts[2], "w")?,
-        number(parts[1], "l")?,
-        fingers,
-    )?))
+    let width = number(parts[2], "w")?;
+    let length = number(parts[1], "l")?;
+    let fingers = number(parts[0], "nf")?;
+    let fingers = u32::try_from(fingers).map_err(|_| Error::Fingers {
+        value: fingers,
+        maximum: MAX_FINGERS,
+    })?;
+    Ok(Box::new(FingerDevice::new(kit, flavour, width, length, fingers)?))
 }

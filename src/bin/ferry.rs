@@ -6,9 +6,20 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use ferry_readout::kit::Kit;
-use ferry_readout::{matrix, write_views, Error, Primitive};
+use ferry_readout::{geometry, matrix, write_views, Error, Primitive};
 
-const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]\n       ferry list";
+const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
+       ferry list
+       ferry help";
+
+const HELP: &str = "
+build  writes the named cells, or the whole matrix, as DIR/spice, DIR/gds
+       and DIR/lef, with DIR build unless --out names another
+list   prints the kinds of cell with the range of each size, and the matrix
+help   prints this text
+
+The kit is $PDK (sky130A when unset) under $PDK_ROOT. GDS date stamps are
+SOURCE_DATE_EPOCH, or the Unix epoch when it is unset.";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -25,50 +36,86 @@ fn run(args: &[String]) -> Result<(), String> {
     let Some((command, rest)) = args.split_first() else {
         return Err(USAGE.to_string());
     };
-    let kit = Kit::from_env().map_err(|e| e.to_string())?;
     match command.as_str() {
-        "list" => {
-            for cell in matrix::cells(&kit).map_err(|e| e.to_string())? {
-                println!("{}", cell.cell_name());
-            }
+        "help" | "--help" | "-h" => {
+            println!("{USAGE}\n{HELP}");
             Ok(())
         }
-        "build" => build(&kit, rest),
+        "list" if rest.is_empty() => list(&open_kit()?),
+        "list" => Err(format!("list takes no arguments\n{USAGE}")),
+        "build" => build(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }
 }
 
-fn build(kit: &Kit, args: &[String]) -> Result<(), String> {
-    let mut out = PathBuf::from("build");
-    let mut names = Vec::new();
+fn open_kit() -> Result<Kit, String> {
+    Kit::from_env().map_err(|e| e.to_string())
+}
+
+// ----------------------------------------------------------------------------
+// List
+// ----------------------------------------------------------------------------
+
+fn list(kit: &Kit) -> Result<(), String> {
+    println!("kinds of cell, lengths on the {} nm grid", geometry::GRID);
+    for kind in matrix::kinds(kit).map_err(|e| e.to_string())? {
+        println!("  {:<28} {}", kind.pattern, kind.description);
+        for range in &kind.ranges {
+            let span = format!("{} to {} {}", range.minimum, range.maximum, range.unit);
+            println!("      {}  {:<14} {}", range.letter, range.parameter, span.trim_end());
+        }
+    }
+    println!("matrix");
+    for cell in matrix::cells(kit).map_err(|e| e.to_string())? {
+        println!("  {}", cell.cell_name());
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Build
+// ----------------------------------------------------------------------------
+
+fn build(args: &[String]) -> Result<(), String> {
+    let mut out: Option<PathBuf> = None;
+    let mut names: Vec<String> = Vec::new();
     let mut words = args.iter();
     while let Some(word) = words.next() {
         if word == "--out" {
-            out = PathBuf::from(words.next().ok_or("--out needs a folder")?);
+            let folder = words.next().filter(|folder| !folder.is_empty());
+            let folder = folder.ok_or_else(|| format!("--out needs a folder\n{USAGE}"))?;
+            if out.replace(PathBuf::from(folder)).is_some() {
+                return Err(format!("--out is given twice\n{USAGE}"));
+            }
         } else if word.starts_with('-') {
             return Err(format!("unknown option {word}\n{USAGE}"));
-        } else {
+        } else if !names.contains(word) {
             names.push(word.clone());
         }
     }
+    let out = out.unwrap_or_else(|| PathBuf::from("build"));
 
+    let kit = open_kit()?;
     let cells: Vec<Box<dyn Primitive>> = if names.is_empty() {
-        matrix::cells(kit).map_err(|e| e.to_string())?
+        matrix::cells(&kit).map_err(|e| e.to_string())?
     } else {
         names
             .iter()
             .map(|name| {
-                matrix::by_name(kit, name).map_err(|e| match e {
-                    Error::UnknownCell(_) => e.to_string(),
+                matrix::by_name(&kit, name).map_err(|e| match e {
+                    Error::UnknownCell(_) | Error::NotCanonical { .. } | Error::NumberTooLarge { .. } => {
+                        e.to_string()
+                    }
                     _ => format!("cell {name}: {e}"),
                 })
             })
             .collect::<Result<_, _>>()?
     };
     for cell in &cells {
-        write_views(cell.as_ref(), kit, &out)
+        write_views(cell.as_ref(), &kit, &out)
             .map_err(|e: Error| format!("cell {}: {e}", cell.cell_name()))?;
         println!("built {}", cell.cell_name());
     }
+    println!("views in {} (spice, gds, lef)", out.display());
     Ok(())
 }

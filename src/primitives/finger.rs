@@ -6,7 +6,7 @@ use super::ring::{draw_ring, MIN_RING_WIDTH};
 use super::Primitive;
 use crate::circuit::{Circuit, Device, Element, Mos};
 use crate::geometry::{cut_row, Nm, Rect};
-use crate::kit::{Kit, Layer};
+use crate::kit::{Bin, Kit, Layer};
 use crate::layout::Layout;
 use crate::models::Flavour;
 use crate::rules::*;
@@ -60,21 +60,26 @@ impl FingerDevice {
         }
         if fingers == 0 || fingers > MAX_FINGERS {
             return Err(Error::Fingers {
-                value: fingers,
+                value: fingers.into(),
                 maximum: MAX_FINGERS,
             });
         }
+        // The kit's bin edges are at most MAX_BIN_EDGE, so the drawing's
+        // sums of these sizes stay far inside i64 and GDS's 32 bits.
         let bins = flavour.bins(kit)?;
         if !bins.iter().any(|b| b.holds(finger_width.0, length.0)) {
-            let wmax = bins.iter().map(|b| b.wmax).max().unwrap_or(0);
-            let lmax = bins.iter().map(|b| b.lmax).max().unwrap_or(0);
-            let wmin = bins.iter().map(|b| b.wmin).min().unwrap_or(0);
-            let lmin = bins.iter().map(|b| b.lmin).min().unwrap_or(0);
+            let limits = match Bin::span(bins) {
+                Some(span) => format!(
+                    "w {} to {} nm, l {} to {} nm",
+                    span.wmin, span.wmax, span.lmin, span.lmax
+                ),
+                None => "no bins".to_string(),
+            };
             return Err(Error::OutsideBins {
                 model: what,
                 width: finger_width.0,
                 length: length.0,
-                limits: format!("w {wmin} to {wmax} nm, l {lmin} to {lmax} nm"),
+                limits,
             });
         }
         Ok(FingerDevice {

@@ -30,22 +30,28 @@ pub trait Primitive {
     fn layout(&self) -> Layout;
 }
 
-/// Write a cell's SPICE, GDS and LEF under `out` (spice/, gds/, lef/).
+/// Write a cell's SPICE, GDS and LEF under `out` (spice/, gds/, lef/). The
+/// three are made in memory first and written all or none: when a write
+/// fails, every view of the cell under `out` is removed.
 pub fn write_views(cell: &dyn Primitive, kit: &Kit, out: &Path) -> Result<(), Error> {
     let name = cell.cell_name();
-    for folder in ["spice", "gds", "lef"] {
-        fs::create_dir_all(out.join(folder))
-            .map_err(|err| Error::Io(format!("{}: {err}", out.join(folder).display())))?;
-    }
-
-    let spice = out.join("spice").join(format!("{name}.spice"));
-    fs::write(&spice, cell.circuit().to_spice(cell.kind(), &cell.description()))
-        .map_err(|err| Error::Io(format!("{}: {err}", spice.display())))?;
-
+    let circuit = cell.circuit();
     let layout = cell.layout();
-    layout.write_gds(kit, &out.join("gds").join(format!("{name}.gds")))?;
+    let spice = circuit.to_spice(cell.kind(), &cell.description()).into_bytes();
+    let gds = layout.gds_bytes(kit)?;
+    let lef = lef::to_text(&lef::abstract_of(&layout, &circuit.ports)?)?.into_bytes();
 
-    let lef = out.join("lef").join(format!("{name}.lef"));
-    let text = lef::to_text(&lef::abstract_of(&layout, &cell.circuit().ports)?)?;
-    fs::write(&lef, text).map_err(|err| Error::Io(format!("{}: {err}", lef.display())))
+    let views = [("spice", spice), ("gds", gds), ("lef", lef)];
+    let paths = views.each_ref().map(|(folder, _)| out.join(folder).join(format!("{name}.{folder}")));
+    let written = views.iter().zip(&paths).try_for_each(|((_, bytes), path)| {
+        let folder = path.parent().unwrap_or(out);
+        fs::create_dir_all(folder).map_err(|err| Error::Io(format!("{}: {err}", folder.display())))?;
+        fs::write(path, bytes).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
+    });
+    if written.is_err() {
+        for path in paths.iter().filter(|path| path.is_file()) {
+            let _ = fs::remove_file(path);
+        }
+    }
+    written
 }

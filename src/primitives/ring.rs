@@ -16,6 +16,11 @@ pub const MIN_RING_WIDTH: i64 = LICON + 2 * LICON_DIFF_END;
 /// Smallest opening: the implant's hole must keep its own spacing.
 pub const MIN_INNER: i64 = IMPLANT_WIDTH + 2 * IMPLANT_ENCLOSURE;
 
+/// Largest opening and widest ring. They keep the cell about 0.2 mm on a
+/// side, far inside GDS's 32-bit coordinates, with some 16 500 contacts.
+pub const MAX_INNER: i64 = 200_000;
+pub const MAX_RING_WIDTH: i64 = 2_000;
+
 /// A closed p-tap ring around an inner rectangle, port B.
 #[derive(Clone, Debug, PartialEq)]
 pub struct GuardRing {
@@ -29,17 +34,26 @@ impl GuardRing {
         let inner_width = Nm::on_grid(inner_width, "inner width")?;
         let inner_height = Nm::on_grid(inner_height, "inner height")?;
         let ring_width = Nm::on_grid(ring_width, "ring width")?;
-        for (name, value, minimum) in [
-            ("inner width", inner_width, MIN_INNER),
-            ("inner height", inner_height, MIN_INNER),
-            ("ring width", ring_width, MIN_RING_WIDTH),
+        for (name, value, minimum, maximum) in [
+            ("inner width", inner_width, MIN_INNER, MAX_INNER),
+            ("inner height", inner_height, MIN_INNER, MAX_INNER),
+            ("ring width", ring_width, MIN_RING_WIDTH, MAX_RING_WIDTH),
         ] {
+            let what = "the p-tap guard ring".to_string();
             if value.0 < minimum {
                 return Err(Error::BelowMinimum {
                     parameter: name.to_string(),
                     value: value.0,
                     minimum,
-                    what: "the p-tap guard ring".to_string(),
+                    what,
+                });
+            }
+            if value.0 > maximum {
+                return Err(Error::AboveMaximum {
+                    parameter: name.to_string(),
+                    value: value.0,
+                    maximum,
+                    what,
                 });
             }
         }
@@ -97,7 +111,7 @@ impl Primitive for GuardRing {
 
 /// Draw a contacted p-tap ring whose tap starts at the edge of `inner`, and
 /// label it on metal 1 at the middle of its lower side.
-pub fn draw_ring(layout: &mut Layout, inner: Rect, ring_width: i64, net: &str) {
+pub(crate) fn draw_ring(layout: &mut Layout, inner: Rect, ring_width: i64, net: &str) {
     let outer = inner.bloat(ring_width);
     for side in band(outer, 0, ring_width) {
         layout.draw_net(Layer::Tap, side, net);

@@ -5,7 +5,8 @@
 # ferry-readout
 
 ferry-readout is a Rust crate of typed SKY130 layout primitives and the pixel readout column built from them.
-Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart, and the kit's DRC and LVS prove that they agree.
+Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart.
+The sign-off checks the GDS against the kit's rules (KLayout and Magic DRC) and against the SPICE (Magic extraction and netgen LVS). LVS compares the connectivity, the pins and each device's W, L and nf. It does not compare the junction areas and perimeters (ad, as, pd, ps), which a test holds against a hand calculation, and it cannot judge a lone guard ring, which holds no device. checks/ring_continuity.py stands in for the rings' LVS, as signoff/pending records.
 The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky, and is built from these primitives in later steps.
 
 ## 1. Commands
@@ -22,7 +23,32 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 `ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix, as DIR/spice, DIR/gds and DIR/lef. A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
 
-## 2. Tools
+## 2. First run on a new machine
+
+The project is built from its root with `make test`, which needs the tools of section 3 and the kit under $PDK_ROOT.
+Rust is found through RUSTUP_HOME and CARGO_HOME, which .ci/run sets to /root/.rustup and /root/.cargo, as below.
+On a machine without a cargo on PATH, .ci/run installs Debian's cargo package instead. That route has not been run in this project.
+
+```
+export RUSTUP_HOME=/root/.rustup CARGO_HOME=/root/.cargo
+export PATH="$CARGO_HOME/bin:$PATH"
+make test
+```
+
+The expected last line is SIGNOFF OPEN for as long as signoff/pending holds rows, and make test passes with it. SIGNOFF FAIL or SIGNOFF ERROR fails the run.
+A run leaves its output in build/. The sign-off empties build/signoff/readout/ at the start of each run, so its report.json always belongs to the last run.
+
+| Path | Contents |
+|---|---|
+| build/spice, build/gds, build/lef | the three views of every cell of the matrix |
+| build/signoff/readout/report.json | the sign-off's verdict, figures and items |
+| build/signoff.out | the sign-off's printed report |
+| doc/primitives.rst | the datasheet of the primitives, whose figures name their run under runs/ |
+
+Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
+`ferry list` prints the kinds of cell with their ranges, and the matrix.
+
+## 3. Tools
 
 The project needs the tools below. The process kit is sky130A under $PDK_ROOT (default /opt/pdk).
 
@@ -34,7 +60,7 @@ The project needs the tools below. The process kit is sky130A under $PDK_ROOT (d
 | KLayout (Python module klayout.db) | the project's own layout checks under checks/ |
 | Rust (cargo) | the crate and the `ferry` command |
 
-## 3. Layout of the repository
+## 4. Layout of the repository
 
 The folders are listed below.
 
