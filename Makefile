@@ -9,7 +9,6 @@ PYTHON           ?= python3
 CARGO_TARGET_DIR := target
 FERRY            := $(CARGO_TARGET_DIR)/debug/ferry
 CONFIG           := signoff/readout.toml
-RINGS            := ptap_ring_w1000_h1000_r290 ptap_ring_w10000_h4000_r410
 
 export PDK_ROOT PDK CARGO_TARGET_DIR
 
@@ -35,13 +34,45 @@ signoff: cells
 	signoff run $(CONFIG)
 
 check-rings: cells
-	@for cell in $(RINGS); do \
-	    $(PYTHON) checks/ring_continuity.py build/gds/$$cell.gds $$cell || exit 1; \
-	done
+	$(PYTHON) checks/ring_continuity.py --config $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending ----"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+.PHONY: check-datasheet
+
+check-datasheet: cells
+	$(PYTHON) checks/datasheet_figures.py doc/primitives.rst --lef build/lef
+
+# ----------------------------------------------------------------------------
+# Probes
+# ----------------------------------------------------------------------------
+
+KIT_LIB          := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+PROBES           := gmin_fd_hold column_current_mismatch cs_previous_row
+
+.PHONY: probes probe-kit
+
+# The decks include build/probes/kit_SECTION.spice, so the kit's path is
+# written here from PDK_ROOT and PDK on every run.
+probe-kit:
+	@test -f $(KIT_LIB) || { echo "error: no kit library $(KIT_LIB)"; exit 1; }
+	@mkdir -p build/probes
+	@for section in tt tt_mm; do \
+	    echo ".lib $(KIT_LIB) $$section" > build/probes/kit_$$section.spice; \
+	done
+
+probes: probe-kit
+	@cd tb/probes && for deck in $(PROBES); do \
+	    start=$$(date +%s); \
+	    OMP_NUM_THREADS=1 ngspice -b $$deck.sp -o ../../build/probes/$$deck.log || exit 1; \
+	    echo "$$deck: $$(( $$(date +%s) - start )) s, log build/probes/$$deck.log"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -53,7 +84,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings
+test: test-crate test-checks check-rings check-datasheet
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'

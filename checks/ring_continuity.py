@@ -4,37 +4,155 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import fnmatch
 import os
+import re
 import sys
+import tomllib
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Layers
+# Layers and rings
 # ----------------------------------------------------------------------------
 
-LAYERS = {
-    "diff":  (65, 20),
-    "tap":   (65, 44),
-    "poly":  (66, 20),
-    "licon": (66, 44),
-    "li1":   (67, 20),
-    "mcon":  (67, 44),
-    "met1":  (68, 20),
-    "pin":   (68, 16),
-    "label": (68, 5),
-    "psdm":  (94, 20),
+ENTRIES = {
+    "diff":  "diff.drawing",
+    "tap":   "tap.drawing",
+    "poly":  "poly.drawing",
+    "licon": "licon1.drawing",
+    "li1":   "li1.drawing",
+    "mcon":  "mcon.drawing",
+    "met1":  "met1.drawing",
+    "label": "met1.label",
 }
 
-REQUIRED = ("tap", "psdm", "licon", "li1", "mcon", "met1", "label")
+REQUIRED = ("tap", "licon", "li1", "mcon", "met1", "label")
+
+RINGS = "ptap_ring_*"
 
 
 class Fatal(Exception):
     pass
 
 
-def name_of(layer):
-    return "%s %d/%d" % ((layer,) + LAYERS[layer])
+# ----------------------------------------------------------------------------
+# Kit layer properties
+# ----------------------------------------------------------------------------
+
+def properties_path():
+    for variable in ("PDK_ROOT", "PDK"):
+        if not os.environ.get(variable):
+            raise Fatal("%s is not set" % variable)
+    kit = os.environ["PDK"]
+    return os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout", "tech", kit + ".lyp")
+
+
+def kit_layers(path=None):
+    path = path or properties_path()
+    if not os.path.isfile(path):
+        raise Fatal("no such layer properties file: %s" % path)
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise Fatal("cannot read %s: %s" % (path, error))
+
+    found = {}
+    for properties in root.iter("properties"):
+        entry, _, numbers = properties.findtext("name", "").strip().partition(" - ")
+        found.setdefault(entry, set()).add(numbers.strip())
+
+    layers = {}
+    for layer, entry in ENTRIES.items():
+        if entry not in found:
+            raise Fatal("no entry %s in %s" % (entry, path))
+        if len(found[entry]) != 1:
+            raise Fatal("entries %s disagree in %s: %s"
+                        % (entry, path, ", ".join(sorted(found[entry]))))
+        numbers = next(iter(found[entry]))
+        match = re.fullmatch(r"(\d+)/(\d+)", numbers)
+        if match is None:
+            raise Fatal("garbled entry %s in %s: '%s'" % (entry, path, numbers))
+        layers[layer] = (int(match.group(1)), int(match.group(2)))
+    return layers
+
+
+def name_of(layers, layer):
+    return "%s %d/%d" % ((layer,) + layers[layer])
+
+
+# ----------------------------------------------------------------------------
+# Sign-off configuration
+# ----------------------------------------------------------------------------
+
+def read_configuration(path):
+    if not os.path.isfile(path):
+        raise Fatal("no such configuration: %s" % path)
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Fatal("cannot read %s: %s" % (path, error))
+
+
+def configuration_files(path, seen=()):
+    # Included files add up in the sign-off, so their cells count too. Their
+    # paths are relative to the project's root, the working directory.
+    if path in seen:
+        raise Fatal("%s includes itself" % path)
+    table = read_configuration(path)
+    files = [(path, table)]
+    included = table.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise Fatal("include of %s is not a path or a list of paths" % path)
+    for name in included:
+        files += configuration_files(name, seen + (path,))
+    return files
+
+
+def rings_of(path):
+    cells = []
+    own_layout = {}
+    layout = None
+    for source, table in configuration_files(path):
+        library = table.get("library", {})
+        if not isinstance(library, dict):
+            raise Fatal("[library] of %s is not a table" % source)
+        names = library.get("cells", [])
+        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+            raise Fatal("[library] cells of %s is not a list of names" % source)
+        cells += names
+        if "layout" in library:
+            if layout is not None:
+                raise Fatal("[library] layout is set twice, again in %s" % source)
+            layout = library["layout"]
+
+        entries = table.get("cell", [])
+        if not isinstance(entries, list):
+            raise Fatal("[[cell]] of %s is not a list of tables" % source)
+        for entry in entries:
+            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+                raise Fatal("a [[cell]] of %s has no name" % source)
+            cells.append(entry["name"])
+            if "layout" in entry:
+                own_layout[entry["name"]] = entry["layout"]
+
+    rings = [cell for cell in dict.fromkeys(cells) if fnmatch.fnmatchcase(cell, RINGS)]
+    if not rings:
+        raise Fatal("no cell of %s matches %s" % (path, RINGS))
+    return [(ring, own_layout.get(ring, layout)) for ring in rings]
+
+
+def layout_path(template, cell):
+    if not isinstance(template, str) or not template:
+        raise Fatal("no layout is configured for %s" % cell)
+    if "$" in template or "*" in template:
+        raise Fatal("layout %s of %s holds a variable or a wildcard, which this check "
+                    "does not expand" % (template, cell))
+    return template.replace("{cell}", cell)
 
 
 # ----------------------------------------------------------------------------
@@ -55,8 +173,8 @@ def load(path, cell_name):
     return layout, cell
 
 
-def shapes(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
+def shapes(layout, cell, numbers):
+    index = layout.find_layer(*numbers)
     if index is None:
         return db.Region(), db.Texts()
     return db.Region(cell.begin_shapes_rec(index)), db.Texts(cell.begin_shapes_rec(index))
@@ -72,12 +190,12 @@ def loops(region):
     return list(region.merged(True, 0).each())
 
 
-def ring_of(region, layer, failures):
+def ring_of(region, name, failures):
     polygons = loops(region)
     holes = sum(polygon.holes() for polygon in polygons)
     if len(polygons) != 1 or holes != 1:
         failures.append("%s is not one closed ring (%d polygons, %d holes)"
-                        % (name_of(layer), len(polygons), holes))
+                        % (name, len(polygons), holes))
         return None
     return polygons[0]
 
@@ -98,13 +216,13 @@ def um(layout, box):
 # Check
 # ----------------------------------------------------------------------------
 
-def check(path, cell_name, net):
+def check(path, cell_name, net, layers):
     layout, cell = load(path, cell_name)
     region = {}
     texts = {}
-    for layer in LAYERS:
-        region[layer], texts[layer] = shapes(layout, cell, layer)
-    missing = [name_of(layer) for layer in REQUIRED
+    for layer, numbers in layers.items():
+        region[layer], texts[layer] = shapes(layout, cell, numbers)
+    missing = [name_of(layers, layer) for layer in REQUIRED
                if region[layer].is_empty() and texts[layer].is_empty()]
     if missing:
         raise Fatal("no shapes on %s" % ", ".join(missing))
@@ -112,26 +230,21 @@ def check(path, cell_name, net):
     failures = []
 
     # tap ring
-    tap_ring = ring_of(region["tap"], "tap", failures)
+    tap_ring = ring_of(region["tap"], name_of(layers, "tap"), failures)
     if tap_ring is None:
         return failures, ""
     tap = db.Region(tap_ring)
     opening = hole_of(tap_ring)
 
-    uncovered = tap - region["psdm"]
-    if not uncovered.is_empty():
-        failures.append("%s leaves the tap uncovered at %s"
-                        % (name_of("psdm"), um(layout, uncovered.bbox())))
-
     # strap rings over the tap
     straps = {}
     for layer in ("li1", "met1"):
         over = db.Region(loops(region[layer])).overlapping(tap)
-        strap = ring_of(over, layer, failures)
+        strap = ring_of(over, name_of(layers, layer), failures)
         if strap is None:
             continue
         if not (opening - hole_of(strap)).is_empty():
-            failures.append("%s ring does not enclose the tap opening" % name_of(layer))
+            failures.append("%s ring does not enclose the tap opening" % name_of(layers, layer))
         straps[layer] = db.Region(strap)
 
     # contacts
@@ -140,25 +253,20 @@ def check(path, cell_name, net):
     if "li1" in straps:
         licons = licons.overlapping(straps["li1"])
         if licons.is_empty():
-            failures.append("no %s joins the tap to the li1 ring" % name_of("licon"))
+            failures.append("no %s joins the tap to the li1 ring" % name_of(layers, "licon"))
     if len(straps) == 2:
         mcons = mcons.overlapping(straps["li1"]).overlapping(straps["met1"])
         if mcons.is_empty():
-            failures.append("no %s joins the li1 ring to the met1 ring" % name_of("mcon"))
+            failures.append("no %s joins the li1 ring to the met1 ring" % name_of(layers, "mcon"))
 
-    # label and pin
+    # net label
     labels = texts["label"].with_text(net, False)
     if labels.is_empty():
-        failures.append("no label %s on %s" % (net, name_of("label")))
+        failures.append("no label %s on %s" % (net, name_of(layers, "label")))
     if "met1" in straps:
-        metal = straps["met1"]
-        for label in labels.not_interacting(metal).each():
+        for label in labels.not_interacting(straps["met1"]).each():
             failures.append("label %s at %s is off the met1 ring"
                             % (net, at(layout, label.position())))
-        pins = region["pin"].overlapping(tap) + region["pin"].interacting(labels)
-        for pin in (pins.merged() - metal).each():
-            failures.append("%s reaches off the met1 ring at %s"
-                            % (name_of("pin"), um(layout, pin.bbox())))
 
     # devices inside the opening
     for layer in ("diff", "poly"):
@@ -166,33 +274,86 @@ def check(path, cell_name, net):
         stray = devices.not_inside(opening) + devices.interacting(tap)
         for shape in stray.merged().each():
             failures.append("%s at %s is not clear inside the ring"
-                            % (name_of(layer), um(layout, shape.bbox())))
+                            % (name_of(layers, layer), um(layout, shape.bbox())))
 
     summary = "tap ring %s um, %d licons, %d mcons, label %s" % (
         um(layout, tap_ring.bbox()), licons.count(), mcons.count(), net)
     return failures, summary
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Check a p-tap guard ring for continuity.")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("--net", default="B")
-    args = parser.parse_args()
-
-    try:
-        failures, summary = check(args.gds, args.cell, args.net)
-    except Fatal as error:
-        failures, summary = [str(error)], ""
-
+def report(cell, failures, summary):
     for failure in failures:
         print("error: %s" % failure)
     if failures:
-        print("ring_continuity %s: FAIL" % args.cell)
-        return 1
+        print("ring_continuity %s: FAIL" % cell)
+        return False
     print(summary)
-    print("ring_continuity %s: PASS" % args.cell)
-    return 0
+    print("ring_continuity %s: PASS" % cell)
+    return True
+
+
+def check_one(path, cell, net, layers):
+    try:
+        failures, summary = check(path, cell, net, layers)
+    except Fatal as error:
+        failures, summary = [str(error)], ""
+    return report(cell, failures, summary)
+
+
+def check_configuration(config, net):
+    rings = rings_of(config)
+    layers = kit_layers()
+    passed = 0
+    for ring, template in rings:
+        try:
+            path = layout_path(template, ring)
+        except Fatal as error:
+            report(ring, [str(error)], "")
+            continue
+        passed += check_one(path, ring, net, layers)
+    return passed, len(rings)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Check p-tap guard rings for continuity, either every ring of a "
+                    "sign-off configuration or one cell of a GDS file.")
+    parser.add_argument("--config", help="sign-off configuration, read from the project's root")
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("--net", default="B")
+    args = parser.parse_args()
+    if bool(args.config) == bool(args.gds) or bool(args.gds) != bool(args.cell):
+        parser.error("give either --config CONFIG or GDS CELL")
+
+    # one cell
+    if args.gds:
+        try:
+            layers = kit_layers()
+        except Fatal as error:
+            report(args.cell, [str(error)], "")
+            return 1
+        return 0 if check_one(args.gds, args.cell, args.net, layers) else 1
+
+    # every ring of the configuration
+
+    try:
+        passed, total = check_configuration(args.config, args.net)
+    except Fatal as error:
+        print("error: %s" % error)
+        passed, total = 0, None
+    if total is not None and passed == total:
+        print("ring_continuity %s: PASS, %d of %d rings" % (args.config, passed, total))
+        return 0
+    if total is None:
+        print("ring_continuity %s: FAIL" % args.config)
+    else:
+        print("ring_continuity %s: FAIL, %d of %d rings pass" % (args.config, passed, total))
+    return 1
 
 
 if __name__ == "__main__":

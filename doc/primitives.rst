@@ -83,11 +83,36 @@ Every length lies on the 5 nm manufacturing grid.
 The width and length ranges are the union of the model's bins, read from the
 kit's continuous transistor models at run time, and the lower ends equal the
 kit's drawn minimums.
-The guard ring takes an inner width and height of at least 630 nm, so the
-hole of its psdm keeps the implant spacing, and a ring width of at least
-290 nm, one contact with its tap overlap.
+A binned model card is refused, and the kit with it, when one of lmin, lmax,
+wmin and wmax is missing or unreadable or lies outside 10 nm to 2 mm, or when
+lmin exceeds lmax or wmin exceeds wmax.
+The 2 mm bound also keeps the largest finger device inside the 32-bit
+coordinates of GDS.
+
+The guard ring takes the sizes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22
+
+   * - Parameter
+     - Range
+   * - inner width (nm)
+     - 630 to 200 000
+   * - inner height (nm)
+     - 630 to 200 000
+   * - ring width (nm)
+     - 290 to 2 000
+
+The lower ends keep the hole of the ring's psdm at the implant spacing and
+give the ring one contact with its tap overlap.
+The upper ends keep the largest ring about 0.2 mm on a side, far inside the
+32-bit coordinates of GDS, with a modest number of contacts.
+``ferry list`` prints these ranges, the finger device's from the kit in use.
 
 A cell name encodes every parameter, as in the examples below.
+A name is taken only in the form that its cell writes, so nfet_w01000_l500_nf2
+and nfet_w+1000_l500_nf2 are refused in favour of nfet_w1000_l500_nf2.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +148,10 @@ calculation.
 ===========================
 
 The cells below are listed in the sign-off configuration.
-The outline is the LEF size, and the area and the wiring capacitance are the
-sign-off's figures, all from ``make test`` on commit 9d07886, 2026-12-24.
+The outline is the SIZE of the cell's LEF as ``make cells`` writes it.
+The area, the wiring capacitance and the sign-off column are from the run
+recorded in runs/2026-12-24-ff8b686 (``make test`` on commit ff8b686,
+2026-12-24), and ``make check-datasheet`` holds the table to that run.
 
 .. list-table::
    :header-rows: 1
@@ -187,11 +214,42 @@ The ring-continuity check stands in for it (section 5).
 5. Ring continuity
 ==================
 
-checks/ring_continuity.py reads a cell's GDS with KLayout and passes only if
-the merged tap is one closed loop under psdm, the li1 and metal 1 bands are
-each one closed loop over it, licons and mcons join tap, li1 and metal 1,
-the label of the ring's net lies on the metal 1 ring, and every diff and poly
-shape lies inside the ring's opening.
-A missing or unreadable file, a missing cell or an empty required layer fails.
-``make check-rings`` runs it on both rings, and its tests cut the tap or the
-metal, move the label, place poly outside the ring and damage the file.
+checks/ring_continuity.py stands in for the lvs of a lone guard ring and
+judges only what lvs would, the ring's single net and the devices it guards.
+It reads a cell's GDS with KLayout and passes only if each item below holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Passes when
+   * - tap
+     - the merged tap is one closed loop
+   * - li1, metal 1
+     - each is one closed loop over the tap that encloses its opening
+   * - licon
+     - at least one joins the tap to the li1 loop
+   * - mcon
+     - at least one joins the li1 loop to the metal 1 loop
+   * - label
+     - the net (B) is labelled on metal 1's label layer, and each of its
+       labels lies on the metal 1 loop
+   * - diff, poly
+     - each shape lies inside the opening, clear of the tap
+
+A loop closed only where two shapes touch at a corner point is open, while an
+overlap of one grid step (5 nm) closes it, because widths are left to drc.
+Implants and pins are not judged here, since the sign-off's drc and lef judge
+them on the same cells.
+The GDS layer numbers are read from the kit's KLayout layer properties, and a
+missing or garbled entry for a layer of the table fails.
+A missing or unreadable GDS file, a missing cell or an empty layer other than
+diff and poly fails as well.
+
+``make check-rings`` runs the check on the cells of the sign-off
+configuration whose names match ptap_ring_*, the pattern of the pending row.
+The cells are those of the library's list, of the ``[[cell]]`` entries and of
+included files, each read at its configured layout path.
+The target fails when the configuration cannot be read, when no cell matches
+or when a listed ring cannot be checked, such as one whose GDS was not built.

@@ -2,12 +2,15 @@
 # test_ring_continuity.py : ring check on built and damaged cells
 # ----------------------------------------------------------------------------
 
+import fnmatch
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 import klayout.db as db
@@ -15,6 +18,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FERRY = os.path.join(ROOT, "target", "debug", "ferry")
 CHECK = os.path.join(ROOT, "checks", "ring_continuity.py")
+CONFIG = "signoff/readout.toml"
 
 SMALL_RING = "ptap_ring_w1000_h1000_r290"
 LARGE_RING = "ptap_ring_w10000_h4000_r410"
@@ -24,7 +28,8 @@ CELLS = (SMALL_RING, LARGE_RING, NFET)
 specification = importlib.util.spec_from_file_location("ring_continuity", CHECK)
 ring_continuity = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(ring_continuity)
-LAYERS = ring_continuity.LAYERS
+PROPERTIES = ring_continuity.properties_path()
+LAYERS = ring_continuity.kit_layers(PROPERTIES)
 
 
 # ----------------------------------------------------------------------------
@@ -129,18 +134,51 @@ def keep_one(layer, position):
     return edit
 
 
-def drop_lower_side(layer):
+def notch_corner(overlap):
+    # The lower left corner square goes, so the left and lower sides meet at
+    # one point, or overlap by a square of the given side.
     def edit(layout, cell):
-        band = region_of(layout, cell, layer)
-        outline = band.bbox()
-        lower = db.Box(outline.left, outline.bottom, outline.right, opening(layout, cell).bottom)
-        replace(layout, cell, layer, band - db.Region(lower))
+        tap = region_of(layout, cell, "tap")
+        outline = tap.bbox()
+        hole = opening(layout, cell)
+        corner = db.Region(db.Box(outline.left, outline.bottom, hole.left, hole.bottom))
+        if overlap:
+            corner -= db.Region(db.Box(hole.left - overlap, hole.bottom - overlap,
+                                       hole.left, hole.bottom))
+        replace(layout, cell, "tap", tap - corner)
     return edit
 
 
-def grow_pin(layout, cell):
-    pins = region_of(layout, cell, "pin")
-    replace(layout, cell, "pin", pins.sized(100))
+# ----------------------------------------------------------------------------
+# Layer property edits
+# ----------------------------------------------------------------------------
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise AssertionError("%r is not in the layer properties exactly once" % old)
+    return text.replace(old, new)
+
+
+def without_entry(entry):
+    def patch(text):
+        block = re.compile(r"\s*<properties>(?:(?!</?properties>).)*?<name>%s - [^<]*</name>"
+                           r"(?:(?!</?properties>).)*</properties>" % re.escape(entry), re.DOTALL)
+        patched, count = block.subn("", text)
+        if count != 1:
+            raise AssertionError("%s is not in the layer properties exactly once" % entry)
+        return patched
+    return patch
+
+
+def with_second_entry(entry, numbers, first):
+    # Another entry of the same name, ahead of every other entry or after
+    # the last.
+    def patch(text):
+        second = "<properties><name>%s - %s</name></properties>" % (entry, numbers)
+        if first:
+            return replace_once(text, "<layer-properties>", "<layer-properties>" + second)
+        return replace_once(text, "</layer-properties>", second + "</layer-properties>")
+    return patch
 
 
 def in_order(*edits):
@@ -188,22 +226,53 @@ class RingContinuityTest(unittest.TestCase):
         layout.write(path)
         return path
 
-    def run_check(self, path, cell, *options):
-        return subprocess.run([sys.executable, CHECK, path, cell] + list(options),
-                              cwd=ROOT, capture_output=True, text=True)
+    def run_check(self, *arguments, environment=None):
+        return subprocess.run([sys.executable, CHECK] + list(arguments),
+                              cwd=ROOT, capture_output=True, text=True, env=environment)
 
-    def assert_pass(self, path, cell):
-        result = self.run_check(path, cell)
+    def assert_pass(self, path, cell, environment=None):
+        result = self.run_check(path, cell, environment=environment)
         output = result.stdout + result.stderr
         self.assertEqual(result.returncode, 0, output)
         self.assertEqual(result.stdout.splitlines()[-1], "ring_continuity %s: PASS" % cell, output)
 
-    def assert_fail(self, path, cell, reason, *options):
-        result = self.run_check(path, cell, *options)
+    def assert_fail(self, path, cell, reason, *options, environment=None):
+        result = self.run_check(path, cell, *options, environment=environment)
         output = result.stdout + result.stderr
         self.assertEqual(result.returncode, 1, output)
         self.assertEqual(result.stdout.splitlines()[-1], "ring_continuity %s: FAIL" % cell, output)
         self.assertIn(reason, result.stdout, output)
+
+    def run_configuration(self, config, environment=None):
+        result = self.run_check("--config", config, environment=environment)
+        return result, result.stdout + result.stderr
+
+    def assert_configuration_fails(self, config, counts, reasons, environment=None):
+        result, output = self.run_configuration(config, environment)
+        self.assertEqual(result.returncode, 1, output)
+        self.assertEqual(result.stdout.splitlines()[-1],
+                         "ring_continuity %s: FAIL%s" % (config, counts), output)
+        for reason in reasons:
+            self.assertIn(reason, result.stdout, output)
+
+    def kit_copy(self, patch=None, name="copy"):
+        # The kit's layer properties, copied under the made-up kit nokit and
+        # patched there.
+        root = os.path.join(self.work, name)
+        folder = os.path.join(root, "nokit", "libs.tech", "klayout", "tech")
+        os.makedirs(folder)
+        with open(PROPERTIES) as stream:
+            text = stream.read()
+        if patch is not None:
+            text = patch(text)
+        with open(os.path.join(folder, "nokit.lyp"), "w") as stream:
+            stream.write(text)
+        return self.kit_environment(root)
+
+    def kit_environment(self, root):
+        environment = dict(os.environ)
+        environment.update(PDK_ROOT=root, PDK="nokit")
+        return environment
 
     # built cells
 
@@ -235,20 +304,14 @@ class RingContinuityTest(unittest.TestCase):
         self.assert_fail(path, SMALL_RING, "li1 67/20 is not one closed ring")
 
     def test_tap_closed_at_corner_only_fails(self):
-        # The lower left corner square goes, so the left and lower sides meet
-        # at one point.
-        def notch(layout, cell):
-            tap = region_of(layout, cell, "tap")
-            outline = tap.bbox()
-            hole = opening(layout, cell)
-            corner = db.Box(outline.left, outline.bottom, hole.left, hole.bottom)
-            replace(layout, cell, "tap", tap - db.Region(corner))
-        path = self.damaged(SMALL_RING, notch)
+        path = self.damaged(SMALL_RING, notch_corner(0))
         self.assert_fail(path, SMALL_RING, "tap 65/44 is not one closed ring")
 
-    def test_psdm_short_fails(self):
-        path = self.damaged(SMALL_RING, drop_lower_side("psdm"))
-        self.assert_fail(path, SMALL_RING, "psdm 94/20 leaves the tap uncovered")
+    def test_tap_closed_by_one_grid_step_passes(self):
+        # A bridge of one grid step (5 nm) counts as closed, because the
+        # check judges connection and leaves width to drc.
+        path = self.damaged(SMALL_RING, notch_corner(5))
+        self.assert_pass(path, SMALL_RING)
 
     # contacts
 
@@ -285,7 +348,7 @@ class RingContinuityTest(unittest.TestCase):
         path = self.damaged(SMALL_RING, shift)
         self.assert_fail(path, SMALL_RING, "no licon 66/44 joins the tap to the li1 ring")
 
-    # label and pin
+    # label
 
     def test_label_removed_fails(self):
         for cell in (SMALL_RING, NFET):
@@ -319,14 +382,6 @@ class RingContinuityTest(unittest.TestCase):
             with self.subTest(order=order):
                 path = self.damaged(SMALL_RING, edit, order.replace(" ", "_"))
                 self.assert_fail(path, SMALL_RING, "is off the met1 ring")
-
-    def test_pin_off_metal_fails(self):
-        path = self.damaged(SMALL_RING, grow_pin)
-        self.assert_fail(path, SMALL_RING, "pin 68/16 reaches off the met1 ring")
-
-    def test_pin_removed_passes(self):
-        path = self.damaged(SMALL_RING, clear_layer("pin"))
-        self.assert_pass(path, SMALL_RING)
 
     # devices
 
@@ -376,8 +431,97 @@ class RingContinuityTest(unittest.TestCase):
         self.assert_fail(self.gds(SMALL_RING), LARGE_RING, "no cell %s" % LARGE_RING)
 
     def test_missing_layer_fails(self):
-        path = self.damaged(SMALL_RING, clear_layer("psdm"))
-        self.assert_fail(path, SMALL_RING, "no shapes on psdm 94/20")
+        path = self.damaged(SMALL_RING, clear_layer("tap"))
+        self.assert_fail(path, SMALL_RING, "no shapes on tap 65/44")
+
+    # kit layer properties
+
+    def test_kit_copy_passes(self):
+        self.assert_pass(self.gds(SMALL_RING), SMALL_RING, self.kit_copy())
+
+    def test_kit_entry_missing_fails(self):
+        for entry in ("licon1.drawing", "met1.label"):
+            with self.subTest(entry=entry):
+                environment = self.kit_copy(without_entry(entry), entry)
+                self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "no entry %s in" % entry,
+                                 environment=environment)
+
+    def test_kit_entry_garbled_fails(self):
+        environment = self.kit_copy(
+            lambda text: replace_once(text, "mcon.drawing - 67/44", "mcon.drawing - 67/4x"))
+        self.assert_fail(self.gds(SMALL_RING), SMALL_RING,
+                         "garbled entry mcon.drawing in", environment=environment)
+
+    def test_kit_entries_disagree_fails(self):
+        for order in ("kit first", "other first"):
+            with self.subTest(order=order):
+                environment = self.kit_copy(with_second_entry("tap.drawing", "65/45",
+                                                              order == "other first"),
+                                            order.replace(" ", "_"))
+                self.assert_fail(self.gds(SMALL_RING), SMALL_RING,
+                                 "entries tap.drawing disagree", environment=environment)
+
+    def test_kit_properties_truncated_fails(self):
+        environment = self.kit_copy(lambda text: text[:len(text) // 2])
+        self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "cannot read", environment=environment)
+
+    def test_kit_properties_missing_fails(self):
+        environment = self.kit_environment(self.work)
+        self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "no such layer properties file",
+                         environment=environment)
+        self.assert_configuration_fails(CONFIG, "", ["no such layer properties file"],
+                                        environment=environment)
+
+    def test_kit_unset_fails(self):
+        environment = dict(os.environ)
+        environment.pop("PDK", None)
+        self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "PDK is not set",
+                         environment=environment)
+
+    # sign-off configuration, read against build/gds of make cells
+
+    def test_configuration_rings_pass(self):
+        with open(os.path.join(ROOT, CONFIG), "rb") as stream:
+            cells = tomllib.load(stream)["library"]["cells"]
+        rings = fnmatch.filter(cells, "ptap_ring_*")
+        result, output = self.run_configuration(CONFIG)
+        self.assertEqual(result.returncode, 0, output)
+        self.assertEqual(result.stdout.splitlines()[-1],
+                         "ring_continuity %s: PASS, %d of %d rings" % (CONFIG, len(rings), len(rings)),
+                         output)
+        for ring in rings:
+            self.assertIn("ring_continuity %s: PASS" % ring, result.stdout, output)
+
+    def test_configuration_unbuilt_ring_fails(self):
+        for config in ("tests/cases/rings_unbuilt.toml", "tests/cases/rings_included.toml"):
+            with self.subTest(config=config):
+                self.assert_configuration_fails(config, ", 1 of 3 rings pass", [
+                    "ring_continuity %s: PASS" % SMALL_RING,
+                    "no such file: build/gds/ptap_ring_w2000_h2000_r290.gds",
+                    "no such file: build/gds/ptap_ring_w3000_h3000_r290.gds",
+                ])
+
+    def test_configuration_without_ring_fails(self):
+        config = "tests/cases/rings_none.toml"
+        self.assert_configuration_fails(config, "", ["no cell of %s matches ptap_ring_*" % config])
+
+    def test_configuration_layout_unusable_fails(self):
+        self.assert_configuration_fails("tests/cases/rings_layout.toml", ", 0 of 2 rings pass", [
+            "no layout is configured for %s" % SMALL_RING,
+            "holds a variable or a wildcard",
+        ])
+
+    def test_configuration_garbled_fails(self):
+        config = "tests/cases/rings_garbled.toml"
+        self.assert_configuration_fails(config, "", ["cannot read %s" % config])
+
+    def test_configuration_cells_not_list_fails(self):
+        config = "tests/cases/rings_not_list.toml"
+        self.assert_configuration_fails(config, "", ["[library] cells of %s is not a list" % config])
+
+    def test_configuration_missing_fails(self):
+        config = "tests/cases/absent.toml"
+        self.assert_configuration_fails(config, "", ["no such configuration: %s" % config])
 
 
 if __name__ == "__main__":

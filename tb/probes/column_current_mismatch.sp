@@ -3,7 +3,8 @@ column supply current under device mismatch
 * column_current_mismatch.sp : SF, M6, M7 current over mismatch
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+* kit section, written by make probe-kit from PDK_ROOT and PDK
+.include ../../build/probes/kit_tt_mm.spice
 
 .param vdd=1.8 vreset=1.70 ibias=0.5u
 .temp 27

@@ -3,7 +3,8 @@ signal window settling with the previous row on CS
 * cs_previous_row.sp : column slew with CS history
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit section, written by make probe-kit from PDK_ROOT and PDK
+.include ../../build/probes/kit_tt.spice
 
 .param vdd=1.8 vreset=1.70 vsignal=0.95 ibias=0.5u cload=4p csample=1p
 .param tstep=100n ttransfer=300n

@@ -3,7 +3,8 @@ gmin hold of the floating diffusion
 * gmin_fd_hold.sp : FD level under ngspice gmin
 * ----------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* kit section, written by make probe-kit from PDK_ROOT and PDK
+.include ../../build/probes/kit_tt.spice
 
 .param vdd=1.8 vreset=1.70 rhold=1e12 isf=6u
 .temp 27
