@@ -9,14 +9,14 @@ Readout design review
 
 The readout is one column of four pixels with a low-Vt source follower (SF),
 the M6/M7 diode-connected column load, its bias mirror and a CDS column, held
-to the locked limits of the sign-off at 15 corners (the architecture,
-section 2).
+to the specification's limits at 15 corners (the architecture, section 2).
 The plan was examined twice before any readout part was built.
-In the first review three people each searched the whole design for one kind
-of failure (ordinary operation, limits and mode changes, budgets), by reading
-and calculation.
-They found ten faults, each with a failing case, and all ten changed the plan
-without easing any requirement.
+The first review was three independent reviews of the plan, each searching
+the whole design for one kind of failure by reading and hand calculation:
+ordinary operation, limits with errors and mode changes, and the budgets.
+Together they found ten faults, each with a failing case, and all ten changed
+the plan without easing any limit of the specification (Design review of the
+readout plan, introduction and sections 1 to 10).
 The second review raised three more cases, which were then tested with short
 ngspice probes (Second review probes).
 
@@ -32,6 +32,11 @@ Each row names the cover that will be added with its part.
 
 The ten findings of the first review are listed below with the fix that the
 architecture took and the cover planned for each.
+Each row restates the section of the same number in Design review of the
+readout plan.
+The figures of the failing cases are the review's hand estimates, and none of
+them has been run in the project. The cover column names the run that will
+measure each.
 
 .. list-table::
    :header-rows: 1
@@ -45,21 +50,22 @@ architecture took and the cover planned for each.
    * - 1
      - The ac bench measured the reset switch. With RST at Vgs = Vds = 0 and
        1.8 V of source-bulk bias, the native device sits in weak inversion
-       (effective threshold +0.14 V at tt_27, +0.26 V at ss_m40). Its few nS
-       on 2.5 fF put an FD pole near 0.4 MHz at -40 °C. The bandwidth row
-       then fails at every cold corner whatever the column does, and the M7
-       fault cannot be told apart from the design.
+       (estimated effective threshold +0.14 V at tt_27, +0.26 V at ss_m40).
+       Its few nS on 2.5 fF put an FD pole near an estimated 0.4 MHz at
+       -40 °C. The bandwidth row then fails at every cold corner whatever
+       the column does, and the M7 fault cannot be told apart from the
+       design.
      - high
      - RST is off in the ac bench. The FD is driven through a large coupling
        capacitor, its DC is held by a noiseless resistor of 1 TΩ or more, and
        the bandwidth is read from v(col)/v(fd) (the architecture, section 2).
      - The ac bench at ss_m40 and tt_m40. Not built yet.
    * - 2
-     - A bright frame cannot settle in an 800 ns signal window. With the SF
-       off, only M6 (1.5 µA) and the fading M7 pull 4 pF from 0.85 V to
-       0.30 V, which takes about 1.0 µs at tt_27, 1.3 µs at ss_m40 and 1.8 µs
-       on M6 alone. The sample lands near 0.37 V and swing_v near 0.4 to
-       0.48 V.
+     - A bright frame cannot settle in the plan's 800 ns signal window.
+       With the SF off, only M6 (1.5 µA) and the fading M7 pull 4 pF from
+       0.85 V to 0.30 V, which is estimated to take about 1.0 µs at tt_27,
+       1.3 µs at ss_m40 and 1.8 µs on M6 alone. The sample is estimated to
+       land near 0.37 V and swing_v near 0.4 to 0.48 V.
      - high
      - The sizing study sets the SHS window from the worst-corner slew plus
        seven time constants, and picks a wider window, more M6 current or a
@@ -68,10 +74,11 @@ architecture took and the cover planned for each.
      - The transfer bench at ss_m40 with settle_mv. Not built yet.
    * - 3
      - The FD capacitance raises the nonlinearity. The SF gate loads the FD as
-       Cgs(1 - A), about 1.2 fF of 2.5 fF in the dark and 0.5 fF near full
-       signal, while the junction adds only about 0.1 fF. With the gain rising
-       from 0.56 to 0.82, the incremental conversion gain grows by r = 1.9 and
-       the least-squares nonlinearity reaches about 5 %.
+       Cgs(1 - A), estimated at about 1.2 fF of 2.5 fF in the dark and 0.5 fF
+       near full signal, while the junction adds only about 0.1 fF. With the
+       gain rising from 0.56 to 0.82, the incremental conversion gain grows
+       by an estimated r = 1.9 and the least-squares nonlinearity reaches
+       about 5 %.
      - high
      - The sizing counts Cgs(1 - A) and holds r ≤ 1.27 through M7's share of
        the current, a fixed FD capacitance, the SF's inversion level and M7's
@@ -82,10 +89,11 @@ architecture took and the cover planned for each.
        column at every corner. Not built yet.
    * - 4
      - Reset feedthrough and a soft reset shrink the swing. The falling RST
-       gate lowers the FD by about 0.1 V through about 0.16 fF, and a 200 ns
-       reset from 1.0 V reaches only about 1.67 V at ss_m40. With the barrier
-       at 1.03 V at tt_27 (VTXH 1.5 V) the FD swings 0.66 V (0.43 V at the
-       column), and with 1.15 V at ff_85 only 0.35 V.
+       gate lowers the FD by an estimated 0.1 V through about 0.16 fF, and a
+       200 ns reset from 1.0 V is estimated to reach only about 1.67 V at
+       ss_m40. With the barrier at 1.03 V at tt_27 (VTXH 1.5 V) the FD swings
+       an estimated 0.66 V (0.43 V at the column), and with 1.15 V at ff_85
+       only 0.35 V.
      - high
      - The headroom starts the FD at 1.70 V after feedthrough, VTXH follows
        from the ff_85 barrier (about 1.3 V expected), and the reset width,
@@ -95,10 +103,11 @@ architecture took and the cover planned for each.
        transfer bench. Not built yet.
    * - 5
      - The noise budget assumed a driven FD. During the read the FD follows
-       the column through Cgs with k of about 0.7, so the conductance that
-       opposes a noise current is about 0.58 of the driven value, and the
-       53 µVrms budget becomes 69 to 91 µVrms. Any hold resistor under
-       64 GΩ would clamp the FD inside the band and understate the noise.
+       the column through Cgs with an estimated k of about 0.7, so the
+       conductance that opposes a noise current is about 0.58 of the driven
+       value, and the plan's 53 µVrms budget becomes an estimated 69 to
+       91 µVrms. Any hold resistor under 64 GΩ would clamp the FD inside the
+       band and understate the noise.
      - high
      - The noise bench leaves the FD floating, held only by a noiseless
        resistor of 1 TΩ or more, and the budget uses gm4(1 - k) + gmb4 + gm7
@@ -108,8 +117,9 @@ architecture took and the cover planned for each.
    * - 6
      - Bandwidth and conversion gain are tied at ss_85. Their product is
        gm4 q/(2π CL CFD) whatever gm7 is. A follower small enough for 2.5 fF
-       gives gm4 of about 48 to 63 µS at ss_85 (2.5 to 3.2 MHz), and one wide
-       enough for the bandwidth makes CFD about 8 fF (about 12 µV/e-).
+       gives an estimated gm4 of about 48 to 63 µS at ss_85 (2.5 to 3.2 MHz),
+       and one wide enough for the bandwidth makes CFD about 8 fF (about
+       12 µV/e-).
      - high
      - The sizing holds gm4/CFD ≥ 1.6e10 S/F at ss_85 with that corner's SF
        current, may spend the whole 12 µA and keeps CS small (the
@@ -130,10 +140,10 @@ architecture took and the cover planned for each.
    * - 8
      - The conversion-gain check compared unlike quantities. The extracted
        netlist holds only the FD wiring (about 0.5 fF), while junctions,
-       overlaps and the SF gate stay in the device models, so q/CFD gave
-       about 190 µV/e- against about 38 µV/e- simulated. Even with a correct
-       CFD, the dark-level gain sits 15 to 19 % away from a slope fitted over
-       the whole swing.
+       overlaps and the SF gate stay in the device models, so q/CFD gave an
+       estimated 190 µV/e- against about 38 µV/e- that the review reports as
+       simulated. Even with a correct CFD, the dark-level gain is estimated
+       to sit 15 to 19 % away from a slope fitted over the whole swing.
      - medium
      - CFD is measured on the extracted netlist with a known AC current into
        the floating FD, and A q/CFD is compared with the slope of the first
@@ -141,8 +151,8 @@ architecture took and the cover planned for each.
      - The conversion-gain check and its tests. Not built yet.
    * - 9
      - The bandwidth row sees only the dark level. At full signal M7 is off
-       and the SF runs on M6's current, so the bandwidth there is at most
-       about 1.8 to 2.3 MHz.
+       and the SF runs on M6's current, so the bandwidth there is estimated
+       at no more than about 1.8 to 2.3 MHz.
      - medium
      - No change to the row. The dark level is the reset sample's operating
        point. M7 carries its full current there, and the acceptance case of
@@ -154,9 +164,10 @@ architecture took and the cover planned for each.
        Not built yet.
    * - 10
      - The fault stage does not fit CI's time. Six or seven [[fault]] entries,
-       each recompiling the crate and rebuilding every cell, spent 18 minutes
-       or more before the first check, and the whole run came to about
-       62 minutes against a limit of 60.
+       each recompiling the crate and rebuilding every cell, were estimated to
+       spend 18 minutes or more before the first check, and the whole run to
+       come to about 62 minutes against the specification's limit of
+       60 minutes.
      - medium
      - Each fault rebuilds only the cell that its patch touches, with an
        incremental cargo build, and the stage is timed once on two cores
@@ -197,19 +208,20 @@ each probe at tt_27, the fix planned for the part and its cover.
      - The probe tb/probes/gmin_fd_hold.sp. The benches' FD check is not
        built yet.
    * - 12
-     - No binding row is checked with mismatch, so a column sized to its
-       12 µA budget fails the supply current in about one column in twenty.
+     - No binding row is checked with mismatch, so a column sized to the
+       specification's 12 µA limit fails the supply current in about one
+       column in twenty.
      - medium
      - Holds in part. The supply current's sigma is 0.193 µA at a mean of
-       7.32 µA (100 samples). A column at 11.5 µA then exceeds 12 µA in 0.5 %
-       to 5 % of cases, depending on how sigma scales. The column level
-       sigma of 5.9 mV leaves the swing intact
-       (tb/probes/column_current_mismatch.sp, Second review probes,
-       section 3).
+       7.32 µA (100 samples), beside a Pelgrom hand estimate of 0.177 µA.
+       A column at 11.5 µA then exceeds 12 µA in 0.5 % to 5 % of cases,
+       depending on how sigma scales. The column level sigma of 5.9 mV
+       leaves the swing intact (tb/probes/column_current_mismatch.sp,
+       Second review probes, section 3).
      - The sizing holds the supply current at its worst corner to 12 µA less
        three sigma, with sigma from 40 tt_mm samples of the sized column.
        The ac bench's long form prints the mean and sigma of idd_ua over 40
-       fixed-seed samples. The locked row is unchanged.
+       fixed-seed samples. The specification's row is unchanged.
      - The probe tb/probes/column_current_mismatch.sp. The sizing margin and
        the ac bench's mismatch figures are not built yet.
    * - 13
@@ -218,8 +230,9 @@ each probe at tt_27, the fix planned for the part and its cover.
        row's dark level.
      - medium
      - Holds. At a 1.5 µs window the residue is 9.8 mV with CS from the
-       dark level and 2.5 mV with CS 35 mV from the final level. At 0.8 µs
-       both are far from settled, and at 2.5 µs both are below 0.03 mV
+       dark level (5.9 mV by a slew and time-constant hand estimate) and
+       2.5 mV with CS 35 mV from the final level. At 0.8 µs both are far
+       from settled, and at 2.5 µs both are within 0.03 mV
        (tb/probes/cs_previous_row.sp, Second review probes, section 4).
      - Each frame that feeds the swing, the nonlinearity and settle_mv is
        preceded by a dark read in the transfer bench. The sizing study sizes

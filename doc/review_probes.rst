@@ -44,10 +44,11 @@ The conditions shared by the three decks are listed below.
    * - Supplies
      - VDD and VRST 1.8 V, ideal sources
 
-The decks are run from tb/probes, whose .spiceinit selects the kit's
-compatibility mode (ngbehavior=hsa) and one thread, for example
-``OMP_NUM_THREADS=1 ngspice -b gmin_fd_hold.sp -o gmin_fd_hold.log``.
-Logs and raw files are kept outside the repository.
+``make probes`` writes the kit's .lib line for sections tt and tt_mm from
+PDK_ROOT and PDK into build/probes, where the decks include it, and runs the
+three decks in batch mode from tb/probes, whose .spiceinit selects the kit's
+compatibility mode (ngbehavior=hsa) and one thread.
+The logs go to build/probes, which is not committed.
 
 No part of the pixel or the column is drawn yet.
 Every probe therefore uses single kit devices and ideal sources, without
@@ -166,7 +167,7 @@ The FD lies above the 0.57 V estimate because the off native RST leaks
 291 fA into the FD once the FD has fallen.
 With gmin at 1e-15 S the FD is 4.7 mV below its reset level.
 
-Two further effects take up the proposed 10 mV.
+Two further effects take up the 10 mV that the planned FD check allows.
 An rshunt of 1e15 Ω, which the architecture sets for the m7_strap_open
 fault (section 5.2), lowers the FD by another 5.1 mV. That is three times the
 1.7 mV of one such shunt on the FD alone, and the cause of the factor was not
@@ -218,7 +219,9 @@ Deck tb/probes/column_current_mismatch.sp first solves the nominal point with
 mismatch_factor = 0 and then 100 samples of the tt_mm section.
 Sample n is drawn after ``setseed n`` (n from 1 to 100), and mc_source reads
 the netlist again so that every device gets new mismatch.
-Three runs of the deck gave the same figures.
+The deck was run three times and gave the same figures each time.
+With the same deck, seeds and models every run repeats one simulation, so the
+three runs show only that the deck is repeatable and count as one result.
 
 3.2 Results
 -----------
@@ -255,8 +258,9 @@ From 100 samples its 95 % confidence interval is 0.169 to 0.224 µA.
 The architecture's budget (section 3.4) puts a column at 11.5 µA at its worst
 corner (IBIAS 0.5 µA, M6 and M7 11 µA).
 The table below is arithmetic on the figures above and was not simulated.
-It gives the fraction of such columns above 12 µA for a normal distribution,
-under two assumptions on how sigma grows with the current.
+It gives the fraction of such columns above the specification's 12 µA limit
+for a normal distribution, under two assumptions on how sigma grows with the
+current.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +279,90 @@ under two assumptions on how sigma grows with the current.
      - 1.65
      - 4.9 % (1 in 20)
 
-3.3 Verdict and fix
+3.3 Hand estimate
+-----------------
+
+The supply current's sigma is estimated below from the kit's mismatch
+parameters. The estimate is a hand calculation on the operating point named
+below, and its mismatch was not simulated.
+
+Section tt_mm of sky130.lib.spice sets MC_MM_SWITCH to 1, and each device
+subcircuit in continuous/models_fet.spice then adds a Gaussian term of
+sw_mm_vth0 / sqrt(W L) to its delvto, with W and L in µm and sw_mm_vth0 from
+the matching constants of continuous/models_global.spice.
+In sky130_fd_pr__nfet_01v8 the term is scaled by the subcircuit's length,
+width and area factors, 1.272 at 1/2 µm, while sky130_fd_pr__nfet_01v8_lvt
+adds it unscaled.
+The only other mismatch term, on deltox (sw_mm_tox_lv), is commented out in
+both subcircuits, so the kit gives no beta mismatch (sigma(beta)/beta is zero)
+and every device varies in Vth only.
+
+The device figures are listed below.
+The currents and gm/ID are from an operating point of a copy of the deck with
+section tt and a control block of one op (column_current_op.sp, ngspice 45,
+tt_27, 2026-12-24, ``OMP_NUM_THREADS=1 ngspice -b column_current_op.sp -o
+column_current_op.log`` with the .spiceinit of tb/probes), which gives the
+nominal supply current of 7.289 µA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 16 12 12 12
+
+   * - Device
+     - Model
+     - W/L (µm)
+     - sw_mm_vth0 (mV µm)
+     - sigma(Vth) (mV)
+     - ID (µA)
+     - gm/ID (1/V)
+   * - MREF
+     - nfet_01v8
+     - 1/2
+     - 3.356
+     - 3.02
+     - 0.500
+     - 16.3
+   * - M6A to M6C
+     - nfet_01v8
+     - 1/2
+     - 3.356
+     - 3.02
+     - 0.512 each
+     - 16.2
+   * - SF
+     - nfet_01v8_lvt
+     - 1/0.5
+     - 5.456
+     - 7.72
+     - 6.789
+     - 11.4
+   * - M7
+     - nfet_01v8_lvt
+     - 0.5/2
+     - 5.456
+     - 5.46
+     - 5.251
+     - 4.45
+
+The Vth error of MREF reaches all three M6 devices through their common gate,
+so the mirror's current error is::
+
+   sigma(I6) = sqrt(9 + 3) ID6 (gm/ID)6 sigma(Vth6) = 0.087 µA
+
+The column node shares every error between the SF and the load.
+With gS = gm + gmb + gds of the SF (87.2 µS) and gL = gm7 + gds7 + 3 gds6
+(23.8 µS)::
+
+   sigma(IDD)^2 = [gL / (gS + gL)]^2 (gmSF sigma(VthSF))^2
+                + [gS / (gS + gL)]^2 (sigma(I6)^2 + (gm7 sigma(Vth7))^2)
+
+The SF contributes 0.128 µA, M7 0.100 µA and the mirror 0.068 µA, which gives
+a hand estimate of 0.177 µA beside the simulated 0.193 µA, inside the
+simulation's confidence interval.
+The same terms over gS + gL give a column level sigma of 5.6 mV beside the
+simulated 5.9 mV.
+
+3.4 Verdict and fix
 -------------------
 
 The case holds in part.
@@ -290,13 +377,13 @@ column level of 0.27 V, and the CDS difference removes an offset common to
 both samples.
 
 The fix for the column load, when it is built, is a margin in the sizing and a
-printed figure, with the locked row unchanged.
+printed figure, with the specification's row unchanged.
 The sizing study holds the supply current at its worst corner to 12 µA less
 three sigma, with sigma taken from a 40-sample tt_mm run of the sized column.
 The long form of the ac bench prints the mean and sigma of idd_ua over 40
 fixed-seed samples at tt_27 beside the row.
 
-3.4 Not simulated
+3.5 Not simulated
 -----------------
 
 Mismatch was run at tt_27 only, while the current's worst corner is ff.
@@ -378,14 +465,112 @@ At 1.5 µs, CS that starts at the dark level leaves 9.8 mV, while CS that
 starts 35 mV away leaves 2.5 mV.
 A rising staircase therefore shows about a quarter of the residue of a bright
 row that follows a dark one.
-The 9.8 mV is 1.7 % of the probe's 0.567 V column swing, close to the 2 %
-nonlinearity limit.
+The 9.8 mV is 1.7 % of the probe's 0.567 V column swing, close to the
+specification's 2 % nonlinearity limit.
 At 0.8 µs neither case is near its final level, and at 2.5 µs both are within
 0.03 mV at tt_27.
 Note that the last 50 ns figure is about a third of the residue at 1.5 µs, so
 settle_mv is a slope and not the residue itself.
 
-4.3 Verdict and fix
+4.3 Hand estimate
+-----------------
+
+The residue of case a is estimated below from the pull-down current of the
+column load and the settling time constant at the final level.
+The estimate is a hand calculation on the operating points named below, and
+no transient was run for it.
+
+While the column falls the SF is off, and the load discharges CLOAD alone
+until SHS closes and CLOAD with CS after.
+M6 is taken as 1.5 µA throughout. M7 is taken as a square-law device through
+its dark operating point of section 3.3 (5.25 µA at 0.8975 V, Vth 0.464 V),
+which gives I7 = k (V - Vth7)^2 with k = 28 µA/V^2 above its threshold and
+none below.
+Down to the threshold the fall takes::
+
+   t = C / sqrt(k I6) [atan(x0 sqrt(k / I6)) - atan(x1 sqrt(k / I6))]
+
+with x = V - Vth7 at the start and at the end.
+Near the final level the SF turns on again and the column settles with
+tau = (CLOAD + CS) / g, where g is gm + gmb + gds of the SF plus the load's
+conductance.
+The slew is taken to end where the remaining error equals the SF's final
+current over g.
+An operating point of a copy of the deck with the FD held at 0.95 V and a
+control block of one op (cs_final_op.sp, ngspice 45, tt_27, 2026-12-24,
+``OMP_NUM_THREADS=1 ngspice -b cs_final_op.sp -o cs_final_op.log`` with the
+.spiceinit of tb/probes) gives an SF current of 1.449 µA and g of 30.5 µS,
+of which the load is 0.27 µS.
+Tau is then 164 ns and the slew ends 47 mV above the final level.
+
+The steps of the estimate are listed below, with time counted from the FD
+step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - Step
+     - C (pF)
+     - End (µs)
+     - Column at end (V)
+   * - fall on M6 and M7 before SHS
+     - 4
+     - 0.30
+     - 0.621
+   * - charge shared with CS at 0.8975 V
+     - 5
+     - 0.30
+     - 0.676
+   * - fall on M6 and M7 to M7's threshold
+     - 5
+     - 0.87
+     - 0.464
+   * - fall on M6 alone to the end of the slew
+     - 5
+     - 1.16
+     - 0.378
+   * - settling with tau of 164 ns
+     - 5
+     - none
+     - 0.3308
+
+The estimated residues are listed below beside the simulated ones of
+section 4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Window (µs)
+     - Hand estimate, case a (mV)
+     - Simulated, case a (mV)
+     - Estimate over simulation
+   * - 0.8
+     - 155
+     - 146.8
+     - 1.06
+   * - 1.5
+     - 5.9
+     - 9.8
+     - 0.60
+   * - 2.5
+     - 0.013
+     - 0.03
+     - 0.44
+
+At 2.5 µs the estimate is 2.3 times below the simulated figure, which is more
+than a factor of 2.
+The likely reason is the estimate's abrupt handover from slew at M6's current
+to settling with the final level's time constant.
+In the simulation the SF turns on gradually over the last few tens of
+millivolts, with less conductance than at the final level, so the tail
+starts later and decays more slowly. The simulated residues at 1.5 and
+2.5 µs fall with about 173 ns against the estimated 164 ns.
+Eight time constants after the handover, these small differences make up the
+factor.
+
+4.4 Verdict and fix
 -------------------
 
 The case holds.
@@ -395,7 +580,7 @@ by a dark read, so CS holds the dark column level when SHS closes.
 The sizing study sizes the SHS window for the column load and CS together,
 both pulled down from the dark level.
 
-4.4 Not simulated
+4.5 Not simulated
 -----------------
 
 The FD is driven by an ideal source, while the real FD floats and its step
