@@ -150,8 +150,8 @@ calculation.
 The cells below are listed in the sign-off configuration.
 The outline is the SIZE of the cell's LEF as ``make cells`` writes it.
 The area, the wiring capacitance and the sign-off column are from the run
-recorded in runs/2026-12-24-ff8b686 (``make test`` on commit ff8b686,
-2026-12-24), and ``make check-datasheet`` holds the table to that run.
+recorded in runs/2026-12-24-a14a9a3 (.ci/run, which calls ``make test``,
+on commit a14a9a3, 2026-12-24), and ``make check-datasheet`` holds the table to that run.
 
 .. list-table::
    :header-rows: 1
