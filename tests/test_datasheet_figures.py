@@ -9,8 +9,9 @@ import sys
 import tempfile
 import unittest
 
+import built_cells
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FERRY = os.path.join(ROOT, "target", "debug", "ferry")
 CHECK = os.path.join(ROOT, "checks", "datasheet_figures.py")
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
 
@@ -29,14 +30,7 @@ class DatasheetFiguresTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if not os.access(FERRY, os.X_OK):
-            raise AssertionError("%s is missing, run cargo build in %s first" % (FERRY, ROOT))
-        cls.built = tempfile.mkdtemp(prefix="datasheet_figures_")
-        result = subprocess.run([FERRY, "build", "--out", cls.built, NFET, RING, UNRUN],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            shutil.rmtree(cls.built)
-            raise AssertionError("ferry build failed:\n%s%s" % (result.stdout, result.stderr))
+        cls.built = built_cells.build("datasheet_figures_", [NFET, RING, UNRUN])
 
     @classmethod
     def tearDownClass(cls):

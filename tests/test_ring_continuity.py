@@ -15,8 +15,9 @@ import unittest
 
 import klayout.db as db
 
+import built_cells
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FERRY = os.path.join(ROOT, "target", "debug", "ferry")
 CHECK = os.path.join(ROOT, "checks", "ring_continuity.py")
 CONFIG = "signoff/readout.toml"
 
@@ -196,14 +197,7 @@ class RingContinuityTest(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if not os.access(FERRY, os.X_OK):
-            raise AssertionError("%s is missing, run cargo build in %s first" % (FERRY, ROOT))
-        cls.built = tempfile.mkdtemp(prefix="ring_continuity_")
-        result = subprocess.run([FERRY, "build", "--out", cls.built] + list(CELLS),
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            shutil.rmtree(cls.built)
-            raise AssertionError("ferry build failed:\n%s%s" % (result.stdout, result.stderr))
+        cls.built = built_cells.build("ring_continuity_", CELLS)
 
     @classmethod
     def tearDownClass(cls):
