@@ -148,8 +148,8 @@ pub struct Kit {
     bins: HashMap<String, Vec<Bin>>,
 }
 
-const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech";
-const FET_MODELS: &str = "libs.tech/combined/continuous/models_fet.spice";
+pub const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech";
+pub const FET_MODELS: &str = "libs.tech/combined/continuous/models_fet.spice";
 
 impl Kit {
     /// The kit named by $PDK (default sky130A) under $PDK_ROOT.

@@ -2,9 +2,11 @@
 // primitives.rs : constructor limits and views of the primitives
 // ----------------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
-use std::process::Command;
+mod common;
 
+use std::path::Path;
+
+use common::{ferry, kit, scratch};
 use ferry_readout::models::Flavour;
 use ferry_readout::primitives::finger::FingerDevice;
 use ferry_readout::kit::Kit;
@@ -13,23 +15,12 @@ use ferry_readout::{lef, matrix, write_views, Error, Primitive};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary};
 use lef21::{LefGeometry, LefLibrary, LefShape};
 
-fn kit() -> Kit {
-    Kit::from_env().expect("PDK_ROOT must name a folder holding sky130A")
-}
-
 fn device(flavour: Flavour, width: i64, length: i64, fingers: u32) -> Result<FingerDevice, Error> {
     FingerDevice::new(&kit(), flavour, width, length, fingers)
 }
 
 fn message(result: Result<impl std::fmt::Debug, Error>) -> String {
     result.expect_err("construction must fail").to_string()
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
 }
 
 // ----------------------------------------------------------------------------
@@ -276,30 +267,26 @@ fn lef_refuses_a_port_without_label() {
 // Command line
 // ----------------------------------------------------------------------------
 
-fn ferry(args: &[&str]) -> (bool, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_ferry")).args(args).output().unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
-}
-
 #[test]
 fn build_names_a_bad_cell() {
     let dir = scratch("cli");
     let out = dir.to_str().unwrap();
-    let (ok, text) = ferry(&["build", "--out", out, "nfet_lvt_w1000_l500_nf2"]);
-    assert!(ok, "{text}");
+    let run = ferry(&["build", "--out", out, "nfet_lvt_w1000_l500_nf2"]);
+    assert!(run.ok, "{}", run.stderr);
     assert!(dir.join("gds/nfet_lvt_w1000_l500_nf2.gds").is_file());
 
-    let (ok, text) = ferry(&["build", "--out", out, "nfet_w400_l500"]);
-    assert!(!ok && text.contains("unknown cell nfet_w400_l500"), "{text}");
-    let (ok, text) = ferry(&["build", "--out", out, "nfet_w1002_l500_nf2"]);
-    assert!(!ok && text.contains("nfet_w1002_l500_nf2") && text.contains("off the 5 nm"), "{text}");
+    let run = ferry(&["build", "--out", out, "nfet_w400_l500"]);
+    assert!(!run.ok && run.stderr.contains("unknown cell nfet_w400_l500"), "{}", run.stderr);
+    let run = ferry(&["build", "--out", out, "nfet_w1002_l500_nf2"]);
+    let text = run.stderr;
+    assert!(!run.ok && text.contains("nfet_w1002_l500_nf2") && text.contains("off the 5 nm"), "{text}");
 }
 
 #[test]
 fn build_writes_the_whole_matrix() {
     let dir = scratch("matrix");
-    let (ok, text) = ferry(&["build", "--out", dir.to_str().unwrap()]);
-    assert!(ok, "{text}");
+    let run = ferry(&["build", "--out", dir.to_str().unwrap()]);
+    assert!(run.ok, "{}", run.stderr);
     for cell in matrix::cells(&kit()).unwrap() {
         for (folder, ending) in [("gds", "gds"), ("spice", "spice"), ("lef", "lef")] {
             let path = dir.join(folder).join(format!("{}.{ending}", cell.cell_name()));

@@ -8,10 +8,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+pub use ferry_readout::kit::{FET_MODELS, LAYER_PROPERTIES};
 use ferry_readout::kit::Kit;
-
-pub const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech";
-pub const FET_MODELS: &str = "libs.tech/combined/continuous/models_fet.spice";
 
 pub fn kit() -> Kit {
     Kit::from_env().expect("PDK_ROOT must name a folder holding sky130A")
