@@ -1,11 +1,11 @@
 ..
    ----------------------------------------------------------------------------
-   primitives.rst : finger device and p-tap guard ring datasheet
+   primitives.rst : finger device, pair, mirror and ring datasheet
    ----------------------------------------------------------------------------
 
-==============================================
-Finger device and p-tap guard ring, datasheet
-==============================================
+===================================================================
+Finger device, matched pair, mirror and p-tap guard ring, datasheet
+===================================================================
 
 The finger device is an nfet drawn as parallel gates that share their
 diffusion, with source and drain strips alternating from a source strip at
@@ -17,6 +17,19 @@ source strips to a source bus below the diffusion.
 The cell carries its own contacted p-tap ring at 0.3 µm from the device's
 outline, because a lone SKY130 cell shows tap faults in Magic's full rules.
 The ring alone is the second primitive.
+The finger device comes in the regular (nfet_01v8), low-Vt (nfet_01v8_lvt)
+and native (nfet_03v3_nvt) flavours.
+
+The matched pair and the mirror are drawn as one row of units, each unit two
+fingers around its own drain strip, with neighbouring units sharing a source
+strip.
+A dummy finger at each end of the row has its gate, drain and source on the
+common source, so every matched finger sees the same neighbours.
+The pair places its two devices' units as ABBA or as an interdigitated
+pattern mirrored about the centre, and the mirror places its input and
+outputs as a palindrome, so in both the devices share one centroid.
+Gates are brought up to metal-2 buses above the row, and drains and the
+source down to metal-2 buses below it.
 
 Both are written by ``ferry build`` from one circuit description, which the
 SPICE writer and the layout drawer both read, so every size and net lies in
@@ -49,6 +62,52 @@ in the top cell, and the LEF pin holds that net's metal 1.
      - ring
      - body, the p-tap ring and the substrate
 
+The ports of the matched pair are listed below. Each is labelled on its
+metal-2 bus, except B, which is labelled on the ring's metal 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Shape
+     - Function
+   * - D1, D2
+     - bus below the row
+     - drains of devices A (MA) and B (MB)
+   * - G1, G2
+     - bus above the row
+     - gates of devices A and B
+   * - S
+     - lowest bus
+     - common source, also the dummies' gates and outer strips
+   * - B
+     - ring
+     - body, the p-tap ring and the substrate
+
+The ports of the mirror are listed below in their SPICE order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Shape
+     - Function
+   * - IN
+     - first bus below the row
+     - input, the diode-connected device MIN, whose drain bus is tied on
+       metal 2 to the gate bus at the left of the row
+   * - OUT1 to OUTn
+     - buses below the row
+     - outputs, devices MOUT1 to MOUTn
+   * - S
+     - lowest bus
+     - common source, also the dummies' gates and outer strips
+   * - B
+     - ring
+     - body, the p-tap ring and the substrate
+
 The guard ring has the single port B, on its metal 1 band.
 
 
@@ -70,15 +129,15 @@ Every length lies on the 5 nm manufacturing grid.
    * - finger width (nm)
      - 420 to 1 010 000
      - 420 to 1 010 000
-     - not drawn yet
+     - 420 to 101 000
    * - length (nm)
      - 150 to 20 200
      - 150 to 20 200
-     - not drawn yet
+     - 500 to 900
    * - fingers
      - 1 to 64
      - 1 to 64
-     - not drawn yet
+     - 1 to 64
 
 The width and length ranges are the union of the model's bins, read from the
 kit's continuous transistor models at run time, and the lower ends equal the
@@ -88,6 +147,38 @@ wmin and wmax is missing or unreadable or lies outside 10 nm to 2 mm, or when
 lmin exceeds lmax or wmin exceeds wmax.
 The 2 mm bound also keeps the largest finger device inside the 32-bit
 coordinates of GDS.
+The native device's bins cover lengths of 0.5 to 0.9 µm only, and a longer
+native device would be a series stack, which is not drawn.
+
+The matched pair and the mirror take the finger width and length of the
+finger device in each flavour, and the counts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Range
+     - Reason
+   * - fingers of each device of a pair
+     - 4 to 64
+     - in steps of 4, since a unit is two fingers and both patterns need an
+       even count of units
+   * - ratio of each output of a mirror
+     - 1 to 16
+     -
+   * - outputs of a mirror
+     - 1 to 4
+     -
+   * - units in one row
+     - at most 64
+     - every bus stays one metal-2 line
+
+The mirror's input is one unit when every ratio is even and two units
+otherwise, and each output has the ratio times as many, so at most the input
+has an odd count and it sits at the centre of the row.
+A 1:1 mirror therefore has two units each, and 1:2 and 1:4 mirrors have a
+single input unit.
 
 The guard ring takes the sizes below.
 
@@ -124,6 +215,14 @@ and nfet_w+1000_l500_nf2 are refused in favour of nfet_w1000_l500_nf2.
      - nfet_01v8, one finger of 0.42 x 0.15 µm
    * - nfet_lvt_w1000_l500_nf2
      - nfet_01v8_lvt, two fingers of 1 x 0.5 µm
+   * - nfet_nvt_w1000_l900_nf2
+     - nfet_03v3_nvt, two fingers of 1 x 0.9 µm
+   * - nfet_pair_abba_w1000_l500_nf4
+     - nfet_01v8 pair, four fingers of 1 x 0.5 µm each, ABBA
+   * - nfet_pair_inter_w1000_l500_nf8
+     - nfet_01v8 pair, eight fingers each, ABABBABA
+   * - nfet_mirror_w1000_l1000_r1x2x4
+     - nfet_01v8 mirror 1:2:4 of 1 x 1 µm fingers, outputs OUT1 and OUT2
    * - ptap_ring_w1000_h1000_r290
      - ring of 0.29 µm around a 1 x 1 µm opening
 
@@ -136,6 +235,22 @@ of 0.17 µm contacts with 0.06 µm to each gate and to the diffusion's ends.
 The poly bar lies 0.15 µm above the diffusion, and its contacts 0.2 µm above
 it, under npc.
 The low-Vt flavour adds lvtn 0.18 µm around the diffusion.
+The native flavour is a thick-oxide device, as Magic's nnfet type reads it.
+It adds lvtn 0.18 µm, hvi and hvntm 0.185 µm and the native marker
+(areaid.lvNative, 81/60) 0.1 µm around the diffusion.
+
+In the pair and the mirror each unit's two gates meet a short poly bar over
+its drain strip, 0.15 µm above the diffusion, contacted once at 0.3 µm above
+it under npc and strapped on metal 1 to its gate bus.
+Every source and drain strip is strapped on metal 1 to its bus below the row,
+one via each on a 0.26 x 0.32 µm landing pad.
+The dummies' gates run into a poly head over the outer strips, contacted to
+the strip's li1, so the dummies need no metal of their own.
+Each unit holds one drain strip and, in two halves, one source strip, and the
+dummy holds both outer strips as its drain and two halves as its source.
+For a pair of four fingers of 1 µm this gives each device ad = as = 0.58 µm²
+and pd = ps = 5.16 µm, which a test holds against this hand calculation
+with the outline of the ABBA pair and of the 1:2 mirror.
 The SPICE instance carries the total width, nf, and the junction areas and
 perimeters of the drawn strips. The perimeters count the gate edges, as the
 kit's extraction writes them and as the models (permod = 1) expect.

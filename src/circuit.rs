@@ -34,11 +34,22 @@ pub struct Device {
     pub nets: Vec<String>,
 }
 
+/// Centre of one gate finger of a matched device, in nm in the drawing's
+/// own frame. Only matched devices have sites; dummies have none.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Site {
+    pub device: String,
+    pub x: f64,
+    pub y: f64,
+}
+
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Circuit {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// Where the matched devices' fingers are placed.
+    pub sites: Vec<Site>,
 }
 
 impl Circuit {
@@ -47,6 +58,7 @@ impl Circuit {
             name: name.into(),
             ports: ports.iter().map(|p| p.to_string()).collect(),
             devices: Vec::new(),
+            sites: Vec::new(),
         }
     }
 

@@ -26,6 +26,8 @@ pub enum Layer {
     Via,
     Met2,
     Boundary,
+    Hvntm,
+    LvNative,
 }
 
 /// Purpose of a shape on its layer.
@@ -37,7 +39,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 17] = [
         Layer::Diff,
         Layer::Tap,
         Layer::Poly,
@@ -53,6 +55,8 @@ impl Layer {
         Layer::Via,
         Layer::Met2,
         Layer::Boundary,
+        Layer::Hvntm,
+        Layer::LvNative,
     ];
 
     /// Name of the layer in the kit's KLayout layer properties.
@@ -73,14 +77,18 @@ impl Layer {
             Layer::Via => "via",
             Layer::Met2 => "met2",
             Layer::Boundary => "prBoundary",
+            Layer::Hvntm => "hvntm",
+            Layer::LvNative => "areaid",
         }
     }
 
     /// Entry of a layer and purpose in the layer properties, such as
-    /// diff.drawing. The outline layer alone draws on its boundary purpose.
+    /// diff.drawing. The outline draws on its boundary purpose and the native
+    /// marker on areaid.lvNative.
     pub fn entry(self, purpose: Purpose) -> String {
         let purpose = match (self, purpose) {
             (Layer::Boundary, Purpose::Drawing) => "boundary",
+            (Layer::LvNative, Purpose::Drawing) => "lvNative",
             (_, Purpose::Drawing) => "drawing",
             (_, Purpose::Pin) => "pin",
             (_, Purpose::Label) => "label",

@@ -59,7 +59,7 @@ pub enum Error {
     AboveMaximum { parameter: String, value: i64, maximum: i64, what: String },
     OutsideBins { model: String, width: i64, length: i64, limits: String },
     Fingers { value: i64, maximum: u32 },
-    Unsupported(String),
+    Pattern(String),
     UnknownCell(String),
     NotCanonical { given: String, canonical: String },
     NumberTooLarge { cell: String, number: String },
@@ -90,7 +90,7 @@ impl fmt::Display for Error {
             Error::Fingers { value, maximum } => {
                 write!(f, "fingers of {value} is outside 1 to {maximum}")
             }
-            Error::Unsupported(text) | Error::Kit(text) | Error::Io(text) => write!(f, "{text}"),
+            Error::Pattern(text) | Error::Kit(text) | Error::Io(text) => write!(f, "{text}"),
             Error::UnknownCell(name) => write!(
                 f,
                 "unknown cell {name}: a name reads like nfet_lvt_w1000_l500_nf2 or ptap_ring_w1000_h1000_r290"

@@ -7,6 +7,8 @@ use std::num::IntErrorKind;
 use crate::kit::{Bin, Kit};
 use crate::models::Flavour;
 use crate::primitives::finger::{FingerDevice, MAX_FINGERS};
+use crate::primitives::mirror::{Mirror, MAX_OUTPUTS, MAX_RATIO};
+use crate::primitives::pair::{MatchedPair, Pattern, MAX_PAIR_FINGERS};
 use crate::primitives::ring::{GuardRing, MAX_INNER, MAX_RING_WIDTH, MIN_INNER, MIN_RING_WIDTH};
 use crate::primitives::Primitive;
 use crate::Error;
@@ -16,6 +18,25 @@ const FINGER_SIZES: [(i64, i64, u32); 3] = [
     (420,  150, 1),
     (1000, 500, 2),
     (2000, 500, 8),
+];
+
+/// Native devices of the matrix: the smallest and the longest length.
+const NATIVE_SIZES: [(i64, i64, u32); 2] = [
+    (420,  500, 1),
+    (1000, 900, 2),
+];
+
+/// Matched pairs of the matrix: finger width, length, fingers per device.
+const PAIR_SIZES: [(i64, i64, u32, Pattern); 2] = [
+    (1000, 500, 4, Pattern::Abba),
+    (1000, 500, 8, Pattern::Interdigitated),
+];
+
+/// Mirrors of the matrix: finger width, length and the ratio of each output.
+const MIRROR_SIZES: [(i64, i64, u32); 3] = [
+    (1000, 1000, 1),
+    (1000, 1000, 2),
+    (1000, 1000, 4),
 ];
 
 /// Guard rings of the matrix: inner width, inner height, ring width.
@@ -31,6 +52,15 @@ pub fn cells(kit: &Kit) -> Result<Vec<Box<dyn Primitive>>, Error> {
         for (width, length, fingers) in FINGER_SIZES {
             cells.push(Box::new(FingerDevice::new(kit, flavour, width, length, fingers)?));
         }
+    }
+    for (width, length, fingers) in NATIVE_SIZES {
+        cells.push(Box::new(FingerDevice::new(kit, Flavour::Native, width, length, fingers)?));
+    }
+    for (width, length, fingers, pattern) in PAIR_SIZES {
+        cells.push(Box::new(MatchedPair::new(kit, Flavour::Regular, width, length, fingers, pattern)?));
+    }
+    for (width, length, ratio) in MIRROR_SIZES {
+        cells.push(Box::new(Mirror::new(kit, Flavour::Regular, width, length, &[ratio])?));
     }
     for (width, height, ring) in RING_SIZES {
         cells.push(Box::new(GuardRing::new(width, height, ring)?));
@@ -64,16 +94,35 @@ pub struct Range {
 /// takes; the finger device's come from the kit's bins.
 pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
     let mut kinds = Vec::new();
-    for flavour in [Flavour::Regular, Flavour::LowVt] {
+    for flavour in Flavour::ALL {
         let span = Bin::span(flavour.bins(kit)?)
             .ok_or_else(|| Error::Kit(format!("kit {}: no bins for {}", kit.name, flavour.model())))?;
+        let longest = flavour.max_length().map_or(span.lmax, |maximum| maximum.min(span.lmax));
         kinds.push(Kind {
             pattern: format!("{}_w<W>_l<L>_nf<F>", flavour.prefix()),
             description: format!("finger device of {}", flavour.model()),
             ranges: vec![
                 range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
-                range('L', "length", span.lmin.max(flavour.min_length()), span.lmax, "nm"),
+                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
                 range('F', "fingers", 1, MAX_FINGERS.into(), ""),
+            ],
+        });
+        kinds.push(Kind {
+            pattern: format!("{}_pair_<P>_w<W>_l<L>_nf<F>", flavour.prefix()),
+            description: format!("matched pair of {}, P abba or inter, F per device in steps of 4", flavour.model()),
+            ranges: vec![
+                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
+                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
+                range('F', "fingers", 4, MAX_PAIR_FINGERS.into(), ""),
+            ],
+        });
+        kinds.push(Kind {
+            pattern: format!("{}_mirror_w<W>_l<L>_r1x<N>[x<N>...]", flavour.prefix()),
+            description: format!("mirror of {}, 1 to {MAX_OUTPUTS} outputs", flavour.model()),
+            ranges: vec![
+                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
+                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
+                range('N', "ratio", 1, MAX_RATIO.into(), ""),
             ],
         });
     }
@@ -139,6 +188,48 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
             number(parts[0], "w")?,
             number(parts[1], "h")?,
             number(parts[2], "r")?,
+        )?));
+    }
+
+    if let Some((prefix, rest)) = name.split_once("_pair_") {
+        let flavour = Flavour::from_prefix(prefix).ok_or_else(unknown)?;
+        let parts: Vec<&str> = rest.split('_').collect();
+        if parts.len() != 4 {
+            return Err(unknown());
+        }
+        let pattern = Pattern::from_key(parts[0]).ok_or_else(unknown)?;
+        let fingers = number(parts[3], "nf")?;
+        let fingers = u32::try_from(fingers).map_err(|_| Error::Pattern(format!("{name}: {fingers} fingers")))?;
+        return Ok(Box::new(MatchedPair::new(
+            kit,
+            flavour,
+            number(parts[1], "w")?,
+            number(parts[2], "l")?,
+            fingers,
+            pattern,
+        )?));
+    }
+
+    if let Some((prefix, rest)) = name.split_once("_mirror_") {
+        let flavour = Flavour::from_prefix(prefix).ok_or_else(unknown)?;
+        let parts: Vec<&str> = rest.split('_').collect();
+        if parts.len() != 3 {
+            return Err(unknown());
+        }
+        let ratios = parts[2].strip_prefix("r1x").ok_or_else(unknown)?;
+        let ratios = ratios
+            .split('x')
+            .map(|r| {
+                let ratio = number(r, "")?;
+                u32::try_from(ratio).map_err(|_| Error::Pattern(format!("{name}: ratio {ratio}")))
+            })
+            .collect::<Result<Vec<u32>, Error>>()?;
+        return Ok(Box::new(Mirror::new(
+            kit,
+            flavour,
+            number(parts[0], "w")?,
+            number(parts[1], "l")?,
+            &ratios,
         )?));
     }
 

@@ -14,6 +14,8 @@ pub enum Flavour {
 }
 
 impl Flavour {
+    pub const ALL: [Flavour; 3] = [Flavour::Regular, Flavour::LowVt, Flavour::Native];
+
     pub fn model(self) -> &'static str {
         match self {
             Flavour::Regular => "sky130_fd_pr__nfet_01v8",
@@ -51,13 +53,22 @@ impl Flavour {
         }
     }
 
+    /// Longest length drawn as one device. The native bins end at 0.908 um,
+    /// and a longer native device is a series stack.
+    pub fn max_length(self) -> Option<i64> {
+        match self {
+            Flavour::Regular | Flavour::LowVt => None,
+            Flavour::Native => Some(900),
+        }
+    }
+
     /// The kit's bins for this flavour.
     pub fn bins(self, kit: &Kit) -> Result<&[Bin], Error> {
         kit.bins(self.bin_model())
     }
 
     pub fn from_prefix(prefix: &str) -> Option<Flavour> {
-        [Flavour::Regular, Flavour::LowVt, Flavour::Native]
+        Flavour::ALL
             .into_iter()
             .find(|f| f.prefix() == prefix)
     }

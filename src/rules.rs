@@ -8,6 +8,11 @@ pub const IMPLANT_ENCLOSURE: i64 = 125;
 pub const IMPLANT_WIDTH: i64     = 380;
 pub const LVTN_ENCLOSURE: i64    = 180;
 
+// Thick oxide and the native marker
+pub const HVI_ENCLOSURE: i64     = 185;
+pub const HVNTM_ENCLOSURE: i64   = 185;
+pub const NATIVE_ENCLOSURE: i64  = 100;
+
 // Poly
 pub const POLY_SPACE: i64        = 210;
 pub const POLY_ENDCAP: i64       = 130;

@@ -69,9 +69,14 @@ fn finger_count_limits() {
 }
 
 #[test]
-fn native_flavour_is_refused_for_now() {
-    let text = message(device(Flavour::Native, 1000, 500, 1));
-    assert!(text.contains("sky130_fd_pr__nfet_03v3_nvt") && text.contains("not drawn"), "{text}");
+fn native_lengths_are_its_bins() {
+    assert!(device(Flavour::Native, 420, 500, 1).is_ok());
+    assert!(device(Flavour::Native, 1000, 900, 2).is_ok());
+    let short = message(device(Flavour::Native, 1000, 495, 1));
+    assert!(short.contains("sky130_fd_pr__nfet_03v3_nvt") && short.contains("495"), "{short}");
+    let long = message(device(Flavour::Native, 1000, 905, 1));
+    assert!(long.contains("sky130_fd_pr__nfet_03v3_nvt") && long.contains("905"), "{long}");
+    assert!(message(device(Flavour::Native, 415, 500, 1)).contains("415"));
 }
 
 #[test]
@@ -141,6 +146,22 @@ fn cell_names_round_trip() {
     assert!(matches!(matrix::by_name(&kit, "pfet_w420_l150_nf1"), Err(Error::UnknownCell(_))));
 }
 
+#[test]
+fn matrix_is_the_signoff_list() {
+    // the [library] cells of signoff/readout.toml, one quoted name a line
+    let config = std::fs::read_to_string("signoff/readout.toml").unwrap();
+    let start = config.find("cells      = [").expect("a cells list");
+    let end = config[start..].find(']').unwrap() + start;
+    let listed: Vec<&str> = config[start..end]
+        .lines()
+        .skip(1)
+        .map(|line| line.trim().trim_end_matches(',').trim_matches('"'))
+        .filter(|name| !name.is_empty())
+        .collect();
+    let cells: Vec<String> = matrix::cells(&kit()).unwrap().iter().map(|c| c.cell_name()).collect();
+    assert_eq!(listed, cells);
+}
+
 // ----------------------------------------------------------------------------
 // GDS
 // ----------------------------------------------------------------------------
@@ -206,6 +227,27 @@ fn gds_layers_labels_and_grid() {
             assert!(on_metal, "label {} is not on metal 1", label.string);
         }
     }
+}
+
+#[test]
+fn native_layers_enclose_the_diffusion() {
+    // lvtn 125/44, hvi 75/20, hvntm 125/20 and areaid.lvNative 81/60, with
+    // their enclosures of the diffusion (65/20)
+    let cell = device(Flavour::Native, 1000, 900, 2).unwrap();
+    let library = read_gds(&cell, "native_layers");
+    let shapes = boundaries(&library);
+    let only = |layer: i16, datatype: i16| {
+        let found: Vec<_> = shapes.iter().filter(|b| (b.layer, b.datatype) == (layer, datatype)).collect();
+        assert_eq!(found.len(), 1, "one shape on {layer}/{datatype}");
+        span(found[0])
+    };
+    let (x0, y0, x1, y1) = only(65, 20);
+    for (layer, datatype, enclosure) in [(125, 44, 180), (75, 20, 185), (125, 20, 185), (81, 60, 100)] {
+        assert_eq!(only(layer, datatype), (x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure));
+    }
+    let regular = read_gds(&device(Flavour::Regular, 1000, 500, 2).unwrap(), "regular_layers");
+    let marked = boundaries(&regular).iter().any(|b| [(75, 20), (125, 20), (81, 60)].contains(&(b.layer, b.datatype)));
+    assert!(!marked, "no thick oxide or native marker on nfet_01v8");
 }
 
 #[test]

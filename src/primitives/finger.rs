@@ -33,53 +33,11 @@ impl FingerDevice {
         length: i64,
         fingers: u32,
     ) -> Result<FingerDevice, Error> {
-        if flavour == Flavour::Native {
-            return Err(Error::Unsupported(format!(
-                "the native flavour {} is not drawn yet",
-                flavour.model()
-            )));
-        }
-        let finger_width = Nm::on_grid(finger_width, "finger width")?;
-        let length = Nm::on_grid(length, "length")?;
-        let what = flavour.model().to_string();
-        if finger_width.0 < flavour.min_width() {
-            return Err(Error::BelowMinimum {
-                parameter: "finger width".to_string(),
-                value: finger_width.0,
-                minimum: flavour.min_width(),
-                what,
-            });
-        }
-        if length.0 < flavour.min_length() {
-            return Err(Error::BelowMinimum {
-                parameter: "length".to_string(),
-                value: length.0,
-                minimum: flavour.min_length(),
-                what,
-            });
-        }
+        let (finger_width, length) = finger_size(kit, flavour, finger_width, length)?;
         if fingers == 0 || fingers > MAX_FINGERS {
             return Err(Error::Fingers {
                 value: fingers.into(),
                 maximum: MAX_FINGERS,
-            });
-        }
-        // The kit's bin edges are at most MAX_BIN_EDGE, so the drawing's
-        // sums of these sizes stay far inside i64 and GDS's 32 bits.
-        let bins = flavour.bins(kit)?;
-        if !bins.iter().any(|b| b.holds(finger_width.0, length.0)) {
-            let limits = match Bin::span(bins) {
-                Some(span) => format!(
-                    "w {} to {} nm, l {} to {} nm",
-                    span.wmin, span.wmax, span.lmin, span.lmax
-                ),
-                None => "no bins".to_string(),
-            };
-            return Err(Error::OutsideBins {
-                model: what,
-                width: finger_width.0,
-                length: length.0,
-                limits,
             });
         }
         Ok(FingerDevice {
@@ -100,6 +58,59 @@ impl FingerDevice {
         let drains = total / 2;
         (drains, total - drains)
     }
+}
+
+/// A finger's width and length, on the grid, above the flavour's minimums
+/// and inside one of the kit's bins.
+pub(super) fn finger_size(kit: &Kit, flavour: Flavour, finger_width: i64, length: i64) -> Result<(Nm, Nm), Error> {
+    let finger_width = Nm::on_grid(finger_width, "finger width")?;
+    let length = Nm::on_grid(length, "length")?;
+    let what = flavour.model().to_string();
+    if finger_width.0 < flavour.min_width() {
+        return Err(Error::BelowMinimum {
+            parameter: "finger width".to_string(),
+            value: finger_width.0,
+            minimum: flavour.min_width(),
+            what,
+        });
+    }
+    if length.0 < flavour.min_length() {
+        return Err(Error::BelowMinimum {
+            parameter: "length".to_string(),
+            value: length.0,
+            minimum: flavour.min_length(),
+            what,
+        });
+    }
+    if let Some(maximum) = flavour.max_length() {
+        if length.0 > maximum {
+            return Err(Error::AboveMaximum {
+                parameter: "length".to_string(),
+                value: length.0,
+                maximum,
+                what: flavour.model().to_string(),
+            });
+        }
+    }
+    // The kit's bin edges are at most MAX_BIN_EDGE, so the drawing's
+    // sums of these sizes stay far inside i64 and GDS's 32 bits.
+    let bins = flavour.bins(kit)?;
+    if !bins.iter().any(|b| b.holds(finger_width.0, length.0)) {
+        let limits = match Bin::span(bins) {
+            Some(span) => format!(
+                "w {} to {} nm, l {} to {} nm",
+                span.wmin, span.wmax, span.lmin, span.lmax
+            ),
+            None => "no bins".to_string(),
+        };
+        return Err(Error::OutsideBins {
+            model: what,
+            width: finger_width.0,
+            length: length.0,
+            limits,
+        });
+    }
+    Ok((finger_width, length))
 }
 
 impl Primitive for FingerDevice {
@@ -193,6 +204,24 @@ const SOURCE_BUS: i64   = -520;
 // Gate contact left of the diffusion
 const GATE_PAD: i64     = -400;
 
+/// Implant, threshold and oxide layers over a device's diffusion. The native
+/// device is a thick-oxide device with the low-Vt implant and the native
+/// marker, as Magic's nnfet type reads them, with the tip implant that the
+/// kit's own GDS output gives it.
+pub(super) fn draw_channel_layers(layout: &mut Layout, flavour: Flavour, diff: Rect) {
+    layout.draw(Layer::Nsdm, diff.bloat(IMPLANT_ENCLOSURE));
+    match flavour {
+        Flavour::Regular => {}
+        Flavour::LowVt => layout.draw(Layer::Lvtn, diff.bloat(LVTN_ENCLOSURE)),
+        Flavour::Native => {
+            layout.draw(Layer::Lvtn, diff.bloat(LVTN_ENCLOSURE));
+            layout.draw(Layer::Hvi, diff.bloat(HVI_ENCLOSURE));
+            layout.draw(Layer::Hvntm, diff.bloat(HVNTM_ENCLOSURE));
+            layout.draw(Layer::LvNative, diff.bloat(NATIVE_ENCLOSURE));
+        }
+    }
+}
+
 /// Fingers with the diffusion's lower-left corner at the origin; `nets` are
 /// drain, gate, source and body.
 fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
@@ -206,10 +235,7 @@ fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
 
     let diff = Rect::new(0, 0, diff_right, w);
     layout.draw(Layer::Diff, diff);
-    layout.draw(Layer::Nsdm, diff.bloat(IMPLANT_ENCLOSURE));
-    if mos.flavour == Flavour::LowVt {
-        layout.draw(Layer::Lvtn, diff.bloat(LVTN_ENCLOSURE));
-    }
+    draw_channel_layers(layout, mos.flavour, diff);
 
     // gates and their bar
     for finger in 0..mos.fingers as i64 {
@@ -244,34 +270,12 @@ fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
     layout.port(Layer::Met1, pad, gate);
 
     // source and drain strips
-    let last_source = (strips - 1) / 2 * 2;
-    let last_drain = (strips - 2) / 2 * 2 + 1;
-    let rows = cut_row(w, LICON, LICON_SPACE, LICON_DIFF_END);
-    let li_bottom = (rows[0] - LI_END).min(0);
-    let li_top = (rows[rows.len() - 1] + LICON + LI_END).max(w);
-    let mcons = cut_row(li_top - li_bottom, MCON, MCON_SPACE, 0);
-    let mcon_bottom = li_bottom + mcons[0];
-    let mcon_top = li_bottom + mcons[mcons.len() - 1] + MCON;
-
+    let (mcon_bottom, mcon_top) = strip_span(w);
     for strip in 0..strips {
         let x = strip * pitch;
         let is_drain = strip % 2 == 1;
         let net = if is_drain { drain } else { source };
-        for &y in &rows {
-            layout.draw(
-                Layer::Licon,
-                Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + LICON, y + LICON),
-            );
-        }
-        layout.draw_net(
-            Layer::Li,
-            Rect::new(x + LICON_DIFF_END, li_bottom, x + LICON_DIFF_END + LI_WIDTH, li_top),
-            net,
-        );
-        for &y in &mcons {
-            let y = li_bottom + y;
-            layout.draw(Layer::Mcon, Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + MCON, y + MCON));
-        }
+        draw_strip_contacts(layout, x, w, net);
         let (bottom, top) = if is_drain {
             (mcon_bottom - MET1_END, w + DRAIN_BUS + BUS_HEIGHT)
         } else {
@@ -285,6 +289,8 @@ fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
     }
 
     // buses
+    let last_source = (strips - 1) / 2 * 2;
+    let last_drain = (strips - 2) / 2 * 2 + 1;
     let strap = |strip: i64| strip * pitch + LICON_DIFF_END - MET1_SIDE;
     let source_bus = Rect::new(strap(0), SOURCE_BUS, strap(last_source) + CONTACT_STRAP, SOURCE_BUS + BUS_HEIGHT);
     layout.draw_net(Layer::Met1, source_bus, source);
@@ -297,4 +303,38 @@ fn draw_fingers(layout: &mut Layout, mos: &Mos, nets: &[String]) {
     );
     layout.draw_net(Layer::Met1, drain_bus, drain);
     layout.port(Layer::Met1, drain_bus, drain);
+}
+
+/// Licons, li1 and mcons of one source or drain strip whose left edge is at
+/// `x`, over a diffusion of height `w`.
+pub(super) fn draw_strip_contacts(layout: &mut Layout, x: i64, w: i64, net: &str) {
+    let rows = cut_row(w, LICON, LICON_SPACE, LICON_DIFF_END);
+    for &y in &rows {
+        layout.draw(Layer::Licon, Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + LICON, y + LICON));
+    }
+    let (li_bottom, li_top) = li_span(w);
+    layout.draw_net(
+        Layer::Li,
+        Rect::new(x + LICON_DIFF_END, li_bottom, x + LICON_DIFF_END + LI_WIDTH, li_top),
+        net,
+    );
+    for y in cut_row(li_top - li_bottom, MCON, MCON_SPACE, 0) {
+        let y = li_bottom + y;
+        layout.draw(Layer::Mcon, Rect::new(x + LICON_DIFF_END, y, x + LICON_DIFF_END + MCON, y + MCON));
+    }
+}
+
+/// Extent of a strip's li1, which ends an li1 end past its outer licons.
+fn li_span(w: i64) -> (i64, i64) {
+    let rows = cut_row(w, LICON, LICON_SPACE, LICON_DIFF_END);
+    let bottom = (rows[0] - LI_END).min(0);
+    let top = (rows[rows.len() - 1] + LICON + LI_END).max(w);
+    (bottom, top)
+}
+
+/// Bottom and top of a strip's mcon column.
+pub(super) fn strip_span(w: i64) -> (i64, i64) {
+    let (li_bottom, li_top) = li_span(w);
+    let mcons = cut_row(li_top - li_bottom, MCON, MCON_SPACE, 0);
+    (li_bottom + mcons[0], li_bottom + mcons[mcons.len() - 1] + MCON)
 }

@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 
 pub mod finger;
+pub mod mirror;
+pub mod pair;
 pub mod ring;
+mod row;
 
 use std::fs;
 use std::path::Path;
