@@ -12,7 +12,7 @@ CONFIG           := signoff/readout.toml
 
 export PDK_ROOT PDK CARGO_TARGET_DIR
 
-.PHONY: all ferry cells signoff test test-crate test-checks check-rings pending clean
+.PHONY: all ferry cells signoff test test-crate test-checks check-rings check-centroid pending clean
 
 all: signoff
 
@@ -35,6 +35,9 @@ signoff: cells
 
 check-rings: cells
 	$(PYTHON) checks/ring_continuity.py --config $(CONFIG)
+
+check-centroid: ferry
+	$(FERRY) centroid
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -84,7 +87,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-datasheet
+test: test-crate test-checks check-rings check-centroid check-datasheet
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'

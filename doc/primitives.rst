@@ -368,3 +368,30 @@ The cells are those of the library's list, of the ``[[cell]]`` entries and of
 included files, each read at its configured layout path.
 The target fails when the configuration cannot be read, when no cell matches
 or when a listed ring cannot be checked, such as one whose GDS was not built.
+
+
+6. Common centroid
+==================
+
+``ferry centroid`` checks that the matched devices of a cell share one
+centroid.
+It reads the circuit description, in which every matched finger has a site
+at its gate's centre, and takes the mean site of each device in both axes.
+The cell passes when, for every two devices, the centroids lie within one
+grid step (5 nm) of each other in x and in y.
+The dummies have no sites and are not judged.
+With no cell named, the command checks every cell of the matrix that has
+matched devices, and ``make check-centroid`` runs it in ``make test``.
+
+The check refuses a description it cannot judge, rather than passing it: a
+site that names no transistor of the cell, a device whose finger count is
+not its count of sites, a coordinate that is not a number, or fewer than two
+matched devices.
+Its tests hold a placement 5 nm off as passing and one 6 nm off as failing
+in either axis and sense, give one verdict for the devices listed in either
+order, find the worst of two unequal offsets in every order, fail the plain
+ABAB and AB rows and an ABBA row of three units each, and refuse each of the
+garbled descriptions above.
+A second test reads the drawn layout and holds every site to the centre of a
+poly finger over the diffusion, on that device's gate net, with a finger on
+the source at each end.

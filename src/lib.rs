@@ -44,6 +44,9 @@ pub mod lef;
 pub mod primitives;
 pub mod matrix;
 
+// checks
+pub mod centroid;
+
 pub use primitives::{write_views, Primitive};
 
 use std::fmt;

@@ -6,15 +6,20 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use ferry_readout::kit::Kit;
-use ferry_readout::{geometry, matrix, write_views, Error, Primitive};
+use ferry_readout::{centroid, geometry, matrix, write_views, Error, Primitive};
 
 const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
+       ferry centroid [CELL ...]
        ferry list
        ferry help";
 
 const HELP: &str = "
 build  writes the named cells, or the whole matrix, as DIR/spice, DIR/gds
        and DIR/lef, with DIR build unless --out names another
+centroid
+       checks that the matched devices of the named cells, or of every
+       cell of the matrix that has them, share one centroid in both axes
+       within one grid step, and fails when one does not
 list   prints the kinds of cell with the range of each size, and the matrix
 help   prints this text
 
@@ -44,6 +49,7 @@ fn run(args: &[String]) -> Result<(), String> {
         "list" if rest.is_empty() => list(&open_kit()?),
         "list" => Err(format!("list takes no arguments\n{USAGE}")),
         "build" => build(rest),
+        "centroid" => check_centroids(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }
 }
@@ -59,7 +65,7 @@ fn open_kit() -> Result<Kit, String> {
 fn list(kit: &Kit) -> Result<(), String> {
     println!("kinds of cell, lengths on the {} nm grid", geometry::GRID);
     for kind in matrix::kinds(kit).map_err(|e| e.to_string())? {
-        println!("  {:<28} {}", kind.pattern, kind.description);
+        println!("  {:<42} {}", kind.pattern, kind.description);
         for range in &kind.ranges {
             let span = format!("{} to {} {}", range.minimum, range.maximum, range.unit);
             println!("      {}  {:<14} {}", range.letter, range.parameter, span.trim_end());
@@ -96,21 +102,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let out = out.unwrap_or_else(|| PathBuf::from("build"));
 
     let kit = open_kit()?;
-    let cells: Vec<Box<dyn Primitive>> = if names.is_empty() {
-        matrix::cells(&kit).map_err(|e| e.to_string())?
-    } else {
-        names
-            .iter()
-            .map(|name| {
-                matrix::by_name(&kit, name).map_err(|e| match e {
-                    Error::UnknownCell(_) | Error::NotCanonical { .. } | Error::NumberTooLarge { .. } => {
-                        e.to_string()
-                    }
-                    _ => format!("cell {name}: {e}"),
-                })
-            })
-            .collect::<Result<_, _>>()?
-    };
+    let cells = named_cells(&kit, &names)?;
     for cell in &cells {
         write_views(cell.as_ref(), &kit, &out)
             .map_err(|e: Error| format!("cell {}: {e}", cell.cell_name()))?;
@@ -118,4 +110,67 @@ fn build(args: &[String]) -> Result<(), String> {
     }
     println!("views in {} (spice, gds, lef)", out.display());
     Ok(())
+}
+
+/// The named cells, or the whole matrix when none is named.
+fn named_cells(kit: &Kit, names: &[String]) -> Result<Vec<Box<dyn Primitive>>, String> {
+    if names.is_empty() {
+        return matrix::cells(kit).map_err(|e| e.to_string());
+    }
+    names
+        .iter()
+        .map(|name| {
+            matrix::by_name(kit, name).map_err(|e| match e {
+                Error::UnknownCell(_) | Error::NotCanonical { .. } | Error::NumberTooLarge { .. } => e.to_string(),
+                _ => format!("cell {name}: {e}"),
+            })
+        })
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Centroid
+// ----------------------------------------------------------------------------
+
+fn check_centroids(args: &[String]) -> Result<(), String> {
+    if let Some(option) = args.iter().find(|a| a.starts_with('-')) {
+        return Err(format!("unknown option {option}\n{USAGE}"));
+    }
+    let kit = open_kit()?;
+    let mut cells = named_cells(&kit, args)?;
+    if args.is_empty() {
+        cells.retain(|cell| !cell.circuit().sites.is_empty());
+        if cells.is_empty() {
+            return Err("no cell of the matrix has matched devices".to_string());
+        }
+    }
+
+    let mut failed = Vec::new();
+    println!("{:<36} {:<8} {:>10} {:>10}", "cell", "device", "x nm", "y nm");
+    for cell in &cells {
+        let verdict = centroid::check(&cell.circuit()).map_err(|e| e.to_string())?;
+        for (index, c) in verdict.centroids.iter().enumerate() {
+            let name = if index == 0 { verdict.cell.as_str() } else { "" };
+            println!("{name:<36} {:<8} {:>10.1} {:>10.1}", c.device, c.x, c.y);
+        }
+        let worst = &verdict.worst;
+        let judged = if verdict.passed() { "pass" } else { "FAIL" };
+        println!(
+            "{:<36} {:<8} {} to {} {:+.1} nm in {}, {judged}",
+            "", "worst", worst.first, worst.second, worst.nm, worst.axis
+        );
+        if !verdict.passed() {
+            failed.push(verdict.cell.clone());
+        }
+    }
+    if failed.is_empty() {
+        println!("centroids of {} cells within {} nm", cells.len(), centroid::TOLERANCE);
+        Ok(())
+    } else {
+        Err(format!(
+            "centroids more than {} nm apart in {}",
+            centroid::TOLERANCE,
+            failed.join(", ")
+        ))
+    }
 }
