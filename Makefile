@@ -78,6 +78,20 @@ probes: probe-kit
 	done
 
 # ----------------------------------------------------------------------------
+# Mirror ratio
+# ----------------------------------------------------------------------------
+
+MIRRORS          := nfet_mirror_w1000_l1000_r1x2 nfet_mirror_w1000_l1000_r1x4
+
+.PHONY: mirror-ratio
+
+# The extraction keeps its own log folder, because signoff empties --out
+# first and the default is the sign-off's.
+mirror-ratio: cells probe-kit
+	signoff extract $(CONFIG) $(MIRRORS) --out build/signoff/extract --to build/extracted -j 1
+	$(PYTHON) checks/mirror_ratio.py $(MIRRORS)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -87,7 +101,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-centroid check-datasheet
+test: test-crate test-checks check-rings check-centroid check-datasheet mirror-ratio
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------
+* kit_absent.spice : kit section of a library that does not exist
+* ----------------------------------------------------------------------------
+
+.lib /absent/nokit/libs.tech/combined/nokit.lib.spice tt
