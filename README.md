@@ -5,6 +5,7 @@
 # ferry-readout
 
 ferry-readout is a Rust crate of typed SKY130 layout primitives and the pixel readout column built from them.
+The primitives so far are the finger device in three flavours (nfet_01v8, nfet_01v8_lvt and the native nfet_03v3_nvt), the matched pair, the common-centroid mirror and the p-tap guard ring.
 Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart.
 The sign-off checks the GDS against the kit's rules (KLayout and Magic DRC) and against the SPICE (Magic extraction and netgen LVS). LVS compares the connectivity, the pins and each device's W, L and nf. It does not compare the junction areas and perimeters (ad, as, pd, ps), which a test holds against a hand calculation, and it cannot judge a lone guard ring, which holds no device. checks/ring_continuity.py stands in for the rings' LVS, as signoff/pending records.
 The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky, and is built from these primitives in later steps.
@@ -16,12 +17,14 @@ Two commands do all the work on a fresh machine, from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds the `ferry` command, writes every layout and netlist of the size matrix into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests and the ring check, then the full sign-off, and prints signoff/pending |
+| `make test` | runs the crate's tests, the checks' tests, the ring and centroid checks, the datasheet check and the mirror ratio on extracted netlists, then the full sign-off, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
 
 `ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix, as DIR/spice, DIR/gds and DIR/lef. A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
+
+`ferry centroid [CELL ...]` checks that the matched devices of the pairs and mirrors share one centroid within one grid step, and `make test` runs it on the matrix.
 
 ## 2. First run on a new machine
 
@@ -44,6 +47,7 @@ A run leaves its output in build/. The sign-off empties build/signoff/readout/ a
 | build/signoff/readout/report.json | the sign-off's verdict, figures and items |
 | build/signoff.out | the sign-off's printed report |
 | doc/primitives.rst | the datasheet of the primitives, whose figures name their run under runs/ |
+| doc/mirror_ratio.rst | the mirrors' output current against input current on their extracted netlists |
 
 Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
 `ferry list` prints the kinds of cell with their ranges, and the matrix.
