@@ -281,19 +281,16 @@ N, with the worst point first and last, and do not run ngspice.
 7. Run
 ======
 
-The figures of sections 3 to 5 are from one run on 2026-12-24, on a tree at
-commit bcd12d6 with uncommitted changes, this bench and its check among them.
-The commands below were run in order from the project's root and took 18 s
-in all, of which 16 s were the four ngspice runs.
+The figures of sections 3 to 5 are from the ``make mirror-ratio`` step of
+the run recorded in runs/2026-12-24-222c356, which is .ci/run on a fresh
+clone of commit 222c356 on 2026-12-24.
+The step ran the commands below from the project's root. The check took
+21.0 s, nearly all of it in the four ngspice runs of 4.4 to 6.1 s each.
 
 .. code-block:: sh
 
-   make ferry
-   target/debug/ferry build --out build nfet_mirror_w1000_l1000_r1x2 nfet_mirror_w1000_l1000_r1x4
-   make probe-kit
    signoff extract signoff/readout.toml nfet_mirror_w1000_l1000_r1x2 nfet_mirror_w1000_l1000_r1x4 --out build/signoff/extract --to build/extracted -j 1
    python3 checks/mirror_ratio.py nfet_mirror_w1000_l1000_r1x2 nfet_mirror_w1000_l1000_r1x4
 
-An earlier extraction of the same layouts through a trial configuration,
-before the mirrors were listed in the sign-off configuration, gave identical
-netlists and the same figures.
+The check's printed output in that run is kept as mirror_ratio.txt in the
+recorded folder, and the tables above give its figures.

@@ -265,8 +265,9 @@ calculation.
 The cells below are listed in the sign-off configuration.
 The outline is the SIZE of the cell's LEF as ``make cells`` writes it.
 The area, the wiring capacitance and the sign-off column are from the run
-recorded in runs/2026-12-24-a14a9a3 (.ci/run, which calls ``make test``,
-on commit a14a9a3, 2026-12-24), and ``make check-datasheet`` holds the table to that run.
+recorded in runs/2026-12-24-222c356 (.ci/run, which calls ``make test``,
+on commit 222c356, 2026-12-24), and ``make check-datasheet`` holds the table
+to that run.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +307,41 @@ on commit a14a9a3, 2026-12-24), and ``make check-datasheet`` holds the table to 
      - 8.650 x 4.800
      - 41.520
      - 7.079
+     - drc, lvs, pex, lef pass
+   * - nfet_nvt_w420_l500_nf1
+     - 3.125 x 3.220
+     - 10.062
+     - 0.834
+     - drc, lvs, pex, lef pass
+   * - nfet_nvt_w1000_l900_nf2
+     - 4.715 x 3.800
+     - 17.917
+     - 2.020
+     - drc, lvs, pex, lef pass
+   * - nfet_pair_abba_w1000_l500_nf4
+     - 9.870 x 5.580
+     - 55.075
+     - 7.716
+     - drc, lvs, pex, lef pass
+   * - nfet_pair_inter_w1000_l500_nf8
+     - 16.190 x 5.580
+     - 90.340
+     - 15.610
+     - drc, lvs, pex, lef pass
+   * - nfet_mirror_w1000_l1000_r1x1
+     - 15.145 x 5.060
+     - 76.634
+     - 9.596
+     - drc, lvs, pex, lef pass
+   * - nfet_mirror_w1000_l1000_r1x2
+     - 12.565 x 5.060
+     - 63.579
+     - 8.187
+     - drc, lvs, pex, lef pass
+   * - nfet_mirror_w1000_l1000_r1x4
+     - 17.725 x 5.060
+     - 89.689
+     - 12.453
      - drc, lvs, pex, lef pass
    * - ptap_ring_w1000_h1000_r290
      - 1.830 x 1.830
