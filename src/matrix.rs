@@ -98,12 +98,14 @@ pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
         let span = Bin::span(flavour.bins(kit)?)
             .ok_or_else(|| Error::Kit(format!("kit {}: no bins for {}", kit.name, flavour.model())))?;
         let longest = flavour.max_length().map_or(span.lmax, |maximum| maximum.min(span.lmax));
+        let width = range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm");
+        let length = range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm");
         kinds.push(Kind {
             pattern: format!("{}_w<W>_l<L>_nf<F>", flavour.prefix()),
             description: format!("finger device of {}", flavour.model()),
             ranges: vec![
-                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
-                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
+                width.clone(),
+                length.clone(),
                 range('F', "fingers", 1, MAX_FINGERS.into(), ""),
             ],
         });
@@ -111,8 +113,8 @@ pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
             pattern: format!("{}_pair_<P>_w<W>_l<L>_nf<F>", flavour.prefix()),
             description: format!("matched pair of {}, P abba or inter, F per device in steps of 4", flavour.model()),
             ranges: vec![
-                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
-                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
+                width.clone(),
+                length.clone(),
                 range('F', "fingers", 4, MAX_PAIR_FINGERS.into(), ""),
             ],
         });
@@ -120,8 +122,8 @@ pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
             pattern: format!("{}_mirror_w<W>_l<L>_r1x<N>[x<N>...]", flavour.prefix()),
             description: format!("mirror of {}, 1 to {MAX_OUTPUTS} outputs", flavour.model()),
             ranges: vec![
-                range('W', "finger width", span.wmin.max(flavour.min_width()), span.wmax, "nm"),
-                range('L', "length", span.lmin.max(flavour.min_length()), longest, "nm"),
+                width.clone(),
+                length.clone(),
                 range('N', "ratio", 1, MAX_RATIO.into(), ""),
             ],
         });

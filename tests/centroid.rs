@@ -8,7 +8,6 @@ use common::*;
 use ferry_readout::centroid::{check, TOLERANCE};
 use ferry_readout::circuit::{Circuit, Device, Element, Mos, Site};
 use ferry_readout::geometry::Nm;
-use ferry_readout::matrix;
 use ferry_readout::models::Flavour;
 use ferry_readout::primitives::pair::{MatchedPair, Pattern};
 use ferry_readout::Error;
@@ -85,18 +84,10 @@ fn garbled(circuit: &Circuit) -> String {
 
 #[test]
 fn matrix_cells_are_common_centroid() {
-    let kit = kit();
-    let mut checked = 0;
-    for cell in matrix::cells(&kit).unwrap() {
-        let circuit = cell.circuit();
-        if circuit.sites.is_empty() {
-            continue;
-        }
-        let verdict = check(&circuit).unwrap();
-        assert!(verdict.passed(), "{}: {:?}", circuit.name, verdict.worst);
-        checked += 1;
+    for cell in matched_cells() {
+        let verdict = check(&cell.circuit()).unwrap();
+        assert!(verdict.passed(), "{}: {:?}", verdict.cell, verdict.worst);
     }
-    assert_eq!(checked, 5);
 }
 
 #[test]

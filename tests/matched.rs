@@ -4,7 +4,7 @@
 
 mod common;
 
-use common::kit;
+use common::{kit, matched_cells};
 use ferry_readout::kit::Layer;
 use ferry_readout::matrix;
 use ferry_readout::models::Flavour;
@@ -134,13 +134,8 @@ fn drawn_gates(cell: &dyn Primitive) -> Vec<(f64, f64, String)> {
 
 #[test]
 fn sites_are_the_drawn_gates() {
-    let kit = kit();
-    let mut checked = 0;
-    for cell in matrix::cells(&kit).unwrap() {
+    for cell in matched_cells() {
         let circuit = cell.circuit();
-        if circuit.sites.is_empty() {
-            continue;
-        }
         let gate_of = |device: &str| {
             let (d, _) = circuit.mos().find(|(d, _)| d.name == device).unwrap();
             d.nets[1].clone()
@@ -155,19 +150,13 @@ fn sites_are_the_drawn_gates() {
         assert_eq!(gates[0].2, "S", "{name}");
         assert_eq!(gates[gates.len() - 1].2, "S", "{name}");
         assert_eq!(&gates[1..gates.len() - 1], &sites[..], "{name}");
-        checked += 1;
     }
-    assert_eq!(checked, 5);
 }
 
 #[test]
 fn ports_are_labelled_on_metal() {
-    let kit = kit();
-    for cell in matrix::cells(&kit).unwrap() {
+    for cell in matched_cells() {
         let circuit = cell.circuit();
-        if circuit.sites.is_empty() {
-            continue;
-        }
         let layout = cell.layout();
         let mut labels: Vec<String> = layout.labels.iter().map(|l| l.text.clone()).collect();
         labels.sort();

@@ -10,9 +10,18 @@ use std::process::{Command, Output};
 
 pub use ferry_readout::kit::{FET_MODELS, LAYER_PROPERTIES};
 use ferry_readout::kit::Kit;
+use ferry_readout::{matrix, Primitive};
 
 pub fn kit() -> Kit {
     Kit::from_env().expect("PDK_ROOT must name a folder holding sky130A")
+}
+
+/// Cells of the matrix that have matched devices, the pairs and mirrors.
+pub fn matched_cells() -> Vec<Box<dyn Primitive>> {
+    let mut cells = matrix::cells(&kit()).unwrap();
+    cells.retain(|cell| !cell.circuit().sites.is_empty());
+    assert_eq!(cells.len(), 5, "two pairs and three mirrors");
+    cells
 }
 
 /// The kit's own folder, $PDK_ROOT/$PDK.
