@@ -111,7 +111,7 @@ impl Row {
         nets
     }
 
-    /// Net and kind of each source or drain strip.
+    /// Net of a source or drain strip.
     fn strip_net(&self, strip: i64) -> &str {
         if strip % 2 == 0 && strip > 0 && strip < 2 * self.unit_count() + 2 {
             &self.members[self.units[(strip as usize - 2) / 2]].drain
