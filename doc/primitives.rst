@@ -1,11 +1,11 @@
 ..
    ----------------------------------------------------------------------------
-   primitives.rst : finger device, pair, mirror and ring datasheet
+   primitives.rst : datasheet of the readout's primitive cells
    ----------------------------------------------------------------------------
 
-===================================================================
-Finger device, matched pair, mirror and p-tap guard ring, datasheet
-===================================================================
+===========================================
+Primitive cells of the readout, datasheet
+===========================================
 
 The finger device is an nfet drawn as parallel gates that share their
 diffusion, with source and drain strips alternating from a source strip at
@@ -31,9 +31,21 @@ outputs as a palindrome, so in both the devices share one centroid.
 Gates are brought up to metal-2 buses above the row, and drains and the
 source down to metal-2 buses below it.
 
-Both are written by ``ferry build`` from one circuit description, which the
-SPICE writer and the layout drawer both read, so every size and net lies in
-one place.
+The unit-cap array is a grid of equal square sky130_fd_pr__cap_mim_m3_1
+units over one metal-3 bottom plate, their top plates joined by metal-4
+straps.
+An optional ring of dummy units around the array has every top plate tied to
+the bottom plate, so each active unit sees the same neighbours.
+The resistor is one or more sky130_fd_pr__res_high_po segments of one
+width bin side by side, joined in series on metal 1 at alternate ends.
+The photodiode is an n+ diffusion in the p-well
+(sky130_fd_pr__diode_pw2nd_05v5), contacted along its lower edge.
+The resistor and the photodiode carry their own p-tap ring, as the finger
+device does, and the unit-cap array, which has no diffusion, carries none.
+
+Every cell is written by ``ferry build`` from one circuit description,
+which the SPICE writer and the layout drawer both read, so every size and
+net lies in one place.
 
 
 1. Ports
@@ -109,6 +121,61 @@ The ports of the mirror are listed below in their SPICE order.
      - body, the p-tap ring and the substrate
 
 The guard ring has the single port B, on its metal 1 band.
+
+The ports of the unit-cap array are listed below in their SPICE order. Each
+unit's top plate comes first, as the kit's extraction writes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Shape
+     - Function
+   * - TOP
+     - metal 4
+     - top plates of the active units, joined by metal-4 straps, labelled
+       on the lower-left active unit
+   * - BOT
+     - metal 3
+     - the shared bottom plate, labelled on its margin below the units,
+       also the dummies' top plates
+
+The ports of the resistor are listed below in their SPICE order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Metal 1 shape
+     - Function
+   * - P
+     - head pad
+     - lower end of the first segment
+   * - N
+     - head pad
+     - free end of the last segment, lower for an even count of segments
+       and upper for an odd count
+   * - B
+     - ring
+     - body, the p-tap ring and the substrate under the poly
+
+The ports of the photodiode are listed below in their SPICE order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Metal 1 shape
+     - Function
+   * - K
+     - contact strip
+     - cathode, the n+ diffusion
+   * - A
+     - ring
+     - anode, the p-well through the p-tap ring
 
 
 2. Parameters and limits
@@ -199,6 +266,38 @@ The lower ends keep the hole of the ring's psdm at the implant spacing and
 give the ring one contact with its tap overlap.
 The upper ends keep the largest ring about 0.2 mm on a side, far inside the
 32-bit coordinates of GDS, with a modest number of contacts.
+The unit-cap array, the resistor and the photodiode take the sizes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Reason
+   * - unit side of the array (nm)
+     - 2 000 to 30 000
+     - the kit's smallest MIM, and under 0.6 mm for the largest array
+   * - rows and columns of active units
+     - 1 to 16
+     -
+   * - dummy rings
+     - 0 to 1
+     -
+   * - width of a resistor segment (nm)
+     - 350, 690 or 1 410
+     - the bins res_high_po_0p35, _0p69 and _1p41
+   * - length of a resistor segment (nm)
+     - 510 to 100 000
+     - Magic reads the body less 0.08 µm at each end, which must meet the
+       0.35 µm width rule
+   * - segments in series
+     - 1 to 32
+     -
+   * - photodiode width and height (nm)
+     - 1 000 to 100 000
+     -
+
 ``ferry list`` prints these ranges, the finger device's from the kit in use.
 
 A cell name encodes every parameter, as in the examples below.
@@ -225,6 +324,12 @@ and nfet_w+1000_l500_nf2 are refused in favour of nfet_w1000_l500_nf2.
      - nfet_01v8 mirror 1:2:4 of 1 x 1 µm fingers, outputs OUT1 and OUT2
    * - ptap_ring_w1000_h1000_r290
      - ring of 0.29 µm around a 1 x 1 µm opening
+   * - mim_u2000_r2_c2_d1
+     - 2 x 2 MIM units of 2 x 2 µm in a ring of dummy units
+   * - res_hpo_w350_l10000_s4
+     - four res_high_po_0p35 segments of 10 µm in series
+   * - photodiode_w2000_h2000
+     - photodiode of 2 x 2 µm
 
 
 3. Drawing rules
@@ -257,6 +362,40 @@ kit's extraction writes them and as the models (permod = 1) expect.
 For two fingers of 1 µm this gives ad = 0.29 µm², as = 0.58 µm²,
 pd = 2.58 µm and ps = 5.16 µm, which a test holds against this hand
 calculation.
+
+The units of the array lie at a pitch of the unit side plus 0.84 µm, the
+capm spacing, over a metal-3 plate that reaches 0.5 µm past the outermost
+units.
+Each active unit is contacted by a block of 2 x 2 via3 at its centre under a
+metal-4 pad, and the pads are joined to their neighbours by 0.4 µm metal-4
+straps.
+Metal 4 covers only the contacts and straps, because Magic counts metal 4
+over a plate as coupling to the bottom plate, so a full metal-4 sheet would
+add several per cent of parasitic capacitance between TOP and BOT.
+Each dummy is tied by one via3 on its plate and one on the bottom plate,
+each 0.14 µm from the plate's outer side, joined by a short metal-4 tab.
+
+Each resistor segment is a poly strip of its bin's width, whose body is
+marked by poly.res (66/13) and whose heads run 2.08 µm past the body at both
+ends.
+Each head holds licon slots of 0.19 x 2 µm that begin at the body's edge,
+0.08 µm from the poly's end and sides, centred at 0.52 µm spacing across the
+strip, under li1, metal-1 contacts and a metal-1 pad.
+The SPICE length l is the length of poly.res, as Magic's extraction writes
+it.
+Segments lie 0.5 µm apart under one rpm of at least 1.27 µm, 0.2 µm past the
+poly, and one npc 0.095 µm past it. psdm covers the whole opening of the
+ring and meets the ring's own psdm.
+The ring lies 0.3 µm outside the rpm, which holds the poly 0.5 µm from the
+tap.
+
+The photodiode's n+ diffusion lies under nsdm 0.125 µm past it and under the
+diode marker (areaid.diode, 81/23), drawn equal to the diffusion.
+One row of licons 0.06 µm inside the lower edge, under li1 and metal-1
+contacts, brings the cathode out on a metal-1 strip, so little metal covers
+the diffusion.
+The SPICE instance carries the drawn area and perimeter, which a 1 x 1 µm
+diode gives as area = 1 µm² and perim = 4 µm.
 
 
 4. Size matrix and sign-off
@@ -356,6 +495,12 @@ to that run.
 
 DRC runs the kit's KLayout deck and Magic's full rules, and LVS compares pins
 and sizes with netgen. Antenna and density rules were not run.
+The unit-cap arrays, resistors and photodiodes hold no MOS device and are
+extracted with capacitance only (parasitics = "c"), because Magic's
+resistance extraction can fail on such cells.
+Their wiring figure is every extracted capacitor of the cell, so for an
+array it counts the bottom plate's capacitance to the substrate as well as
+the wiring between TOP and BOT.
 The sign-off's LVS refuses a schematic without a device, and a lone guard
 ring holds none, so lvs stays open for both rings under a pending row that
 names the tool.

@@ -21,9 +21,34 @@ pub struct Mos {
     pub source_perimeter: f64,
 }
 
+/// One MIM capacitor of sky130_fd_pr__cap_mim_m3_1, its top plate first.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mim {
+    pub width: Nm,
+    pub length: Nm,
+}
+
+/// One res_high_po body of a fixed-width bin, named by the bin's model.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Resistor {
+    pub model: &'static str,
+    pub length: Nm,
+}
+
+/// One junction diode, anode first, its area in um^2 and perimeter in um.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Diode {
+    pub model: &'static str,
+    pub area: f64,
+    pub perimeter: f64,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element {
     Mos(Mos),
+    Mim(Mim),
+    Resistor(Resistor),
+    Diode(Diode),
 }
 
 /// One device with its terminal nets, in the model's terminal order.
@@ -63,8 +88,9 @@ impl Circuit {
     }
 
     pub fn mos(&self) -> impl Iterator<Item = (&Device, &Mos)> {
-        self.devices.iter().map(|d| match &d.element {
-            Element::Mos(mos) => (d, mos),
+        self.devices.iter().filter_map(|d| match &d.element {
+            Element::Mos(mos) => Some((d, mos)),
+            _ => None,
         })
     }
 
@@ -95,6 +121,37 @@ impl Circuit {
                         number(mos.source_area),
                         number(mos.drain_perimeter),
                         number(mos.source_perimeter),
+                    );
+                }
+                Element::Mim(mim) => {
+                    let _ = writeln!(
+                        text,
+                        "X{} {} sky130_fd_pr__cap_mim_m3_1 w={} l={}",
+                        device.name,
+                        device.nets.join(" "),
+                        mim.width.um_text(),
+                        mim.length.um_text(),
+                    );
+                }
+                Element::Resistor(resistor) => {
+                    let _ = writeln!(
+                        text,
+                        "X{} {} {} l={}",
+                        device.name,
+                        device.nets.join(" "),
+                        resistor.model,
+                        resistor.length.um_text(),
+                    );
+                }
+                Element::Diode(diode) => {
+                    let _ = writeln!(
+                        text,
+                        "X{} {} {} area={} perim={}",
+                        device.name,
+                        device.nets.join(" "),
+                        diode.model,
+                        number(diode.area),
+                        number(diode.perimeter),
                     );
                 }
             }

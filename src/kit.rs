@@ -28,6 +28,14 @@ pub enum Layer {
     Boundary,
     Hvntm,
     LvNative,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Capm,
+    Rpm,
+    PolyRes,
+    Diode,
 }
 
 /// Purpose of a shape on its layer.
@@ -39,7 +47,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 25] = [
         Layer::Diff,
         Layer::Tap,
         Layer::Poly,
@@ -57,6 +65,14 @@ impl Layer {
         Layer::Boundary,
         Layer::Hvntm,
         Layer::LvNative,
+        Layer::Via2,
+        Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
+        Layer::Capm,
+        Layer::Rpm,
+        Layer::PolyRes,
+        Layer::Diode,
     ];
 
     /// Name of the layer in the kit's KLayout layer properties.
@@ -79,16 +95,32 @@ impl Layer {
             Layer::Boundary => "prBoundary",
             Layer::Hvntm => "hvntm",
             Layer::LvNative => "areaid",
+            Layer::Via2 => "via2",
+            Layer::Met3 => "met3",
+            Layer::Via3 => "via3",
+            Layer::Met4 => "met4",
+            Layer::Capm => "capm",
+            Layer::Rpm => "rpm",
+            Layer::PolyRes => "poly",
+            Layer::Diode => "areaid",
         }
     }
 
+    /// Markers are drawn only: they carry no pins or labels, and their
+    /// entries share the name of another layer (areaid, poly).
+    pub fn is_marker(self) -> bool {
+        matches!(self, Layer::LvNative | Layer::PolyRes | Layer::Diode)
+    }
+
     /// Entry of a layer and purpose in the layer properties, such as
-    /// diff.drawing. The outline draws on its boundary purpose and the native
-    /// marker on areaid.lvNative.
+    /// diff.drawing. The outline draws on its boundary purpose, and the
+    /// markers on areaid.lvNative, poly.res and areaid.diode.
     pub fn entry(self, purpose: Purpose) -> String {
         let purpose = match (self, purpose) {
             (Layer::Boundary, Purpose::Drawing) => "boundary",
             (Layer::LvNative, Purpose::Drawing) => "lvNative",
+            (Layer::PolyRes, Purpose::Drawing) => "res",
+            (Layer::Diode, Purpose::Drawing) => "diode",
             (_, Purpose::Drawing) => "drawing",
             (_, Purpose::Pin) => "pin",
             (_, Purpose::Label) => "label",
@@ -102,6 +134,8 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }
@@ -229,8 +263,11 @@ impl Kit {
 fn parse_layer_properties(text: &str, kit: &str) -> Result<LayerMap, Error> {
     let mut wanted = HashMap::new();
     for layer in Layer::ALL {
-        for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Label] {
-            wanted.insert(layer.entry(purpose), (layer, purpose));
+        wanted.insert(layer.entry(Purpose::Drawing), (layer, Purpose::Drawing));
+        if !layer.is_marker() {
+            for purpose in [Purpose::Pin, Purpose::Label] {
+                wanted.insert(layer.entry(purpose), (layer, purpose));
+            }
         }
     }
 
@@ -507,6 +544,23 @@ mod tests {
         let text = properties().replace("<name>diff.drawing - 0/20</name>", "<name>diff.boundary - 65/4</name>");
         let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
         assert!(err.contains("diff.drawing is missing"), "{err}");
+    }
+
+    #[test]
+    fn markers_share_names_but_not_pins() {
+        let text = properties() + "<name>poly.pin - 66/16</name>\n<name>areaid.pin - 81/99</name>\n";
+        let layers = parse_layer_properties(&text, "nokit").unwrap();
+        assert_eq!(layers[&(Layer::Poly, Purpose::Pin)], (66, 16));
+        for marker in [Layer::PolyRes, Layer::Diode, Layer::LvNative] {
+            assert!(layers.contains_key(&(marker, Purpose::Drawing)));
+            assert!(!layers.contains_key(&(marker, Purpose::Pin)), "{marker:?}");
+        }
+        assert_eq!(Layer::PolyRes.entry(Purpose::Drawing), "poly.res");
+        assert_eq!(Layer::Diode.entry(Purpose::Drawing), "areaid.diode");
+
+        let text = properties().replace(&format!("<name>{} -", Layer::Diode.entry(Purpose::Drawing)), "<name>areaid.other -");
+        let err = parse_layer_properties(&text, "nokit").unwrap_err().to_string();
+        assert!(err.contains("areaid.diode is missing"), "{err}");
     }
 
     #[test]

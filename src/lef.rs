@@ -14,6 +14,9 @@ use crate::kit::Purpose;
 use crate::layout::Layout;
 use crate::Error;
 
+/// Ports that are the substrate's own tap: a body, or a photodiode's anode.
+const SUBSTRATE_PORTS: [&str; 2] = ["B", "A"];
+
 fn decimal(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
 }
@@ -83,7 +86,7 @@ pub fn abstract_of(layout: &Layout, ports: &[String]) -> Result<LefLibrary, Erro
         cell.pins.push(LefPin {
             name: port.clone(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if port == "B" { LefPinUse::Ground } else { LefPinUse::Analog }),
+            use_: Some(if SUBSTRATE_PORTS.contains(&port.as_str()) { LefPinUse::Ground } else { LefPinUse::Analog }),
             ports: vec![LefPort {
                 class: None,
                 layers: layers

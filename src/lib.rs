@@ -96,7 +96,7 @@ impl fmt::Display for Error {
             Error::Pattern(text) | Error::Kit(text) | Error::Io(text) => write!(f, "{text}"),
             Error::UnknownCell(name) => write!(
                 f,
-                "unknown cell {name}: a name reads like nfet_lvt_w1000_l500_nf2 or ptap_ring_w1000_h1000_r290"
+                "unknown cell {name}: a name reads like nfet_lvt_w1000_l500_nf2 or mim_u2000_r2_c2_d1, and ferry list gives every kind"
             ),
             Error::NotCanonical { given, canonical } => write!(
                 f,

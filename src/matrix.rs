@@ -7,8 +7,11 @@ use std::num::IntErrorKind;
 use crate::kit::{Bin, Kit};
 use crate::models::Flavour;
 use crate::primitives::finger::{FingerDevice, MAX_FINGERS};
+use crate::primitives::mim::{self, MimArray, MAX_UNITS_SIDE};
 use crate::primitives::mirror::{Mirror, MAX_OUTPUTS, MAX_RATIO};
 use crate::primitives::pair::{MatchedPair, Pattern, MAX_PAIR_FINGERS};
+use crate::primitives::photodiode::{self, Photodiode};
+use crate::primitives::resistor::{self, PolyResistor, ResistorBin, MAX_SEGMENTS};
 use crate::primitives::ring::{GuardRing, MAX_INNER, MAX_RING_WIDTH, MIN_INNER, MIN_RING_WIDTH};
 use crate::primitives::Primitive;
 use crate::Error;
@@ -45,6 +48,27 @@ const RING_SIZES: [(i64, i64, i64); 2] = [
     (10000, 4000, 410),
 ];
 
+/// Unit-cap arrays of the matrix: unit side, rows, columns, dummy ring.
+const MIM_SIZES: [(i64, u32, u32, bool); 3] = [
+    (2000, 1, 1, false),
+    (2000, 2, 2, true),
+    (2000, 4, 4, false),
+];
+
+/// Resistors of the matrix: bin width, length of a segment, segments.
+const RESISTOR_SIZES: [(i64, i64, u32); 3] = [
+    (690,  2000,  1),
+    (1410, 5000,  1),
+    (350,  10000, 4),
+];
+
+/// Photodiodes of the matrix: width and height of the n+ diffusion.
+const PHOTODIODE_SIZES: [(i64, i64); 3] = [
+    (1000, 1000),
+    (2000, 2000),
+    (3000, 3000),
+];
+
 /// Every cell of the matrix, in the order signoff/readout.toml lists them.
 pub fn cells(kit: &Kit) -> Result<Vec<Box<dyn Primitive>>, Error> {
     let mut cells: Vec<Box<dyn Primitive>> = Vec::new();
@@ -64,6 +88,15 @@ pub fn cells(kit: &Kit) -> Result<Vec<Box<dyn Primitive>>, Error> {
     }
     for (width, height, ring) in RING_SIZES {
         cells.push(Box::new(GuardRing::new(width, height, ring)?));
+    }
+    for (unit, rows, columns, dummies) in MIM_SIZES {
+        cells.push(Box::new(MimArray::new(unit, rows, columns, dummies)?));
+    }
+    for (width, length, segments) in RESISTOR_SIZES {
+        cells.push(Box::new(PolyResistor::new(width, length, segments)?));
+    }
+    for (width, height) in PHOTODIODE_SIZES {
+        cells.push(Box::new(Photodiode::new(width, height)?));
     }
     Ok(cells)
 }
@@ -137,6 +170,33 @@ pub fn kinds(kit: &Kit) -> Result<Vec<Kind>, Error> {
             range('R', "ring width", MIN_RING_WIDTH, MAX_RING_WIDTH, "nm"),
         ],
     });
+    kinds.push(Kind {
+        pattern: "mim_u<U>_r<R>_c<C>_d<D>".to_string(),
+        description: "unit-cap array of sky130_fd_pr__cap_mim_m3_1, D dummy rings".to_string(),
+        ranges: vec![
+            range('U', "unit side", mim::MIN_UNIT, mim::MAX_UNIT, "nm"),
+            range('R', "rows", 1, MAX_UNITS_SIDE.into(), ""),
+            range('C', "columns", 1, MAX_UNITS_SIDE.into(), ""),
+            range('D', "dummy rings", 0, 1, ""),
+        ],
+    });
+    let widths: Vec<String> = ResistorBin::ALL.iter().map(|bin| bin.width().to_string()).collect();
+    kinds.push(Kind {
+        pattern: "res_hpo_w<W>_l<L>_s<S>".to_string(),
+        description: format!("resistor of sky130_fd_pr__res_high_po, W one of {} nm", widths.join(", ")),
+        ranges: vec![
+            range('L', "segment length", resistor::MIN_LENGTH, resistor::MAX_LENGTH, "nm"),
+            range('S', "segments", 1, MAX_SEGMENTS.into(), ""),
+        ],
+    });
+    kinds.push(Kind {
+        pattern: "photodiode_w<W>_h<H>".to_string(),
+        description: format!("photodiode of {}", photodiode::MODEL),
+        ranges: vec![
+            range('W', "width", photodiode::MIN_SIDE, photodiode::MAX_SIDE, "nm"),
+            range('H', "height", photodiode::MIN_SIDE, photodiode::MAX_SIDE, "nm"),
+        ],
+    });
     Ok(kinds)
 }
 
@@ -191,6 +251,46 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
             number(parts[1], "h")?,
             number(parts[2], "r")?,
         )?));
+    }
+
+    if let Some(rest) = name.strip_prefix("mim_") {
+        let parts: Vec<&str> = rest.split('_').collect();
+        if parts.len() != 4 {
+            return Err(unknown());
+        }
+        let count = |text: &str, key: &str, what: &str| -> Result<u32, Error> {
+            let value = number(text, key)?;
+            u32::try_from(value).map_err(|_| Error::Pattern(format!("{name}: {what} of {value}")))
+        };
+        let dummies = match count(parts[3], "d", "dummy rings")? {
+            0 => false,
+            1 => true,
+            rings => return Err(Error::Pattern(format!("{name}: {rings} dummy rings, where 0 or 1 are drawn"))),
+        };
+        return Ok(Box::new(MimArray::new(
+            number(parts[0], "u")?,
+            count(parts[1], "r", "rows")?,
+            count(parts[2], "c", "columns")?,
+            dummies,
+        )?));
+    }
+
+    if let Some(rest) = name.strip_prefix("res_hpo_") {
+        let parts: Vec<&str> = rest.split('_').collect();
+        if parts.len() != 3 {
+            return Err(unknown());
+        }
+        let segments = number(parts[2], "s")?;
+        let segments = u32::try_from(segments).map_err(|_| Error::Pattern(format!("{name}: {segments} segments")))?;
+        return Ok(Box::new(PolyResistor::new(number(parts[0], "w")?, number(parts[1], "l")?, segments)?));
+    }
+
+    if let Some(rest) = name.strip_prefix("photodiode_") {
+        let parts: Vec<&str> = rest.split('_').collect();
+        if parts.len() != 2 {
+            return Err(unknown());
+        }
+        return Ok(Box::new(Photodiode::new(number(parts[0], "w")?, number(parts[1], "h")?)?));
     }
 
     if let Some((prefix, rest)) = name.split_once("_pair_") {

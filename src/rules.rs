@@ -44,6 +44,35 @@ pub const MET1_WIDTH: i64        = 140;
 pub const MET1_SPACE: i64        = 140;
 pub const MET1_AREA: i64         = 83_000;
 
+// Metal 3, metal 4 and via 3
+pub const VIA3: i64              = 200;
+pub const VIA3_SPACE: i64        = 200;
+pub const MET3_VIA3_END: i64     = 90;
+pub const MET4_VIA3_SIDE: i64    = 65;
+pub const MET4_WIDTH: i64        = 300;
+pub const MET4_SPACE: i64        = 300;
+pub const MET4_WIDE_SPACE: i64   = 400;
+
+// MIM capacitor (capm)
+pub const CAPM_WIDTH: i64        = 1000;
+pub const CAPM_SPACE: i64        = 840;
+pub const CAPM_MET3_SIDE: i64    = 140;
+pub const CAPM_VIA3_SIDE: i64    = 140;
+pub const CAPM_VIA3_SPACE: i64   = 140;
+
+// res_high_po: contact slots, implants and markers
+pub const RES_SLOT_WIDTH: i64    = 190;
+pub const RES_SLOT_LENGTH: i64   = 2000;
+pub const RES_SLOT_SIDE: i64     = 80;
+pub const RES_SLOT_SPACE: i64    = 520;
+pub const RES_HEAD: i64          = RES_SLOT_LENGTH + RES_SLOT_SIDE;
+pub const RES_SPACE: i64         = 210;
+pub const RES_BODY_MIN: i64      = 350;
+pub const RPM_ENCLOSURE: i64     = 200;
+pub const RPM_WIDTH: i64         = 1270;
+pub const RES_NPC_ENCLOSURE: i64 = 95;
+pub const RES_DIFF_SPACE: i64    = 480;
+
 // Derived widths
 pub const SD_STRIP: i64          = LICON + 2 * LICON_DIFF_END;
 pub const CONTACT_STRAP: i64     = MCON + 2 * MET1_SIDE;
@@ -64,5 +93,6 @@ mod tests {
         assert!(IMPLANT_WIDTH <= 2 * IMPLANT_ENCLOSURE + 420);
         assert!(POLY_SPACE <= SD_STRIP);
         assert!(LI_SPACE <= LI_WIDTH + MCON_SPACE);
+        assert!(RPM_ENCLOSURE + RING_CLEARANCE >= RES_DIFF_SPACE);
     }
 }

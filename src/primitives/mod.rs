@@ -3,8 +3,11 @@
 // ----------------------------------------------------------------------------
 
 pub mod finger;
+pub mod mim;
 pub mod mirror;
 pub mod pair;
+pub mod photodiode;
+pub mod resistor;
 pub mod ring;
 mod row;
 

@@ -5,9 +5,9 @@
 # ferry-readout
 
 ferry-readout is a Rust crate of typed SKY130 layout primitives and the pixel readout column built from them.
-The primitives so far are the finger device in three flavours (nfet_01v8, nfet_01v8_lvt and the native nfet_03v3_nvt), the matched pair, the common-centroid mirror and the p-tap guard ring.
+The primitives so far are the finger device in three flavours (nfet_01v8, nfet_01v8_lvt and the native nfet_03v3_nvt), the matched pair, the common-centroid mirror, the p-tap guard ring, the cap_mim_m3_1 unit-cap array, the res_high_po resistor and the n+/p-well photodiode.
 Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart.
-The sign-off checks the GDS against the kit's rules (KLayout and Magic DRC) and against the SPICE (Magic extraction and netgen LVS). LVS compares the connectivity, the pins and each device's W, L and nf. It does not compare the junction areas and perimeters (ad, as, pd, ps), which a test holds against a hand calculation, and it cannot judge a lone guard ring, which holds no device. checks/ring_continuity.py stands in for the rings' LVS, as signoff/pending records.
+The sign-off checks the GDS against the kit's rules (KLayout and Magic DRC) and against the SPICE (Magic extraction and netgen LVS). LVS compares the connectivity, the pins and each device's W, L and nf. It does not compare the junction areas and perimeters (ad, as, pd, ps), which a test holds against a hand calculation, nor resistor bodies, and it cannot judge a lone guard ring, which holds no device. checks/ring_continuity.py stands in for the rings' LVS, as signoff/pending records.
 The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky, and is built from these primitives in later steps.
 
 ## 1. Commands
