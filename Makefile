@@ -12,7 +12,7 @@ CONFIG           := signoff/readout.toml
 
 export PDK_ROOT PDK CARGO_TARGET_DIR
 
-.PHONY: all ferry cells signoff test test-crate test-checks check-rings check-centroid pending clean
+.PHONY: all ferry cells signoff test test-crate test-checks check-rings check-centroid check-bodies pending clean
 
 all: signoff
 
@@ -38,6 +38,9 @@ check-rings: cells
 
 check-centroid: ferry
 	$(FERRY) centroid
+
+check-bodies: cells
+	$(PYTHON) checks/resistor_body.py --config $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -101,7 +104,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-centroid check-datasheet mirror-ratio
+test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet mirror-ratio
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'

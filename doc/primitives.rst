@@ -501,6 +501,7 @@ resistance extraction can fail on such cells.
 Their wiring figure is every extracted capacitor of the cell, so for an
 array it counts the bottom plate's capacitance to the substrate as well as
 the wiring between TOP and BOT.
+The kit's LVS does not compare resistor bodies, and section 7 checks them.
 The sign-off's LVS refuses a schematic without a device, and a lone guard
 ring holds none, so lvs stays open for both rings under a pending row that
 names the tool.
@@ -576,3 +577,62 @@ garbled descriptions above.
 A second test reads the drawn layout and holds every site to the centre of a
 poly finger over the diffusion, on that device's gate net, with a finger on
 the source at each end.
+
+
+7. Resistor bodies
+==================
+
+checks/resistor_body.py compares the resistor bodies that the sign-off's lvs
+leaves out.
+It reads a resistor's GDS with KLayout and its SPICE subcircuit, and holds
+every res_high_po segment of the SPICE to one drawn body.
+A body is a connected region where poly and poly.res overlap.
+Its length runs along the current between the two contact heads, which are
+the poly past poly.res that holds the 0.19 x 2 µm licon slots, and its width
+runs across it.
+The SPICE gives a segment's width by the bin of its model name (0p35, 0p69 or
+1p41) and its length by l in µm.
+The cell passes only if each item below holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Passes when
+   * - body
+     - it is a rectangle on the 5 nm grid and lies wholly inside rpm, psdm
+       and npc
+   * - contact heads
+     - exactly two touch the body, on opposite sides, and each holds a slot
+   * - segments
+     - the subcircuit holds at least one, each of one of the three bins, and
+       a w, where given, equals the bin's width
+   * - count
+     - the SPICE has as many segments as the GDS has bodies
+   * - sizes
+     - each segment's w and l equal those of one body exactly, matched as
+       multisets
+
+Magic reads a res_high_po only where poly, poly.res, rpm, psdm and npc all
+overlap, so a body outside any of the markers is no resistor, and its
+segment is reported as having no drawn body.
+Equal sizes pair first, and each remaining segment is reported against the
+body nearest its size, with the segment's name and both sizes.
+
+The check fails on a missing or unreadable GDS or SPICE, a file that is not a
+GDSII stream or is cut short, a missing cell or subcircuit and an empty
+layer.
+A SPICE line that it cannot parse fails as well, and so do a model outside
+the three bins and a parameter other than l and w.
+The GDS layer numbers are read from the kit's KLayout layer properties, and a
+missing or garbled entry for poly, poly.res, licon, rpm, psdm or npc fails.
+Its tests hold a body one grid step longer, shorter or wider than its
+segment as failing, and each marker layer removed in turn, a garbled or
+truncated GDS and a missing file as failing too.
+
+``make check-bodies`` runs the check in ``make test`` on the cells of the
+sign-off configuration whose names start with res_hpo\_, each read at its
+configured layout and schematic paths.
+The target fails when the configuration cannot be read, when no cell matches
+or when a listed resistor cannot be checked.

@@ -17,7 +17,7 @@ Two commands do all the work on a fresh machine, from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds the `ferry` command, writes every layout and netlist of the size matrix into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests, the ring and centroid checks, the datasheet check and the mirror ratio on extracted netlists, then the full sign-off, and prints signoff/pending |
+| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check and the mirror ratio on extracted netlists, then the full sign-off, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
