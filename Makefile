@@ -95,6 +95,22 @@ mirror-ratio: cells probe-kit
 	$(PYTHON) checks/mirror_ratio.py $(MIRRORS)
 
 # ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+PASSIVES         := mim_u2000_r1_c1_d0 mim_u2000_r2_c2_d1 mim_u2000_r4_c4_d0 \
+                    res_hpo_w690_l2000_s1 res_hpo_w1410_l5000_s1 res_hpo_w350_l10000_s4 \
+                    photodiode_w1000_h1000 photodiode_w2000_h2000 photodiode_w3000_h3000
+
+.PHONY: passives
+
+# The extraction keeps a log folder of its own, because signoff empties
+# --out first and the sign-off's and the mirrors' folders are in use.
+passives: cells probe-kit
+	signoff extract $(CONFIG) $(PASSIVES) --out build/signoff/extract-passives --to build/extracted -j 1
+	$(PYTHON) checks/passives.py $(PASSIVES)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -104,7 +120,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet mirror-ratio
+test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet mirror-ratio passives
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'

@@ -17,7 +17,7 @@ Two commands do all the work on a fresh machine, from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds the `ferry` command, writes every layout and netlist of the size matrix into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check and the mirror ratio on extracted netlists, then the full sign-off, and prints signoff/pending |
+| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
@@ -48,6 +48,7 @@ A run leaves its output in build/. The sign-off empties build/signoff/readout/ a
 | build/signoff.out | the sign-off's printed report |
 | doc/primitives.rst | the datasheet of the primitives, whose figures name their run under runs/ |
 | doc/mirror_ratio.rst | the mirrors' output current against input current on their extracted netlists |
+| doc/passives.rst | the unit-cap arrays' capacitance, the resistors' resistance and the photodiodes' junction capacitance on their extracted netlists, against hand calculations |
 
 Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
 `ferry list` prints the kinds of cell with their ranges, and the matrix.
