@@ -282,10 +282,10 @@ N, with the worst point first and last, and do not run ngspice.
 ======
 
 The figures of sections 3 to 5 are from the ``make mirror-ratio`` step of
-the run recorded in runs/2026-12-24-222c356, which is .ci/run on a fresh
-clone of commit 222c356 on 2026-12-24.
+the run recorded in runs/2026-12-24-f377349, which is .ci/run on a fresh
+clone of commit f377349 on 2026-12-24.
 The step ran the commands below from the project's root. The check took
-21.0 s, nearly all of it in the four ngspice runs of 4.4 to 6.1 s each.
+20.5 s, nearly all of it in the four ngspice runs of 4.5 to 5.6 s each.
 
 .. code-block:: sh
 

@@ -463,17 +463,19 @@ diodes.
      - 0.8340
      - 8.7403
 
-These figures come from ``make passives`` on the working tree of commit
-b75c246 on 2026-12-24, which ran the commands below from the project's
-root. The check took 119 s, nearly all of it in its 24 ngspice runs of 3.7
-to 7.0 s each.
+These figures are from the ``make passives`` step of the run recorded in
+runs/2026-12-24-f377349, which is .ci/run on a fresh clone of commit f377349
+on 2026-12-24.
+The step ran the commands below from the project's root. The check took
+143.5 s, nearly all of it in its 24 ngspice runs of 4.8 to 7.2 s each.
 
 .. code-block:: sh
 
    signoff extract signoff/readout.toml mim_u2000_r1_c1_d0 mim_u2000_r2_c2_d1 mim_u2000_r4_c4_d0 res_hpo_w690_l2000_s1 res_hpo_w1410_l5000_s1 res_hpo_w350_l10000_s4 photodiode_w1000_h1000 photodiode_w2000_h2000 photodiode_w3000_h3000 --out build/signoff/extract-passives --to build/extracted -j 1
    python3 checks/passives.py mim_u2000_r1_c1_d0 mim_u2000_r2_c2_d1 mim_u2000_r4_c4_d0 res_hpo_w690_l2000_s1 res_hpo_w1410_l5000_s1 res_hpo_w350_l10000_s4 photodiode_w1000_h1000 photodiode_w2000_h2000 photodiode_w3000_h3000
 
-The check writes its table to build/passives/table.txt.
+The check writes its table to build/passives/table.txt, and its printed
+output in that run is kept as passives.txt in the recorded folder.
 
 
 5. Limits of the study

@@ -404,8 +404,8 @@ diode gives as area = 1 µm² and perim = 4 µm.
 The cells below are listed in the sign-off configuration.
 The outline is the SIZE of the cell's LEF as ``make cells`` writes it.
 The area, the wiring capacitance and the sign-off column are from the run
-recorded in runs/2026-12-24-222c356 (.ci/run, which calls ``make test``,
-on commit 222c356, 2026-12-24), and ``make check-datasheet`` holds the table
+recorded in runs/2026-12-24-f377349 (.ci/run, which calls ``make test``,
+on commit f377349, 2026-12-24), and ``make check-datasheet`` holds the table
 to that run.
 
 .. list-table::
@@ -492,6 +492,51 @@ to that run.
      - 56.125
      - 0
      - drc, pex, lef pass, lvs open
+   * - mim_u2000_r1_c1_d0
+     - 3.000 x 3.000
+     - 9.000
+     - 0.885
+     - drc, lvs, pex, lef pass
+   * - mim_u2000_r2_c2_d1
+     - 11.520 x 11.520
+     - 132.710
+     - 6.229
+     - drc, lvs, pex, lef pass
+   * - mim_u2000_r4_c4_d0
+     - 11.520 x 11.520
+     - 132.710
+     - 14.458
+     - drc, lvs, pex, lef pass
+   * - res_hpo_w690_l2000_s1
+     - 2.700 x 7.990
+     - 21.573
+     - 1.511
+     - drc, lvs, pex, lef pass
+   * - res_hpo_w1410_l5000_s1
+     - 3.240 x 10.990
+     - 35.608
+     - 1.919
+     - drc, lvs, pex, lef pass
+   * - res_hpo_w350_l10000_s4
+     - 4.730 x 15.990
+     - 75.633
+     - 3.573
+     - drc, lvs, pex, lef pass
+   * - photodiode_w1000_h1000
+     - 2.680 x 2.680
+     - 7.182
+     - 0.292
+     - drc, lvs, pex, lef pass
+   * - photodiode_w2000_h2000
+     - 3.680 x 3.680
+     - 13.542
+     - 0.580
+     - drc, lvs, pex, lef pass
+   * - photodiode_w3000_h3000
+     - 4.680 x 4.680
+     - 21.902
+     - 0.834
+     - drc, lvs, pex, lef pass
 
 DRC runs the kit's KLayout deck and Magic's full rules, and LVS compares pins
 and sizes with netgen. Antenna and density rules were not run.
