@@ -8,9 +8,12 @@ import collections
 import math
 import os
 import re
-import subprocess
 import sys
 import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_run import Fatal, keep_table, kit_of, near, run_ngspice, write_wrapper
+import bench_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "tb", "mirror")
@@ -35,13 +38,8 @@ TIMEOUT = 600
 
 PORTS = ("IN", "OUT1", "S", "B")
 RATIO = re.compile(r"^nfet_mirror_w\d+_l\d+_r1x(\d+)$")
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 Point = collections.namedtuple("Point", "iin iout vin vout")
-
-
-class Fatal(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -56,32 +54,7 @@ def ratio_of(cell):
 
 
 def netlist_of(folder, cell):
-    path = os.path.join(folder, cell + ".spice")
-    if not os.path.isfile(path):
-        raise Fatal("no such netlist: %s" % path)
-    with open(path, encoding="utf-8") as handle:
-        heads = [line.split() for line in handle if line.lower().startswith(".subckt")]
-    heads = [head for head in heads if len(head) > 1 and head[1] == cell]
-    if len(heads) != 1:
-        raise Fatal("%s holds %d subcircuits %s, not one" % (path, len(heads), cell))
-    if tuple(heads[0][2:]) != PORTS:
-        raise Fatal("%s: ports of %s are %s, not %s"
-                    % (path, cell, " ".join(heads[0][2:]), " ".join(PORTS)))
-    return path
-
-
-def kit_of(path):
-    if not os.path.isfile(path):
-        raise Fatal("no such kit file: %s (make probe-kit writes it)" % path)
-    with open(path, encoding="utf-8") as handle:
-        words = [word for line in handle if not line.startswith("*") for word in line.split()]
-    if len(words) != 3 or words[0].lower() != ".lib" or not os.path.isfile(words[1]):
-        raise Fatal("%s names no kit library that exists" % path)
-    return path
-
-
-def near(value, target, tolerance):
-    return abs(value - target) <= tolerance * abs(target)
+    return bench_run.netlist_of(folder, cell, PORTS)
 
 
 def point_at(points, current):
@@ -179,43 +152,10 @@ def simulate(cell, netlist, view):
     for path in (TABLE, WRAPPER):
         if os.path.exists(path):
             os.remove(path)
-    with open(WRAPPER, "w", encoding="utf-8") as handle:
-        handle.write("* %s, %s view\n" % (cell, view))
-        handle.write(".include %s\n" % os.path.abspath(netlist))
-        handle.write(".subckt mirror IN OUT1 S B\n")
-        handle.write("XCELL IN OUT1 S B %s\n" % cell)
-        handle.write(".ends\n")
-
+    write_wrapper(WRAPPER, "%s, %s view" % (cell, view), netlist, "mirror", PORTS, cell)
     log = os.path.join(OUT, "%s.%s.log" % (cell, view))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(DECK), "-o", log],
-                                cwd=BENCH, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise Fatal("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise Fatal("ngspice on %s %s ran past %d s" % (cell, view, TIMEOUT))
-    seconds = time.monotonic() - start
-
-    # ngspice can exit 0 after an error, so its log is read as well.
-    lines = []
-    if os.path.isfile(log):
-        with open(log, encoding="utf-8", errors="replace") as handle:
-            lines = [line.strip() for line in handle if ERROR_LINE.match(line)]
-    if result.returncode != 0 or lines:
-        detail = lines[:3] or (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise Fatal("ngspice on %s %s failed (exit %d, log %s): %s"
-                    % (cell, view, result.returncode, os.path.relpath(log, ROOT),
-                       " / ".join(detail)))
-
-    kept = os.path.join(OUT, "%s.%s.txt" % (cell, view))
-    if os.path.exists(TABLE):
-        os.replace(TABLE, kept)
-    elif os.path.exists(kept):
-        os.remove(kept)
-    return kept, seconds
+    seconds = run_ngspice(os.path.basename(DECK), BENCH, log, "%s %s" % (cell, view), TIMEOUT)
+    return keep_table(TABLE, os.path.join(OUT, "%s.%s.txt" % (cell, view))), seconds
 
 
 # ----------------------------------------------------------------------------

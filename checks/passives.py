@@ -8,10 +8,12 @@ import collections
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_run import Fatal, keep_table, kit_of, near, netlist_of, run_ngspice, write_wrapper
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH  = os.path.join(ROOT, "tb", "passives")
@@ -34,15 +36,10 @@ POINT_MATCH     = 1e-3
 GROUND_MATCH    = 1e-6
 TIMEOUT         = 600
 
-ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$",
                           re.IGNORECASE)
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
                "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-class Fatal(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -212,21 +209,6 @@ def spice_number(word):
     return value
 
 
-def netlist_of(folder, cell, ports):
-    path = os.path.join(folder, cell + ".spice")
-    if not os.path.isfile(path):
-        raise Fatal("no such netlist: %s" % path)
-    with open(path, encoding="utf-8") as handle:
-        heads = [line.split() for line in handle if line.lower().startswith(".subckt")]
-    heads = [head for head in heads if len(head) > 1 and head[1] == cell]
-    if len(heads) != 1:
-        raise Fatal("%s holds %d subcircuits %s, not one" % (path, len(heads), cell))
-    if tuple(heads[0][2:]) != tuple(ports):
-        raise Fatal("%s: ports of %s are %s, not %s"
-                    % (path, cell, " ".join(heads[0][2:]), " ".join(ports)))
-    return path
-
-
 def statements_of(path):
     """Lines of the netlist with continuations joined, each with its first line's number."""
     statements = []
@@ -267,16 +249,6 @@ def without_diode(path, out):
     return out
 
 
-def kit_of(path):
-    if not os.path.isfile(path):
-        raise Fatal("no such kit file: %s (make probe-kit writes it)" % path)
-    with open(path, encoding="utf-8") as handle:
-        words = [word for line in handle if not line.startswith("*") for word in line.split()]
-    if len(words) != 3 or words[0].lower() != ".lib" or not os.path.isfile(words[1]):
-        raise Fatal("%s names no kit library that exists" % path)
-    return path
-
-
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
@@ -303,10 +275,6 @@ def read_table(path, kind):
         if len(found) != 1:
             raise Fatal("%s holds %d %s lines, not one" % (path, len(found), name))
     return {name: found[0] for name, found in points.items()}
-
-
-def near(value, target, tolerance):
-    return abs(value - target) <= tolerance * abs(target)
 
 
 def frequency_of(points, path):
@@ -404,44 +372,11 @@ def simulate(cell, view, run, kind, netlist):
     for path in (table, wrapper):
         if os.path.exists(path):
             os.remove(path)
-    ports = " ".join(kind.ports)
-    with open(wrapper, "w", encoding="utf-8") as handle:
-        handle.write("* %s, %s view, %s\n" % (cell, view, run))
-        handle.write(".include %s\n" % os.path.abspath(netlist))
-        handle.write(".subckt passive %s\n" % ports)
-        handle.write("XCELL %s %s\n" % (ports, cell))
-        handle.write(".ends\n")
-
+    write_wrapper(wrapper, "%s, %s view, %s" % (cell, view, run), netlist, "passive", kind.ports, cell)
     name = "%s.%s" % (cell, view) if run == "cell" else "%s.%s.%s" % (cell, view, run)
     log = os.path.join(OUT, name + ".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", kind.deck, "-o", log],
-                                cwd=BENCH, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise Fatal("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise Fatal("ngspice on %s ran past %d s" % (name, TIMEOUT))
-    seconds = time.monotonic() - start
-
-    # ngspice can exit 0 after an error, so its log is read as well.
-    lines = []
-    if os.path.isfile(log):
-        with open(log, encoding="utf-8", errors="replace") as handle:
-            lines = [line.strip() for line in handle if ERROR_LINE.match(line)]
-    if result.returncode != 0 or lines:
-        detail = lines[:3] or (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise Fatal("ngspice on %s failed (exit %d, log %s): %s"
-                    % (name, result.returncode, os.path.relpath(log, ROOT), " / ".join(detail)))
-
-    kept = os.path.join(OUT, name + ".txt")
-    if os.path.exists(table):
-        os.replace(table, kept)
-    elif os.path.exists(kept):
-        os.remove(kept)
-    return kept, seconds
+    seconds = run_ngspice(kind.deck, BENCH, log, name, TIMEOUT)
+    return keep_table(table, os.path.join(OUT, name + ".txt")), seconds
 
 
 def check_cell(cell, extracted_folder, schematic_folder):

@@ -5,15 +5,16 @@
 
 import argparse
 import decimal
-import fnmatch
 import os
 import re
 import sys
-import tomllib
-import xml.etree.ElementTree as ElementTree
 from decimal import Decimal
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_inputs
+from layout_inputs import Fatal, name_of, properties_path, read_gds, view_path
 
 # ----------------------------------------------------------------------------
 # Layers, bins and sizes
@@ -39,137 +40,26 @@ BINS = {
 RESISTORS     = "res_hpo_*"
 GRID          = 5
 SLOT          = (190, 2000)
-GDS_HEADER    = b"\x00\x06\x00\x02"
 DEFAULT       = "signoff/readout.toml"
 
 SIDES = {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}
-
-
-class Fatal(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
 # Kit layer properties
 # ----------------------------------------------------------------------------
 
-def properties_path():
-    for variable in ("PDK_ROOT", "PDK"):
-        if not os.environ.get(variable):
-            raise Fatal("%s is not set" % variable)
-    kit = os.environ["PDK"]
-    return os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout", "tech", kit + ".lyp")
-
-
 def kit_layers(path=None):
-    path = path or properties_path()
-    if not os.path.isfile(path):
-        raise Fatal("no such layer properties file: %s" % path)
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (ElementTree.ParseError, OSError) as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-
-    found = {}
-    for properties in root.iter("properties"):
-        entry, _, numbers = properties.findtext("name", "").strip().partition(" - ")
-        found.setdefault(entry, set()).add(numbers.strip())
-
-    layers = {}
-    for layer, entry in ENTRIES.items():
-        if entry not in found:
-            raise Fatal("no entry %s in %s" % (entry, path))
-        if len(found[entry]) != 1:
-            raise Fatal("entries %s disagree in %s: %s"
-                        % (entry, path, ", ".join(sorted(found[entry]))))
-        numbers = next(iter(found[entry]))
-        match = re.fullmatch(r"(\d+)/(\d+)", numbers)
-        if match is None:
-            raise Fatal("garbled entry %s in %s: '%s'" % (entry, path, numbers))
-        layers[layer] = (int(match.group(1)), int(match.group(2)))
-    return layers
-
-
-def name_of(layers, layer):
-    return "%s %d/%d" % ((layer,) + layers[layer])
+    return layout_inputs.kit_layers(ENTRIES, path)
 
 
 # ----------------------------------------------------------------------------
 # Sign-off configuration
 # ----------------------------------------------------------------------------
 
-def read_configuration(path):
-    if not os.path.isfile(path):
-        raise Fatal("no such configuration: %s" % path)
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError, OSError) as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-
-
-def configuration_files(path, seen=()):
-    # Included files add up in the sign-off, so their cells count too. Their
-    # paths are relative to the project's root, the working directory.
-    if path in seen:
-        raise Fatal("%s includes itself" % path)
-    table = read_configuration(path)
-    files = [(path, table)]
-    included = table.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
-        raise Fatal("include of %s is not a path or a list of paths" % path)
-    for name in included:
-        files += configuration_files(name, seen + (path,))
-    return files
-
-
 def resistors_of(path):
-    cells = []
-    views = {"layout": None, "schematic": None}
-    own = {"layout": {}, "schematic": {}}
-    for source, table in configuration_files(path):
-        library = table.get("library", {})
-        if not isinstance(library, dict):
-            raise Fatal("[library] of %s is not a table" % source)
-        names = library.get("cells", [])
-        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-            raise Fatal("[library] cells of %s is not a list of names" % source)
-        cells += names
-        for view in views:
-            if view in library:
-                if views[view] is not None:
-                    raise Fatal("[library] %s is set twice, again in %s" % (view, source))
-                views[view] = library[view]
-
-        entries = table.get("cell", [])
-        if not isinstance(entries, list):
-            raise Fatal("[[cell]] of %s is not a list of tables" % source)
-        for entry in entries:
-            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-                raise Fatal("a [[cell]] of %s has no name" % source)
-            cells.append(entry["name"])
-            for view in own:
-                if view in entry:
-                    own[view][entry["name"]] = entry[view]
-
-    resistors = [cell for cell in dict.fromkeys(cells) if fnmatch.fnmatchcase(cell, RESISTORS)]
-    if not resistors:
-        raise Fatal("no cell of %s matches %s" % (path, RESISTORS))
-    return [(cell,
-             own["layout"].get(cell, views["layout"]),
-             own["schematic"].get(cell, views["schematic"]))
-            for cell in resistors]
-
-
-def view_path(template, view, cell):
-    if not isinstance(template, str) or not template:
-        raise Fatal("no %s is configured for %s" % (view, cell))
-    if "$" in template or "*" in template:
-        raise Fatal("%s %s of %s holds a variable or a wildcard, which this check "
-                    "does not expand" % (view, template, cell))
-    return template.replace("{cell}", cell)
+    return [(cell, views["layout"], views["schematic"])
+            for cell, views in layout_inputs.configured_cells(path, RESISTORS, ("layout", "schematic"))]
 
 
 # ----------------------------------------------------------------------------
@@ -312,30 +202,6 @@ class Body:
         self.l = None
 
 
-def read_layout(path, cell_name):
-    if not os.path.isfile(path):
-        raise Fatal("no such file: %s" % path)
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-
-    # KLayout also reads OASIS, CIF and DXF, so the stream's first record
-    # must be a GDSII header before it is given the file.
-    if header != GDS_HEADER:
-        raise Fatal("%s is not a GDSII stream" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise Fatal("no cell %s in %s" % (cell_name, path))
-    return layout, cell
-
-
 def region_of(layout, cell, numbers):
     index = layout.find_layer(*numbers)
     if index is None:
@@ -360,7 +226,7 @@ def sides_touched(head, box):
 
 
 def drawn_bodies(path, cell_name, layers, failures):
-    layout, cell = read_layout(path, cell_name)
+    layout, cell = read_gds(path, cell_name)
     region = {layer: region_of(layout, cell, numbers) for layer, numbers in layers.items()}
     for layer in ENTRIES:
         if region[layer].is_empty():

@@ -4,14 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import fnmatch
 import os
-import re
 import sys
-import tomllib
-import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_inputs
+from layout_inputs import Fatal, name_of, properties_path, read_gds
 
 # ----------------------------------------------------------------------------
 # Layers and rings
@@ -33,145 +33,30 @@ REQUIRED = ("tap", "licon", "li1", "mcon", "met1", "label")
 RINGS = "ptap_ring_*"
 
 
-class Fatal(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Kit layer properties
 # ----------------------------------------------------------------------------
 
-def properties_path():
-    for variable in ("PDK_ROOT", "PDK"):
-        if not os.environ.get(variable):
-            raise Fatal("%s is not set" % variable)
-    kit = os.environ["PDK"]
-    return os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout", "tech", kit + ".lyp")
-
-
 def kit_layers(path=None):
-    path = path or properties_path()
-    if not os.path.isfile(path):
-        raise Fatal("no such layer properties file: %s" % path)
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-
-    found = {}
-    for properties in root.iter("properties"):
-        entry, _, numbers = properties.findtext("name", "").strip().partition(" - ")
-        found.setdefault(entry, set()).add(numbers.strip())
-
-    layers = {}
-    for layer, entry in ENTRIES.items():
-        if entry not in found:
-            raise Fatal("no entry %s in %s" % (entry, path))
-        if len(found[entry]) != 1:
-            raise Fatal("entries %s disagree in %s: %s"
-                        % (entry, path, ", ".join(sorted(found[entry]))))
-        numbers = next(iter(found[entry]))
-        match = re.fullmatch(r"(\d+)/(\d+)", numbers)
-        if match is None:
-            raise Fatal("garbled entry %s in %s: '%s'" % (entry, path, numbers))
-        layers[layer] = (int(match.group(1)), int(match.group(2)))
-    return layers
-
-
-def name_of(layers, layer):
-    return "%s %d/%d" % ((layer,) + layers[layer])
+    return layout_inputs.kit_layers(ENTRIES, path)
 
 
 # ----------------------------------------------------------------------------
 # Sign-off configuration
 # ----------------------------------------------------------------------------
 
-def read_configuration(path):
-    if not os.path.isfile(path):
-        raise Fatal("no such configuration: %s" % path)
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-
-
-def configuration_files(path, seen=()):
-    # Included files add up in the sign-off, so their cells count too. Their
-    # paths are relative to the project's root, the working directory.
-    if path in seen:
-        raise Fatal("%s includes itself" % path)
-    table = read_configuration(path)
-    files = [(path, table)]
-    included = table.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
-        raise Fatal("include of %s is not a path or a list of paths" % path)
-    for name in included:
-        files += configuration_files(name, seen + (path,))
-    return files
-
-
 def rings_of(path):
-    cells = []
-    own_layout = {}
-    layout = None
-    for source, table in configuration_files(path):
-        library = table.get("library", {})
-        if not isinstance(library, dict):
-            raise Fatal("[library] of %s is not a table" % source)
-        names = library.get("cells", [])
-        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-            raise Fatal("[library] cells of %s is not a list of names" % source)
-        cells += names
-        if "layout" in library:
-            if layout is not None:
-                raise Fatal("[library] layout is set twice, again in %s" % source)
-            layout = library["layout"]
-
-        entries = table.get("cell", [])
-        if not isinstance(entries, list):
-            raise Fatal("[[cell]] of %s is not a list of tables" % source)
-        for entry in entries:
-            if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-                raise Fatal("a [[cell]] of %s has no name" % source)
-            cells.append(entry["name"])
-            if "layout" in entry:
-                own_layout[entry["name"]] = entry["layout"]
-
-    rings = [cell for cell in dict.fromkeys(cells) if fnmatch.fnmatchcase(cell, RINGS)]
-    if not rings:
-        raise Fatal("no cell of %s matches %s" % (path, RINGS))
-    return [(ring, own_layout.get(ring, layout)) for ring in rings]
+    return [(ring, views["layout"])
+            for ring, views in layout_inputs.configured_cells(path, RINGS, ("layout",))]
 
 
 def layout_path(template, cell):
-    if not isinstance(template, str) or not template:
-        raise Fatal("no layout is configured for %s" % cell)
-    if "$" in template or "*" in template:
-        raise Fatal("layout %s of %s holds a variable or a wildcard, which this check "
-                    "does not expand" % (template, cell))
-    return template.replace("{cell}", cell)
+    return layout_inputs.view_path(template, "layout", cell)
 
 
 # ----------------------------------------------------------------------------
 # Input
 # ----------------------------------------------------------------------------
-
-def load(path, cell_name):
-    if not os.path.isfile(path):
-        raise Fatal("no such file: %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Fatal("cannot read %s: %s" % (path, error))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise Fatal("no cell %s in %s" % (cell_name, path))
-    return layout, cell
-
 
 def shapes(layout, cell, numbers):
     index = layout.find_layer(*numbers)
@@ -217,7 +102,7 @@ def um(layout, box):
 # ----------------------------------------------------------------------------
 
 def check(path, cell_name, net, layers):
-    layout, cell = load(path, cell_name)
+    layout, cell = read_gds(path, cell_name)
     region = {}
     texts = {}
     for layer, numbers in layers.items():

@@ -25,6 +25,29 @@ impl Nm {
         Ok(Nm(value))
     }
 
+    /// A length on the grid that lies from `minimum` to `maximum`, both
+    /// inclusive, for the device or cell named by `what`.
+    pub fn sized(value: i64, parameter: &str, minimum: i64, maximum: i64, what: &str) -> Result<Nm, Error> {
+        let length = Nm::on_grid(value, parameter)?;
+        if value < minimum {
+            return Err(Error::BelowMinimum {
+                parameter: parameter.to_string(),
+                value,
+                minimum,
+                what: what.to_string(),
+            });
+        }
+        if value > maximum {
+            return Err(Error::AboveMaximum {
+                parameter: parameter.to_string(),
+                value,
+                maximum,
+                what: what.to_string(),
+            });
+        }
+        Ok(length)
+    }
+
     pub fn um(self) -> f64 {
         self.0 as f64 / 1000.0
     }

@@ -2,7 +2,7 @@
 // finger.rs : multi-finger nfet in its own guard ring
 // ----------------------------------------------------------------------------
 
-use super::ring::{draw_ring, MIN_RING_WIDTH};
+use super::ring::enclose;
 use super::Primitive;
 use crate::circuit::{Circuit, Device, Element, Mos};
 use crate::geometry::{cut_row, Nm, Rect};
@@ -172,18 +172,7 @@ impl Primitive for FingerDevice {
             draw_fingers(&mut device, mos, &instance.nets);
         }
 
-        let outline = device.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-        let inner = outline.bloat(RING_CLEARANCE);
-        let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
-        let mut layout = Layout::new(circuit.name.clone());
-        layout.merge(&device, shift - inner.x0, shift - inner.y0);
-        draw_ring(
-            &mut layout,
-            inner.shift(shift - inner.x0, shift - inner.y0),
-            MIN_RING_WIDTH,
-            &circuit.ports[3],
-        );
-        layout
+        enclose(&device, &circuit.ports[3]).0
     }
 }
 

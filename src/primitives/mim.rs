@@ -42,24 +42,7 @@ pub struct MimArray {
 
 impl MimArray {
     pub fn new(unit: i64, rows: u32, columns: u32, dummies: bool) -> Result<MimArray, Error> {
-        let unit = Nm::on_grid(unit, "unit side")?;
-        let what = "sky130_fd_pr__cap_mim_m3_1".to_string();
-        if unit.0 < MIN_UNIT {
-            return Err(Error::BelowMinimum {
-                parameter: "unit side".to_string(),
-                value: unit.0,
-                minimum: MIN_UNIT,
-                what,
-            });
-        }
-        if unit.0 > MAX_UNIT {
-            return Err(Error::AboveMaximum {
-                parameter: "unit side".to_string(),
-                value: unit.0,
-                maximum: MAX_UNIT,
-                what,
-            });
-        }
+        let unit = Nm::sized(unit, "unit side", MIN_UNIT, MAX_UNIT, "sky130_fd_pr__cap_mim_m3_1")?;
         for (name, count) in [("rows", rows), ("columns", columns)] {
             if count == 0 || count > MAX_UNITS_SIDE {
                 return Err(Error::Pattern(format!(

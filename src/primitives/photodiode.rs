@@ -2,7 +2,7 @@
 // photodiode.rs : n+/p-well photodiode in its own p-tap ring
 // ----------------------------------------------------------------------------
 
-use super::ring::{draw_ring, MIN_RING_WIDTH};
+use super::ring::enclose;
 use super::Primitive;
 use crate::circuit::{Circuit, Device, Diode, Element};
 use crate::geometry::{cut_row, Nm, Rect};
@@ -27,26 +27,8 @@ pub struct Photodiode {
 
 impl Photodiode {
     pub fn new(width: i64, height: i64) -> Result<Photodiode, Error> {
-        let width = Nm::on_grid(width, "width")?;
-        let height = Nm::on_grid(height, "height")?;
-        for (name, value) in [("width", width), ("height", height)] {
-            if value.0 < MIN_SIDE {
-                return Err(Error::BelowMinimum {
-                    parameter: name.to_string(),
-                    value: value.0,
-                    minimum: MIN_SIDE,
-                    what: MODEL.to_string(),
-                });
-            }
-            if value.0 > MAX_SIDE {
-                return Err(Error::AboveMaximum {
-                    parameter: name.to_string(),
-                    value: value.0,
-                    maximum: MAX_SIDE,
-                    what: MODEL.to_string(),
-                });
-            }
-        }
+        let width = Nm::sized(width, "width", MIN_SIDE, MAX_SIDE, MODEL)?;
+        let height = Nm::sized(height, "height", MIN_SIDE, MAX_SIDE, MODEL)?;
         Ok(Photodiode { width, height })
     }
 }
@@ -112,13 +94,6 @@ impl Primitive for Photodiode {
         device.draw_net(Layer::Met1, pad, "K");
         device.port(Layer::Met1, pad, "K");
 
-        let outline = device.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-        let inner = outline.bloat(RING_CLEARANCE);
-        let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
-        let (dx, dy) = (shift - inner.x0, shift - inner.y0);
-        let mut layout = Layout::new(self.cell_name());
-        layout.merge(&device, dx, dy);
-        draw_ring(&mut layout, inner.shift(dx, dy), MIN_RING_WIDTH, "A");
-        layout
+        enclose(&device, "A").0
     }
 }

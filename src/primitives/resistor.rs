@@ -2,7 +2,7 @@
 // resistor.rs : res_high_po segments in series, in a p-tap ring
 // ----------------------------------------------------------------------------
 
-use super::ring::{draw_ring, MIN_RING_WIDTH};
+use super::ring::enclose;
 use super::Primitive;
 use crate::circuit::{Circuit, Device, Element, Resistor};
 use crate::geometry::{cut_row, floor_grid, Nm, Rect, GRID};
@@ -75,24 +75,7 @@ impl PolyResistor {
                 widths.join(", ")
             ))
         })?;
-        let length = Nm::on_grid(length, "length")?;
-        let what = bin.model().to_string();
-        if length.0 < MIN_LENGTH {
-            return Err(Error::BelowMinimum {
-                parameter: "length".to_string(),
-                value: length.0,
-                minimum: MIN_LENGTH,
-                what,
-            });
-        }
-        if length.0 > MAX_LENGTH {
-            return Err(Error::AboveMaximum {
-                parameter: "length".to_string(),
-                value: length.0,
-                maximum: MAX_LENGTH,
-                what,
-            });
-        }
+        let length = Nm::sized(length, "length", MIN_LENGTH, MAX_LENGTH, bin.model())?;
         if segments == 0 || segments > MAX_SEGMENTS {
             return Err(Error::Pattern(format!(
                 "segments of {segments} is outside 1 to {MAX_SEGMENTS} for the resistor"
@@ -186,15 +169,8 @@ impl Primitive for PolyResistor {
         device.draw(Layer::Npc, span.bloat(RES_NPC_ENCLOSURE));
         device.draw(Layer::Rpm, at_least(span.bloat(RPM_ENCLOSURE), RPM_WIDTH));
 
-        let outline = device.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-        let inner = outline.bloat(RING_CLEARANCE);
-        let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
-        let (dx, dy) = (shift - inner.x0, shift - inner.y0);
-        let mut layout = Layout::new(self.cell_name());
-        layout.merge(&device, dx, dy);
-        let inner = inner.shift(dx, dy);
+        let (mut layout, inner) = enclose(&device, "B");
         layout.draw(Layer::Psdm, inner);
-        draw_ring(&mut layout, inner, MIN_RING_WIDTH, "B");
         layout
     }
 }

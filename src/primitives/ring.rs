@@ -31,32 +31,10 @@ pub struct GuardRing {
 
 impl GuardRing {
     pub fn new(inner_width: i64, inner_height: i64, ring_width: i64) -> Result<GuardRing, Error> {
-        let inner_width = Nm::on_grid(inner_width, "inner width")?;
-        let inner_height = Nm::on_grid(inner_height, "inner height")?;
-        let ring_width = Nm::on_grid(ring_width, "ring width")?;
-        for (name, value, minimum, maximum) in [
-            ("inner width", inner_width, MIN_INNER, MAX_INNER),
-            ("inner height", inner_height, MIN_INNER, MAX_INNER),
-            ("ring width", ring_width, MIN_RING_WIDTH, MAX_RING_WIDTH),
-        ] {
-            let what = "the p-tap guard ring".to_string();
-            if value.0 < minimum {
-                return Err(Error::BelowMinimum {
-                    parameter: name.to_string(),
-                    value: value.0,
-                    minimum,
-                    what,
-                });
-            }
-            if value.0 > maximum {
-                return Err(Error::AboveMaximum {
-                    parameter: name.to_string(),
-                    value: value.0,
-                    maximum,
-                    what,
-                });
-            }
-        }
+        let what = "the p-tap guard ring";
+        let inner_width = Nm::sized(inner_width, "inner width", MIN_INNER, MAX_INNER, what)?;
+        let inner_height = Nm::sized(inner_height, "inner height", MIN_INNER, MAX_INNER, what)?;
+        let ring_width = Nm::sized(ring_width, "ring width", MIN_RING_WIDTH, MAX_RING_WIDTH, what)?;
         Ok(GuardRing {
             inner_width,
             inner_height,
@@ -107,6 +85,21 @@ impl Primitive for GuardRing {
         draw_ring(&mut layout, inner, self.ring_width.0, "B");
         layout
     }
+}
+
+/// A device moved into a ring of the narrowest width that lies the ring
+/// clearance outside its outline, with the cell's corner at the origin; the
+/// ring carries `net`. The ring's opening is returned with the cell.
+pub(crate) fn enclose(device: &Layout, net: &str) -> (Layout, Rect) {
+    let outline = device.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+    let inner = outline.bloat(RING_CLEARANCE);
+    let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
+    let (dx, dy) = (shift - inner.x0, shift - inner.y0);
+    let mut layout = Layout::new(device.name.clone());
+    layout.merge(device, dx, dy);
+    let inner = inner.shift(dx, dy);
+    draw_ring(&mut layout, inner, MIN_RING_WIDTH, net);
+    (layout, inner)
 }
 
 /// Draw a contacted p-tap ring whose tap starts at the edge of `inner`, and

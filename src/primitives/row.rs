@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use super::finger::{draw_channel_layers, draw_strip_contacts, strip_span};
-use super::ring::{draw_ring, MIN_RING_WIDTH};
+use super::ring::enclose;
 use crate::circuit::{Circuit, Device, Element, Mos, Site};
 use crate::geometry::{Nm, Rect};
 use crate::kit::Layer;
@@ -180,21 +180,10 @@ impl Row {
     /// except the body, which is the ring. `ports` lists the ports to
     /// label; a net of a top and a bottom bus is labelled on the bottom one.
     pub fn layout(&self, name: String, ports: &[String]) -> Layout {
-        let mut row = Layout::new(name.clone());
+        let mut row = Layout::new(name);
         self.draw_row(&mut row, ports);
 
-        let outline = row.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-        let inner = outline.bloat(RING_CLEARANCE);
-        let shift = MIN_RING_WIDTH + IMPLANT_ENCLOSURE;
-        let mut layout = Layout::new(name);
-        layout.merge(&row, shift - inner.x0, shift - inner.y0);
-        draw_ring(
-            &mut layout,
-            inner.shift(shift - inner.x0, shift - inner.y0),
-            MIN_RING_WIDTH,
-            &self.body,
-        );
-        layout
+        enclose(&row, &self.body).0
     }
 
     /// The row with the diffusion's lower-left corner at the origin.
