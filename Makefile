@@ -111,6 +111,31 @@ passives: cells probe-kit
 	$(PYTHON) checks/passives.py $(PASSIVES)
 
 # ----------------------------------------------------------------------------
+# gm/ID tables and sizing
+# ----------------------------------------------------------------------------
+
+GMID_JOBS        ?= 2
+SIZING_JOBS      ?= 2
+
+.PHONY: gmid size sizing-deck
+
+# Regenerates every table in data/gmid. Not part of CI.
+gmid: ferry
+	$(FERRY) gmid --out data/gmid -j $(GMID_JOBS)
+
+size: ferry
+	@mkdir -p build/sizing
+	$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json --sweep
+
+# The schematic-level deck of the sized column at every corner, and the
+# sizing's predictions against it. Not part of CI.
+sizing-deck: ferry
+	@mkdir -p build/sizing
+	-$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json
+	$(PYTHON) checks/sizing_deck.py run --params build/sizing/sizing.param -j $(SIZING_JOBS)
+	$(PYTHON) checks/sizing_deck.py compare --measured build/sizing/measured.json --predicted build/sizing/predicted.json
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 

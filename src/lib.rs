@@ -47,6 +47,10 @@ pub mod matrix;
 // checks
 pub mod centroid;
 
+// studies
+pub mod gmid;
+pub mod sizing;
+
 pub use primitives::{write_views, Primitive};
 
 use std::fmt;
@@ -68,6 +72,8 @@ pub enum Error {
     NumberTooLarge { cell: String, number: String },
     Kit(String),
     Io(String),
+    Table(String),
+    Simulation(String),
 }
 
 impl fmt::Display for Error {
@@ -93,7 +99,11 @@ impl fmt::Display for Error {
             Error::Fingers { value, maximum } => {
                 write!(f, "fingers of {value} is outside 1 to {maximum}")
             }
-            Error::Pattern(text) | Error::Kit(text) | Error::Io(text) => write!(f, "{text}"),
+            Error::Pattern(text)
+            | Error::Kit(text)
+            | Error::Io(text)
+            | Error::Table(text)
+            | Error::Simulation(text) => write!(f, "{text}"),
             Error::UnknownCell(name) => write!(
                 f,
                 "unknown cell {name}: a name reads like nfet_lvt_w1000_l500_nf2 or mim_u2000_r2_c2_d1, and ferry list gives every kind"

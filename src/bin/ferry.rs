@@ -5,12 +5,16 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use ferry_readout::gmid::sweep;
+use ferry_readout::sizing;
 use ferry_readout::kit::Kit;
 use ferry_readout::{centroid, geometry, matrix, write_views, Error, Primitive};
 
 const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry centroid [CELL ...]
+       ferry gmid [--out DIR] [--flavour F] [--corner C] [--length L] [-j N]
        ferry list
+       ferry size [--tables DIR] [--params FILE] [--json FILE] [--sweep]
        ferry help";
 
 const HELP: &str = "
@@ -20,7 +24,20 @@ centroid
        checks that the matched devices of the named cells, or of every
        cell of the matrix that has them, share one centroid in both axes
        within one grid step, and fails when one does not
+gmid   sweeps one 1 um finger of each flavour (nfet_01v8, nfet_01v8_lvt,
+       nfet_03v3_nvt) at each of the 15 corners in ngspice, and writes the
+       gm/ID tables into DIR, with DIR data/gmid unless --out names another.
+       --flavour, --corner and --length (in um) sweep a slice, and a table
+       written from a slice holds only its lengths. Each run has its own
+       folder under build/gmid, and N runs go at a time, the available
+       cores unless -j gives N
 list   prints the kinds of cell with the range of each size, and the matrix
+size   prints the column's sizing and the figures that it predicts from
+       the gm/ID tables in DIR (data/gmid unless --tables names another) at
+       every corner, with each binding row's worst corner and margin.
+       --params writes the sizing as the .param lines of tb/sizing, --json
+       the predictions that checks/sizing_deck.py compares, and --sweep
+       prints the share of M7 against every row's worst-corner margin
 help   prints this text
 
 The kit is $PDK (sky130A when unset) under $PDK_ROOT. GDS date stamps are
@@ -50,6 +67,8 @@ fn run(args: &[String]) -> Result<(), String> {
         "list" => Err(format!("list takes no arguments\n{USAGE}")),
         "build" => build(rest),
         "centroid" => check_centroids(rest),
+        "gmid" => gmid(rest),
+        "size" => size(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
     }
 }
@@ -172,5 +191,116 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
             centroid::TOLERANCE,
             failed.join(", ")
         ))
+    }
+}
+
+// ----------------------------------------------------------------------------
+// gm/ID tables
+// ----------------------------------------------------------------------------
+
+fn gmid(args: &[String]) -> Result<(), String> {
+    let mut options: [(&str, Option<String>); 5] =
+        [("--out", None), ("--flavour", None), ("--corner", None), ("--length", None), ("-j", None)];
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let Some((name, value)) = options.iter_mut().find(|(name, _)| name == word) else {
+            return Err(format!("unknown option {word}\n{USAGE}"));
+        };
+        let given = words.next().filter(|v| !v.is_empty() && !v.starts_with('-'));
+        let given = given.ok_or_else(|| format!("{name} needs a value\n{USAGE}"))?;
+        if value.replace(given.clone()).is_some() {
+            return Err(format!("{name} is given twice\n{USAGE}"));
+        }
+    }
+    let [(_, out), (_, flavour), (_, corner), (_, length), (_, workers)] = options;
+
+    let workers = match workers {
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        Some(text) => match text.parse::<usize>() {
+            Ok(n) if n >= 1 => n,
+            _ => return Err(format!("-j of {text} is not a whole number of at least 1")),
+        },
+    };
+    let jobs = sweep::plan(flavour.as_deref(), corner.as_deref(), length.as_deref()).map_err(|e| e.to_string())?;
+    let out = PathBuf::from(out.unwrap_or_else(|| "data/gmid".to_string()));
+    let runs = PathBuf::from("build/gmid");
+
+    let kit = open_kit()?;
+    let started = std::time::Instant::now();
+    println!("{} sweeps, {} at a time, runs in {}", jobs.len(), workers.min(jobs.len()), runs.display());
+    let report = |written: &sweep::Written| {
+        println!(
+            "{:<24} {:>5} rows {:>7.1} s  {}",
+            written.name,
+            written.rows,
+            written.seconds,
+            written.path.display()
+        );
+    };
+    let written = sweep::run(&kit, &jobs, &runs, &out, workers, &report).map_err(|e| e.to_string())?;
+    println!(
+        "{} tables in {} after {:.0} s",
+        written.len(),
+        out.display(),
+        started.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Size
+// ----------------------------------------------------------------------------
+
+fn size(args: &[String]) -> Result<(), String> {
+    let mut tables = PathBuf::from("data/gmid");
+    let mut params: Option<PathBuf> = None;
+    let mut json: Option<PathBuf> = None;
+    let mut sweep_share = false;
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = |name: &str| {
+            words
+                .next()
+                .filter(|v| !v.is_empty())
+                .map(PathBuf::from)
+                .ok_or_else(|| format!("{name} needs a value\n{USAGE}"))
+        };
+        match word.as_str() {
+            "--tables" => tables = value("--tables")?,
+            "--params" => params = Some(value("--params")?),
+            "--json" => json = Some(value("--json")?),
+            "--sweep" => sweep_share = true,
+            other => return Err(format!("unknown option {other}\n{USAGE}")),
+        }
+    }
+
+    let chosen = sizing::chosen();
+    let all = sizing::predict_all(&tables, &chosen).map_err(|e| e.to_string())?;
+    println!("{}", sizing::summary_text(&chosen));
+    print!("{}", sizing::table_text(&all));
+    println!();
+    println!("{:<18} {:<8} {:>10} {:>8} {:>9}", "row", "worst at", "figure", "limit", "margin %");
+    let mut failed = Vec::new();
+    for (row, corner, figure, margin) in sizing::row_margins(&all) {
+        let limit = sizing::ROWS.iter().find(|r| r.0 == row).map_or(f64::NAN, |r| r.1);
+        println!("{row:<18} {corner:<8} {figure:>10.3} {limit:>8} {:>9.1}", margin * 100.0);
+        if margin < 0.0 {
+            failed.push(row);
+        }
+    }
+    if let Some(path) = params {
+        std::fs::write(&path, sizing::params_text(&chosen)).map_err(|e| format!("{}: {e}", path.display()))?;
+    }
+    if let Some(path) = json {
+        std::fs::write(&path, sizing::predictions_json(&all)).map_err(|e| format!("{}: {e}", path.display()))?;
+    }
+    if sweep_share {
+        println!();
+        print!("{}", sizing::sweep_text(&tables, &chosen).map_err(|e| e.to_string())?);
+    }
+    if failed.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("predicted to miss {} at its worst corner", failed.join(", ")))
     }
 }

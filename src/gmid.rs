@@ -1,0 +1,675 @@
+// ----------------------------------------------------------------------------
+// gmid.rs : gm/ID tables and their interpolation
+// ----------------------------------------------------------------------------
+
+pub mod sweep;
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::models::Flavour;
+use crate::Error;
+
+/// Corners of the specification, each a process section and a temperature.
+pub const CORNERS: [&str; 15] = [
+    "tt_m40", "tt_27", "tt_85",
+    "ss_m40", "ss_27", "ss_85",
+    "ff_m40", "ff_27", "ff_85",
+    "sf_m40", "sf_27", "sf_85",
+    "fs_m40", "fs_27", "fs_85",
+];
+
+/// Columns of a table, the four bias coordinates first.
+pub const COLUMNS: [&str; 15] = [
+    "l_um", "vds_v", "vsb_v", "vgs_v",
+    "id_w", "gm_id", "gds_id", "gmb_gm",
+    "cgg_w", "cgs_w", "cgd_w",
+    "vth_v", "vdsat_v",
+    "sid_1k_w", "sid_1m_w",
+];
+
+const COORDINATES: usize = 4;
+const QUANTITIES: usize = COLUMNS.len() - COORDINATES;
+
+/// Lengths match within this many um, voltages within this many V.
+const LENGTH_TOLERANCE: f64 = 1e-9;
+const VOLTAGE_TOLERANCE: f64 = 1e-9;
+
+/// The flavour as tables name it, the model without the kit's prefix.
+pub fn flavour_name(flavour: Flavour) -> &'static str {
+    match flavour {
+        Flavour::Regular => "nfet_01v8",
+        Flavour::LowVt => "nfet_01v8_lvt",
+        Flavour::Native => "nfet_03v3_nvt",
+    }
+}
+
+pub fn flavour_by_name(name: &str) -> Option<Flavour> {
+    Flavour::ALL.into_iter().find(|&f| flavour_name(f) == name)
+}
+
+/// File of one flavour at one corner, such as nfet_01v8_lvt_tt_27.tsv.
+pub fn table_path(folder: &Path, flavour: Flavour, corner: &str) -> PathBuf {
+    folder.join(format!("{}_{corner}.tsv", flavour_name(flavour)))
+}
+
+// ----------------------------------------------------------------------------
+// Point
+// ----------------------------------------------------------------------------
+
+/// Small-signal figures of one finger at one bias, per um of width where
+/// the name ends in _w.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub id_w: f64,
+    pub gm_id: f64,
+    pub gds_id: f64,
+    pub gmb_gm: f64,
+    pub cgg_w: f64,
+    pub cgs_w: f64,
+    pub cgd_w: f64,
+    pub vth: f64,
+    pub vdsat: f64,
+    pub sid_1k_w: f64,
+    pub sid_1m_w: f64,
+}
+
+impl Point {
+    fn from_values(v: &[f64; QUANTITIES]) -> Point {
+        Point {
+            id_w: v[0],
+            gm_id: v[1],
+            gds_id: v[2],
+            gmb_gm: v[3],
+            cgg_w: v[4],
+            cgs_w: v[5],
+            cgd_w: v[6],
+            vth: v[7],
+            vdsat: v[8],
+            sid_1k_w: v[9],
+            sid_1m_w: v[10],
+        }
+    }
+
+    /// Values in the order of COLUMNS after the coordinates.
+    pub fn values(&self) -> [f64; QUANTITIES] {
+        [
+            self.id_w, self.gm_id, self.gds_id, self.gmb_gm,
+            self.cgg_w, self.cgs_w, self.cgd_w,
+            self.vth, self.vdsat,
+            self.sid_1k_w, self.sid_1m_w,
+        ]
+    }
+}
+
+/// Quantities that change by decades across the grid: the current and
+/// the noise densities, mixed on a log scale.
+const GEOMETRIC: [usize; 3] = [0, 9, 10];
+
+/// a at t = 0 and b at t = 1, exactly at both ends. The current and the
+/// noise mix geometrically where both ends are positive, because in weak
+/// inversion they rise by a decade every 70 to 90 mV, and a straight line
+/// between grid points would overstate them many times over.
+fn mix(a: &[f64; QUANTITIES], b: &[f64; QUANTITIES], t: f64) -> [f64; QUANTITIES] {
+    std::array::from_fn(|i| {
+        if t == 0.0 {
+            a[i]
+        } else if t == 1.0 {
+            b[i]
+        } else if GEOMETRIC.contains(&i) && a[i] > 0.0 && b[i] > 0.0 {
+            a[i].powf(1.0 - t) * b[i].powf(t)
+        } else {
+            a[i] * (1.0 - t) + b[i] * t
+        }
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Table
+// ----------------------------------------------------------------------------
+
+/// One flavour at one corner on a full grid of length, VDS, VSB and VGS.
+#[derive(Clone, Debug)]
+pub struct Table {
+    source: String,
+    lengths: Vec<f64>,
+    vds: Vec<f64>,
+    vsb: Vec<f64>,
+    vgs: Vec<f64>,
+    values: Vec<[f64; QUANTITIES]>,
+}
+
+/// A position on one voltage axis: the grid points below and above and the
+/// weight of the upper one.
+#[derive(Clone, Copy, Debug)]
+struct Bracket {
+    low: usize,
+    high: usize,
+    t: f64,
+}
+
+impl Table {
+    pub fn load(path: &Path) -> Result<Table, Error> {
+        let source = path.display().to_string();
+        let text = fs::read_to_string(path)
+            .map_err(|err| Error::Table(format!("gm/ID table {source}: {err}")))?;
+        Table::parse(&text, &source)
+    }
+
+    pub fn open(folder: &Path, flavour: Flavour, corner: &str) -> Result<Table, Error> {
+        if !CORNERS.contains(&corner) {
+            return Err(Error::Table(format!(
+                "unknown corner {corner}: the corners are {}",
+                CORNERS.join(", ")
+            )));
+        }
+        Table::load(&table_path(folder, flavour, corner))
+    }
+
+    /// A table from its text; `source` names it in errors.
+    pub fn parse(text: &str, source: &str) -> Result<Table, Error> {
+        let fail = |line: usize, message: String| Error::Table(format!("gm/ID table {source}: line {line}: {message}"));
+
+        // header
+        let mut lines = text
+            .lines()
+            .enumerate()
+            .map(|(index, line)| (index + 1, line.trim()))
+            .filter(|(_, line)| !line.is_empty() && !line.starts_with('#'));
+        let Some((number, header)) = lines.next() else {
+            return Err(Error::Table(format!("gm/ID table {source}: no header line")));
+        };
+        let names: Vec<&str> = header.split_whitespace().collect();
+        if let Some(missing) = COLUMNS.iter().find(|column| !names.contains(column)) {
+            return Err(fail(number, format!("column {missing} is missing from the header")));
+        }
+        if names != COLUMNS {
+            return Err(fail(
+                number,
+                format!("the header must read {}, and reads {}", COLUMNS.join(" "), names.join(" ")),
+            ));
+        }
+
+        // rows
+        let mut rows: Vec<(usize, [f64; COLUMNS.len()])> = Vec::new();
+        for (number, line) in lines {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.len() != COLUMNS.len() {
+                return Err(fail(number, format!("{} values where the header has {}", words.len(), COLUMNS.len())));
+            }
+            let mut row = [0.0; COLUMNS.len()];
+            for ((value, word), column) in row.iter_mut().zip(&words).zip(COLUMNS) {
+                *value = word
+                    .parse::<f64>()
+                    .ok()
+                    .filter(|v| v.is_finite())
+                    .ok_or_else(|| fail(number, format!("{column} of {word} is not a finite number")))?;
+            }
+            if let Some((_, previous)) = rows.last() {
+                if previous[..COORDINATES] >= row[..COORDINATES] {
+                    let message = "rows are not sorted by l, vds, vsb and vgs, or one is repeated";
+                    return Err(fail(number, message.to_string()));
+                }
+            }
+            rows.push((number, row));
+        }
+        if rows.is_empty() {
+            return Err(Error::Table(format!("gm/ID table {source}: no rows")));
+        }
+
+        // grid
+        let axis = |column: usize| {
+            let mut values: Vec<f64> = rows.iter().map(|(_, row)| row[column]).collect();
+            values.sort_by(f64::total_cmp);
+            values.dedup();
+            values
+        };
+        let (lengths, vds, vsb, vgs) = (axis(0), axis(1), axis(2), axis(3));
+        let mut expected = Vec::with_capacity(rows.len());
+        for &l in &lengths {
+            for &d in &vds {
+                for &s in &vsb {
+                    for &g in &vgs {
+                        expected.push([l, d, s, g]);
+                    }
+                }
+            }
+        }
+        for (index, coordinates) in expected.iter().enumerate() {
+            let found = rows.get(index).map(|(_, row)| &row[..COORDINATES]);
+            if found != Some(&coordinates[..]) {
+                return Err(Error::Table(format!(
+                    "gm/ID table {source}: the grid has no row at l {} um, vds {} V, vsb {} V, vgs {} V",
+                    coordinates[0], coordinates[1], coordinates[2], coordinates[3]
+                )));
+            }
+        }
+        let values: Vec<[f64; QUANTITIES]> = rows
+            .iter()
+            .map(|(_, row)| std::array::from_fn(|i| row[COORDINATES + i]))
+            .collect();
+        let table = Table { source: source.to_string(), lengths, vds, vsb, vgs, values };
+
+        // drain current rising with VGS
+        for li in 0..table.lengths.len() {
+            for di in 0..table.vds.len() {
+                for si in 0..table.vsb.len() {
+                    for gi in 1..table.vgs.len() {
+                        let below = table.values[table.index(li, di, si, gi - 1)][0];
+                        let here = table.values[table.index(li, di, si, gi)][0];
+                        if here <= below {
+                            let (number, _) = rows[table.index(li, di, si, gi)];
+                            return Err(fail(
+                                number,
+                                format!("id_w of {here:e} A/um does not rise from {below:e} A/um one VGS step lower"),
+                            ));
+                        }
+                    }
+                }
+            }
+        }
+        Ok(table)
+    }
+
+    /// Lengths in um.
+    pub fn lengths(&self) -> &[f64] {
+        &self.lengths
+    }
+
+    pub fn vds_values(&self) -> &[f64] {
+        &self.vds
+    }
+
+    pub fn vsb_values(&self) -> &[f64] {
+        &self.vsb
+    }
+
+    pub fn vgs_values(&self) -> &[f64] {
+        &self.vgs
+    }
+
+    fn index(&self, length: usize, vds: usize, vsb: usize, vgs: usize) -> usize {
+        ((length * self.vds.len() + vds) * self.vsb.len() + vsb) * self.vgs.len() + vgs
+    }
+
+    fn length_index(&self, l: f64) -> Result<usize, Error> {
+        self.lengths
+            .iter()
+            .position(|&length| (length - l).abs() <= LENGTH_TOLERANCE)
+            .ok_or_else(|| {
+                let listed: Vec<String> = self.lengths.iter().map(|l| l.to_string()).collect();
+                Error::Table(format!(
+                    "gm/ID table {}: length {l} um is not one of its lengths ({} um)",
+                    self.source,
+                    listed.join(", ")
+                ))
+            })
+    }
+
+    fn bracket(&self, axis: &[f64], x: f64, name: &str) -> Result<Bracket, Error> {
+        let first = axis[0];
+        let last = axis[axis.len() - 1];
+        if !(x >= first - VOLTAGE_TOLERANCE && x <= last + VOLTAGE_TOLERANCE) {
+            return Err(Error::Table(format!(
+                "gm/ID table {}: {name} of {x} V lies outside its {first} to {last} V",
+                self.source
+            )));
+        }
+        if axis.len() == 1 {
+            return Ok(Bracket { low: 0, high: 0, t: 0.0 });
+        }
+        let low = axis[1..axis.len() - 1].iter().take_while(|&&a| a <= x).count();
+        let t = ((x - axis[low]) / (axis[low + 1] - axis[low])).clamp(0.0, 1.0);
+        Ok(Bracket { low, high: low + 1, t })
+    }
+
+    /// Values at one length, mixed over VDS and VSB, at grid step `vgs`.
+    fn mixed(&self, length: usize, vds: Bracket, vsb: Bracket, vgs: usize) -> [f64; QUANTITIES] {
+        let at = |d: usize, s: usize| &self.values[self.index(length, d, s, vgs)];
+        let low = mix(at(vds.low, vsb.low), at(vds.low, vsb.high), vsb.t);
+        let high = mix(at(vds.high, vsb.low), at(vds.high, vsb.high), vsb.t);
+        mix(&low, &high, vds.t)
+    }
+
+    /// The point at one of the table's lengths, interpolated between grid
+    /// points in VDS, VSB and VGS (see mix). A bias outside the grid is
+    /// refused.
+    pub fn at(&self, l: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Point, Error> {
+        let length = self.length_index(l)?;
+        let vds = self.bracket(&self.vds, vds, "vds")?;
+        let vsb = self.bracket(&self.vsb, vsb, "vsb")?;
+        let vgs = self.bracket(&self.vgs, vgs, "vgs")?;
+        let low = self.mixed(length, vds, vsb, vgs.low);
+        let high = self.mixed(length, vds, vsb, vgs.high);
+        Ok(Point::from_values(&mix(&low, &high, vgs.t)))
+    }
+
+    /// The VGS at which the drain current per um reaches `id_w`, on the
+    /// log scale between VGS steps that `at` uses, so that `at` gives `id_w`
+    /// back.
+    pub fn vgs_for_id_w(&self, l: f64, vds: f64, vsb: f64, id_w: f64) -> Result<f64, Error> {
+        let length = self.length_index(l)?;
+        let vds_bracket = self.bracket(&self.vds, vds, "vds")?;
+        let vsb_bracket = self.bracket(&self.vsb, vsb, "vsb")?;
+        let currents: Vec<f64> = (0..self.vgs.len())
+            .map(|g| self.mixed(length, vds_bracket, vsb_bracket, g)[0])
+            .collect();
+
+        let lowest = currents[0];
+        let highest = currents[currents.len() - 1];
+        if !(id_w >= lowest && id_w <= highest) {
+            return Err(Error::Table(format!(
+                "gm/ID table {}: id_w of {id_w:e} A/um lies outside the swept {lowest:e} to {highest:e} A/um \
+                 at l {l} um, vds {vds} V, vsb {vsb} V",
+                self.source
+            )));
+        }
+        if currents.len() == 1 {
+            return Ok(self.vgs[0]);
+        }
+        let low = currents[1..currents.len() - 1].iter().take_while(|&&c| c <= id_w).count();
+        let t = ((id_w / currents[low]).ln() / (currents[low + 1] / currents[low]).ln()).clamp(0.0, 1.0);
+        Ok(self.vgs[low] * (1.0 - t) + self.vgs[low + 1] * t)
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LENGTHS: [f64; 2] = [0.5, 1.0];
+    const VDS: [f64; 2] = [0.1, 0.9];
+    const VSB: [f64; 2] = [0.0, 0.85];
+    const VGS: [f64; 3] = [0.0, 0.5, 1.0];
+
+    /// Figures linear in each voltage, so that trilinear interpolation is
+    /// exact everywhere. Some rise and some fall along every axis.
+    fn figures(l: f64, vds: f64, vsb: f64, vgs: f64) -> [f64; QUANTITIES] {
+        [
+            1e-6 * l * (1.0 + 4.0 * vgs + 0.5 * vds - 0.25 * vsb),
+            30.0 - 12.0 * vgs - vds + 2.0 * vsb,
+            0.5 + 0.1 * vgs - 0.3 * vds + 0.05 * vsb,
+            0.2 - 0.05 * vgs + 0.01 * vds - 0.04 * vsb,
+            1e-15 * (1.0 + vgs + 0.1 * vds + 0.2 * vsb),
+            1e-15 * (0.8 + 0.5 * vgs - 0.1 * vds),
+            1e-16 * (2.5 - 0.2 * vgs - 0.3 * vds + 0.1 * vsb),
+            0.4 + 0.1 * l + 0.2 * vsb - 0.02 * vds,
+            0.05 + 0.3 * vgs + 0.01 * vds,
+            1e-20 * (1.0 + 8.0 * vgs - vsb),
+            1e-23 * (2.0 + 3.0 * vgs + vds),
+        ]
+    }
+
+    fn row_text(l: f64, vds: f64, vsb: f64, vgs: f64, values: &[f64]) -> String {
+        let mut words = vec![l.to_string(), vds.to_string(), vsb.to_string(), vgs.to_string()];
+        words.extend(values.iter().map(|v| format!("{v:e}")));
+        words.join(" ")
+    }
+
+    /// Rows of the test grid in table order.
+    fn grid_rows() -> Vec<String> {
+        let mut rows = Vec::new();
+        for l in LENGTHS {
+            for vds in VDS {
+                for vsb in VSB {
+                    for vgs in VGS {
+                        rows.push(row_text(l, vds, vsb, vgs, &figures(l, vds, vsb, vgs)));
+                    }
+                }
+            }
+        }
+        rows
+    }
+
+    fn table_text(rows: &[String]) -> String {
+        format!("# test table\n{}\n{}\n", COLUMNS.join(" "), rows.join("\n"))
+    }
+
+    /// A table written to its own file and loaded from there.
+    fn load(name: &str, text: &str) -> Result<Table, Error> {
+        let folder = std::env::temp_dir().join(format!("ferry_gmid_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("{name}.tsv"));
+        fs::write(&path, text).unwrap();
+        let table = Table::load(&path);
+        fs::remove_file(&path).unwrap();
+        table
+    }
+
+    fn table() -> Table {
+        load("grid", &table_text(&grid_rows())).unwrap()
+    }
+
+    fn message<T: std::fmt::Debug>(result: Result<T, Error>) -> String {
+        result.expect_err("must be refused").to_string()
+    }
+
+    fn assert_close(found: &Point, wanted: &[f64; QUANTITIES]) {
+        for ((f, w), column) in found.values().iter().zip(wanted).zip(&COLUMNS[COORDINATES..]) {
+            assert!((f - w).abs() <= 1e-12 * w.abs(), "{column}: {f:e} against {w:e}");
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Interpolation
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn exact_at_grid_points() {
+        let table = table();
+        assert_eq!(table.lengths(), &LENGTHS);
+        for l in LENGTHS {
+            for vds in VDS {
+                for vsb in VSB {
+                    for vgs in VGS {
+                        let point = table.at(l, vds, vsb, vgs).unwrap();
+                        let text = row_text(l, vds, vsb, vgs, &point.values());
+                        let wanted = row_text(l, vds, vsb, vgs, &figures(l, vds, vsb, vgs));
+                        assert_eq!(text, wanted);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn linear_between_grid_points() {
+        // the current and the noise mix on a log scale, the rest linearly
+        let table = table();
+        let biases = [(0.3, 0.0, 0.0), (0.1, 0.4, 0.0), (0.1, 0.0, 0.3), (0.5, 0.2, 0.75), (0.9, 0.85, 0.999)];
+        for (vds, vsb, vgs) in biases {
+            let point = table.at(1.0, vds, vsb, vgs).unwrap().values();
+            let wanted = figures(1.0, vds, vsb, vgs);
+            for (i, column) in COLUMNS[COORDINATES..].iter().enumerate() {
+                if GEOMETRIC.contains(&i) {
+                    continue;
+                }
+                assert!((point[i] - wanted[i]).abs() <= 1e-12 * wanted[i].abs(), "{column}");
+            }
+        }
+    }
+
+    #[test]
+    fn rising_and_falling_figures_both_interpolate() {
+        let table = table();
+        let low = table.at(0.5, 0.1, 0.0, 0.5).unwrap();
+        let middle = table.at(0.5, 0.1, 0.0, 0.75).unwrap();
+        let high = table.at(0.5, 0.1, 0.0, 1.0).unwrap();
+        assert!(low.id_w < middle.id_w && middle.id_w < high.id_w);
+        assert!(low.gm_id > middle.gm_id && middle.gm_id > high.gm_id);
+        assert!((middle.id_w - (low.id_w * high.id_w).sqrt()).abs() < 1e-12 * middle.id_w);
+        assert!((middle.gm_id - (low.gm_id + high.gm_id) / 2.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn refused_just_past_each_edge() {
+        let table = table();
+        let step = 1e-6;
+        let cases = [
+            ("vds", (0.1 - step, 0.0, 0.5), (0.9 + step, 0.0, 0.5)),
+            ("vsb", (0.5, -step, 0.5), (0.5, 0.85 + step, 0.5)),
+            ("vgs", (0.5, 0.0, -step), (0.5, 0.0, 1.0 + step)),
+        ];
+        for (name, below, above) in cases {
+            for (vds, vsb, vgs) in [below, above] {
+                let text = message(table.at(0.5, vds, vsb, vgs));
+                assert!(text.contains(name) && text.contains("outside"), "{text}");
+            }
+        }
+        for (vds, vsb, vgs) in [(0.1, 0.0, 0.0), (0.9, 0.85, 1.0)] {
+            assert!(table.at(0.5, vds, vsb, vgs).is_ok());
+        }
+    }
+
+    #[test]
+    fn length_not_in_the_table_is_refused() {
+        let table = table();
+        for l in [0.75, 0.5 + 1e-6, 0.15, 2.0] {
+            let text = message(table.at(l, 0.1, 0.0, 0.5));
+            assert!(text.contains("not one of its lengths") && text.contains("0.5, 1"), "{text}");
+            assert!(table.vgs_for_id_w(l, 0.1, 0.0, 1e-6).is_err());
+        }
+        assert!(table.at(1.0 + 1e-10, 0.1, 0.0, 0.5).is_ok());
+    }
+
+    #[test]
+    fn vgs_for_id_w_inverts_at() {
+        let table = table();
+        let biases = [(0.1, 0.0, 0.0), (0.1, 0.0, 0.25), (0.4, 0.6, 0.5), (0.9, 0.85, 0.8), (0.9, 0.85, 1.0)];
+        for (vds, vsb, vgs) in biases {
+            let id_w = table.at(0.5, vds, vsb, vgs).unwrap().id_w;
+            let found = table.vgs_for_id_w(0.5, vds, vsb, id_w).unwrap();
+            assert!((found - vgs).abs() < 1e-9, "vgs {vgs} found as {found}");
+        }
+    }
+
+    #[test]
+    fn vgs_for_id_w_refuses_a_current_outside_the_sweep() {
+        let table = table();
+        let lowest = figures(0.5, 0.1, 0.0, 0.0)[0];
+        let highest = figures(0.5, 0.1, 0.0, 1.0)[0];
+        for id_w in [lowest * (1.0 - 1e-9), highest * (1.0 + 1e-9)] {
+            let text = message(table.vgs_for_id_w(0.5, 0.1, 0.0, id_w));
+            assert!(text.contains("outside the swept"), "{text}");
+        }
+        assert!(table.vgs_for_id_w(0.5, 0.1, 0.0, lowest).is_ok());
+        assert!(table.vgs_for_id_w(0.5, 0.1, 0.0, highest).is_ok());
+        assert!(message(table.vgs_for_id_w(0.5, 0.95, 0.0, lowest)).contains("vds"));
+        assert!(message(table.vgs_for_id_w(0.5, 0.1, -0.1, lowest)).contains("vsb"));
+    }
+
+    // ------------------------------------------------------------------------
+    // Refused tables
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn garbled_line_is_refused() {
+        let mut rows = grid_rows();
+        rows[5] = rows[5].replacen(' ', " x", 6);
+        assert!(message(load("garbled", &table_text(&rows))).contains("line 8"));
+
+        let mut rows = grid_rows();
+        let words: Vec<&str> = rows[3].split_whitespace().collect();
+        rows[3] = words[..words.len() - 1].join(" ");
+        let text = message(load("short", &table_text(&rows)));
+        assert!(text.contains("line 6") && text.contains("14 values"), "{text}");
+
+        let text = message(load("empty", "# nothing\n"));
+        assert!(text.contains("no header"), "{text}");
+        let text = message(load("no_rows", &table_text(&[])));
+        assert!(text.contains("no rows"), "{text}");
+    }
+
+    #[test]
+    fn missing_column_is_refused() {
+        let rows = grid_rows();
+        let header = COLUMNS.iter().filter(|&&c| c != "cgd_w").copied().collect::<Vec<_>>().join(" ");
+        let text = message(load("missing", &format!("{header}\n{}\n", rows.join("\n"))));
+        assert!(text.contains("column cgd_w is missing"), "{text}");
+
+        let mut swapped = COLUMNS;
+        swapped.swap(5, 6);
+        let text = message(load("swapped", &format!("{}\n{}\n", swapped.join(" "), rows.join("\n"))));
+        assert!(text.contains("header must read"), "{text}");
+    }
+
+    #[test]
+    fn not_a_number_is_refused() {
+        for word in ["NaN", "inf", "-inf", "nan"] {
+            let mut rows = grid_rows();
+            let mut words: Vec<String> = rows[7].split_whitespace().map(String::from).collect();
+            words[9] = word.to_string();
+            rows[7] = words.join(" ");
+            let text = message(load("nan", &table_text(&rows)));
+            assert!(text.contains("cgs_w") && text.contains("not a finite number"), "{word}: {text}");
+        }
+    }
+
+    #[test]
+    fn unsorted_or_repeated_rows_are_refused() {
+        let mut rows = grid_rows();
+        rows.swap(1, 2);
+        assert!(message(load("unsorted", &table_text(&rows))).contains("not sorted"));
+
+        let mut rows = grid_rows();
+        rows.swap(0, 3);
+        assert!(message(load("unsorted_vsb", &table_text(&rows))).contains("not sorted"));
+
+        let mut rows = grid_rows();
+        let repeated = rows[4].clone();
+        rows.insert(4, repeated);
+        assert!(message(load("repeated", &table_text(&rows))).contains("not sorted"));
+    }
+
+    #[test]
+    fn gappy_grid_is_refused() {
+        for gap in [0, 4, 13, 23] {
+            let mut rows = grid_rows();
+            rows.remove(gap);
+            let text = message(load("gap", &table_text(&rows)));
+            assert!(text.contains("the grid has no row"), "row {gap}: {text}");
+        }
+    }
+
+    #[test]
+    fn falling_drain_current_is_refused() {
+        // Row 1 set below row 0, above row 2, equal to row 0, and row 2 set
+        // below row 1.
+        let current = |l, vgs| figures(l, 0.1, 0.0, vgs)[0];
+        let cases = [
+            (1, current(0.5, 0.0) * 0.9, 1),
+            (1, current(0.5, 1.0) * 1.1, 2),
+            (1, current(0.5, 0.0), 1),
+            (2, current(0.5, 0.5) * 0.9, 2),
+        ];
+        for (row, id_w, refused) in cases {
+            let mut rows = grid_rows();
+            let mut words: Vec<String> = rows[row].split_whitespace().map(String::from).collect();
+            words[4] = format!("{id_w:e}");
+            rows[row] = words.join(" ");
+            let text = message(load("falling", &table_text(&rows)));
+            let line = format!("line {}", refused + 3);
+            assert!(text.contains("does not rise") && text.contains(&line), "row {row}: {text}");
+        }
+    }
+
+    #[test]
+    fn open_names_the_file_by_flavour_and_corner() {
+        assert_eq!(
+            table_path(Path::new("data/gmid"), Flavour::LowVt, "tt_27"),
+            Path::new("data/gmid/nfet_01v8_lvt_tt_27.tsv")
+        );
+        for flavour in Flavour::ALL {
+            assert_eq!(flavour_by_name(flavour_name(flavour)), Some(flavour));
+            assert_eq!(format!("sky130_fd_pr__{}", flavour_name(flavour)), flavour.model());
+        }
+        let text = message(Table::open(Path::new("data/gmid"), Flavour::LowVt, "tt_25"));
+        assert!(text.contains("unknown corner tt_25"), "{text}");
+        let text = message(Table::open(Path::new("/nonexistent"), Flavour::Native, "ss_85"));
+        assert!(text.contains("nfet_03v3_nvt_ss_85.tsv"), "{text}");
+    }
+}

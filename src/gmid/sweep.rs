@@ -1,0 +1,787 @@
+// ----------------------------------------------------------------------------
+// sweep.rs : ngspice sweeps that write the gm/ID tables
+// ----------------------------------------------------------------------------
+
+use std::collections::HashMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Child, Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::thread;
+use std::time::{Duration, Instant};
+
+use super::{flavour_by_name, flavour_name, table_path, COLUMNS, CORNERS};
+use crate::geometry::um_text;
+use crate::kit::Kit;
+use crate::models::Flavour;
+use crate::primitives::finger::FingerDevice;
+use crate::{Error, Primitive};
+
+const DECK: &str = include_str!("../../tb/gmid/sweep.sp");
+const SPICE_INIT: &str = include_str!("../../tb/gmid/.spiceinit");
+
+/// The library that loads fastest of the kit's SPICE models.
+pub const LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
+
+/// One finger of the width that the column draws, in nm.
+pub const FINGER_WIDTH: i64 = 1000;
+
+/// Bias grid of one flavour, in mV (lengths in nm). Each axis spans the
+/// biases at which the column uses the flavour, because the reader never
+/// extrapolates: the follower's source runs from about 0.25 V at full
+/// signal to 1.05 V in the dark at ff, its drain-source voltage to 1.55 V,
+/// RS conducts at a few mV, and RST's source rises to VRST at the end of a
+/// reset. M6's drain is swept closely where it leaves saturation, since
+/// its output conductance changes by decades there. The native device is
+/// also taken deep off, where its gate
+/// capacitance is its overlap alone. The grids keep the 45 tables under
+/// 5 MB.
+pub struct Grid {
+    pub lengths: &'static [i64],
+    pub vds: &'static [i64],
+    pub vsb: &'static [i64],
+    pub vgs_first: i64,
+    pub vgs_last: i64,
+    /// Gate voltages below the swept range, where the device is off.
+    pub vgs_off: &'static [i64],
+}
+
+pub const VGS_STEP: i64 = 50;
+
+pub fn grid(flavour: Flavour) -> Grid {
+    match flavour {
+        Flavour::LowVt => Grid {
+            lengths: &[150, 500, 2000, 4000],
+            vds: &[50, 600, 1100, 1600],
+            vsb: &[0, 600, 1200],
+            vgs_first: 200,
+            vgs_last: 1600,
+            vgs_off: &[],
+        },
+        Flavour::Regular => Grid {
+            lengths: &[500, 2000],
+            vds: &[50, 200, 400, 600, 1100, 1600],
+            vsb: &[0, 1000],
+            vgs_first: 200,
+            vgs_last: 1500,
+            vgs_off: &[],
+        },
+        Flavour::Native => Grid {
+            lengths: &[500, 900],
+            vds: &[50, 400, 1100],
+            vsb: &[0, 900, 1800],
+            vgs_first: 0,
+            vgs_last: 1500,
+            vgs_off: &[-800],
+        },
+    }
+}
+
+/// A run that takes this long has hung; a whole sweep takes seconds.
+const RUN_LIMIT: Duration = Duration::from_secs(600);
+
+/// Values that the deck writes on each row after its four coordinates.
+const RAW_VALUES: usize = 14;
+
+/// Lengths swept for each flavour, in nm. The native bins end at 0.9 um.
+pub fn lengths(flavour: Flavour) -> &'static [i64] {
+    grid(flavour).lengths
+}
+
+pub fn vgs_values(flavour: Flavour) -> Vec<i64> {
+    let g = grid(flavour);
+    let swept = (g.vgs_first / VGS_STEP..=g.vgs_last / VGS_STEP).map(|step| step * VGS_STEP);
+    g.vgs_off.iter().copied().chain(swept).collect()
+}
+
+/// Millivolts as volts, without trailing zeros.
+fn volts(millivolts: i64) -> String {
+    um_text(millivolts.into())
+}
+
+// ----------------------------------------------------------------------------
+// Corners
+// ----------------------------------------------------------------------------
+
+/// A corner of the specification: the kit's library section and a
+/// temperature in degrees Celsius.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub section: &'static str,
+    pub temperature: i32,
+}
+
+/// The corner of a name such as ss_m40, where m marks a temperature below
+/// zero.
+pub fn corner(name: &str) -> Option<Corner> {
+    let name = *CORNERS.iter().find(|&&c| c == name)?;
+    let (section, temperature) = name.split_once('_')?;
+    let temperature = match temperature.strip_prefix('m') {
+        Some(magnitude) => -magnitude.parse::<i32>().ok()?,
+        None => temperature.parse().ok()?,
+    };
+    Some(Corner { name, section, temperature })
+}
+
+// ----------------------------------------------------------------------------
+// Plan
+// ----------------------------------------------------------------------------
+
+/// One flavour at one corner, at all of its lengths or at a slice of them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Job {
+    pub flavour: Flavour,
+    pub corner: Corner,
+    pub lengths: Vec<i64>,
+}
+
+impl Job {
+    /// Name of the run folder and of the table, such as nfet_01v8_lvt_tt_27.
+    pub fn name(&self) -> String {
+        format!("{}_{}", flavour_name(self.flavour), self.corner.name)
+    }
+
+    pub fn sliced(&self) -> bool {
+        self.lengths != lengths(self.flavour)
+    }
+
+    /// The command that writes exactly this table.
+    pub fn command(&self) -> String {
+        let mut command = format!(
+            "ferry gmid --flavour {} --corner {}",
+            flavour_name(self.flavour),
+            self.corner.name
+        );
+        if self.sliced() {
+            for length in &self.lengths {
+                let _ = write!(command, " --length {}", um_text((*length).into()));
+            }
+        }
+        command
+    }
+}
+
+/// Jobs of every flavour and corner, or of the one named of each, with
+/// every length or the one named in um.
+pub fn plan(flavour: Option<&str>, corner_name: Option<&str>, length: Option<&str>) -> Result<Vec<Job>, Error> {
+    let flavours = match flavour {
+        None => Flavour::ALL.to_vec(),
+        Some(name) => vec![flavour_by_name(name).ok_or_else(|| {
+            let names: Vec<&str> = Flavour::ALL.iter().map(|&f| flavour_name(f)).collect();
+            Error::Simulation(format!("unknown flavour {name}: the flavours are {}", names.join(", ")))
+        })?],
+    };
+    let corners = match corner_name {
+        None => CORNERS.iter().filter_map(|name| corner(name)).collect(),
+        Some(name) => vec![corner(name).ok_or_else(|| {
+            Error::Simulation(format!("unknown corner {name}: the corners are {}", CORNERS.join(", ")))
+        })?],
+    };
+    let length_um = match length {
+        None => None,
+        Some(text) => Some(
+            text.parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| Error::Simulation(format!("length {text} is not a number of um")))?,
+        ),
+    };
+
+    let mut jobs = Vec::new();
+    for &flavour in &flavours {
+        let swept = lengths(flavour);
+        let chosen = match length_um {
+            None => swept.to_vec(),
+            Some(value) => {
+                let found = swept.iter().find(|&&nm| (value * 1000.0 - nm as f64).abs() <= 1e-6);
+                let Some(&nm) = found else {
+                    let listed: Vec<String> = swept.iter().map(|&nm| um_text(nm.into())).collect();
+                    return Err(Error::Simulation(format!(
+                        "length {value} um is not swept for {} ({} um)",
+                        flavour_name(flavour),
+                        listed.join(", ")
+                    )));
+                };
+                vec![nm]
+            }
+        };
+        for &corner in &corners {
+            jobs.push(Job { flavour, corner, lengths: chosen.clone() });
+        }
+    }
+    Ok(jobs)
+}
+
+// ----------------------------------------------------------------------------
+// Deck
+// ----------------------------------------------------------------------------
+
+/// A cell's file name and its subcircuit text.
+struct Cell {
+    file: String,
+    spice: String,
+}
+
+fn cells(kit: &Kit, job: &Job) -> Result<Vec<Cell>, Error> {
+    job.lengths
+        .iter()
+        .map(|&length| {
+            let device = FingerDevice::new(kit, job.flavour, FINGER_WIDTH, length, 1)?;
+            Ok(Cell {
+                file: format!("{}.spice", device.cell_name()),
+                spice: device.circuit().to_spice(device.kind(), &device.description()),
+            })
+        })
+        .collect()
+}
+
+/// The template with every name in double braces filled in. A name that
+/// the template lacks, or one left unfilled, is an error in the template.
+fn fill(template: &str, names: &[(&str, String)]) -> Result<String, Error> {
+    let mut text = template.to_string();
+    for (name, value) in names {
+        let key = format!("{{{{{name}}}}}");
+        if !text.contains(&key) {
+            return Err(Error::Simulation(format!("the sweep deck has no {key}")));
+        }
+        text = text.replace(&key, value);
+    }
+    if let Some(start) = text.find("{{") {
+        let rest: String = text[start..].chars().take(24).collect();
+        return Err(Error::Simulation(format!("the sweep deck leaves {rest} unfilled")));
+    }
+    Ok(text)
+}
+
+fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
+    let library = kit.root.join(LIBRARY);
+    if !library.is_file() {
+        return Err(Error::Kit(format!("kit {}: no SPICE library {}", kit.name, library.display())));
+    }
+
+    let includes: Vec<String> = cells.iter().map(|cell| format!(".include {}", cell.file)).collect();
+    let mut devices = String::new();
+    for (length, cell) in job.lengths.iter().zip(cells) {
+        let subcircuit = cell.file.trim_end_matches(".spice");
+        let _ = writeln!(devices, "VL{length:<6} drain        drain{length:<6} 0");
+        let _ = writeln!(devices, "XL{length:<6} drain{length:<6}  gate   source  0  {subcircuit}");
+        let _ = writeln!(devices, "HL{length:<6} sense{length:<6}  0      VL{length}  1");
+    }
+    let list = |values: &[i64]| values.iter().map(|&v| volts(v)).collect::<Vec<_>>().join(" ");
+    let length_list: Vec<String> = job.lengths.iter().map(|l| l.to_string()).collect();
+
+    fill(
+        DECK,
+        &[
+            ("title", format!("gm/ID sweep of {} at {}", job.flavour.model(), job.corner.name)),
+            ("library", library.display().to_string()),
+            ("section", job.corner.section.to_string()),
+            ("temperature", job.corner.temperature.to_string()),
+            ("cells", includes.join("\n")),
+            ("devices", devices.trim_end().to_string()),
+            ("vds", list(grid(job.flavour).vds)),
+            ("vsb", list(grid(job.flavour).vsb)),
+            ("vgs", list(&vgs_values(job.flavour))),
+            ("lengths", length_list.join(" ")),
+            ("model", job.flavour.model().to_string()),
+        ],
+    )
+}
+
+// ----------------------------------------------------------------------------
+// Run
+// ----------------------------------------------------------------------------
+
+/// A job's deck, ready to run in its folder.
+struct Prepared {
+    job: Job,
+    folder: PathBuf,
+    cells: Vec<Cell>,
+    deck: String,
+}
+
+/// What a finished job wrote.
+#[derive(Clone, Debug)]
+pub struct Written {
+    pub name: String,
+    pub path: PathBuf,
+    pub rows: usize,
+    pub seconds: f64,
+}
+
+/// Runs the jobs, `workers` at a time, each in its own folder under `runs`,
+/// and writes each table into `out`. A failed job writes no table, and the
+/// command fails after the others have finished.
+pub fn run(
+    kit: &Kit,
+    jobs: &[Job],
+    runs: &Path,
+    out: &Path,
+    workers: usize,
+    report: &(dyn Fn(&Written) + Sync),
+) -> Result<Vec<Written>, Error> {
+    let mut prepared = Vec::new();
+    for job in jobs {
+        let failed = |e: Error| Error::Simulation(format!("{} at {}: {e}", flavour_name(job.flavour), job.corner.name));
+        let cells = cells(kit, job).map_err(failed)?;
+        let deck = deck(kit, job, &cells).map_err(failed)?;
+        prepared.push(Prepared { folder: runs.join(job.name()), job: job.clone(), cells, deck });
+    }
+    fs::create_dir_all(out).map_err(|err| Error::Io(format!("{}: {err}", out.display())))?;
+
+    // worker pool
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<Written, Error>>>> = Mutex::new(vec![None; prepared.len()]);
+    thread::scope(|scope| {
+        for _ in 0..workers.clamp(1, prepared.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = prepared.get(index) else {
+                    break;
+                };
+                let result = run_one(item, out).map_err(|e| {
+                    Error::Simulation(format!("{} at {}: {e}", flavour_name(item.job.flavour), item.job.corner.name))
+                });
+                if let Ok(written) = &result {
+                    report(written);
+                }
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+
+    let mut written = Vec::new();
+    let mut failures = Vec::new();
+    for result in results.into_inner().unwrap().into_iter().flatten() {
+        match result {
+            Ok(w) => written.push(w),
+            Err(e) => failures.push(e.to_string()),
+        }
+    }
+    if failures.is_empty() {
+        Ok(written)
+    } else {
+        Err(Error::Simulation(format!(
+            "{} of {} sweeps failed, and their tables were not written\n  {}",
+            failures.len(),
+            prepared.len(),
+            failures.join("\n  ")
+        )))
+    }
+}
+
+fn io(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
+    move |err| Error::Io(format!("{}: {err}", path.display()))
+}
+
+fn run_one(item: &Prepared, out: &Path) -> Result<Written, Error> {
+    let start = Instant::now();
+    let folder = &item.folder;
+    if folder.exists() {
+        fs::remove_dir_all(folder).map_err(io(folder))?;
+    }
+    fs::create_dir_all(folder).map_err(io(folder))?;
+    let mut files = vec![
+        (".spiceinit".to_string(), SPICE_INIT.to_string()),
+        ("sweep.sp".to_string(), item.deck.clone()),
+    ];
+    files.extend(item.cells.iter().map(|cell| (cell.file.clone(), cell.spice.clone())));
+    for (name, text) in &files {
+        let path = folder.join(name);
+        fs::write(&path, text).map_err(io(&path))?;
+    }
+
+    // ngspice
+    let log_path = folder.join("sweep.log");
+    let log = fs::File::create(&log_path).map_err(io(&log_path))?;
+    let errors = log.try_clone().map_err(io(&log_path))?;
+    let child = Command::new("ngspice")
+        .args(["-b", "sweep.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(log)
+        .stderr(errors)
+        .spawn()
+        .map_err(|err| Error::Simulation(format!("ngspice could not be started: {err}")))?;
+    wait(child, &log_path)?;
+
+    let log = fs::read_to_string(&log_path).map_err(io(&log_path))?;
+    if let Some(line) = log.lines().find(|line| line.to_ascii_lowercase().contains("error")) {
+        return Err(Error::Simulation(format!("{} reports: {}", log_path.display(), line.trim())));
+    }
+
+    // table
+    let rows_path = folder.join("rows.txt");
+    let text = fs::read_to_string(&rows_path).map_err(io(&rows_path))?;
+    let rows = parse_rows(&text, &item.job).map_err(|e| Error::Simulation(format!("{}: {e}", rows_path.display())))?;
+    let path = table_path(out, item.job.flavour, item.job.corner.name);
+    let table = table_text(&item.job, &rows, &path)?;
+    let partial = path.with_extension("tsv.partial");
+    fs::write(&partial, table).map_err(io(&partial))?;
+    fs::rename(&partial, &path).map_err(io(&path))?;
+    Ok(Written {
+        name: item.job.name(),
+        path,
+        rows: rows.len(),
+        seconds: start.elapsed().as_secs_f64(),
+    })
+}
+
+/// Waits for ngspice within RUN_LIMIT and kills it past that.
+fn wait(mut child: Child, log: &Path) -> Result<(), Error> {
+    let deadline = Instant::now() + RUN_LIMIT;
+    loop {
+        match child.try_wait() {
+            Ok(Some(status)) if status.success() => return Ok(()),
+            Ok(Some(status)) => {
+                return Err(Error::Simulation(format!("ngspice ended with {status}, see {}", log.display())))
+            }
+            Ok(None) if Instant::now() < deadline => thread::sleep(Duration::from_millis(50)),
+            Ok(None) => {
+                let _ = child.kill();
+                let _ = child.wait();
+                return Err(Error::Simulation(format!(
+                    "ngspice ran past {} s and was stopped, see {}",
+                    RUN_LIMIT.as_secs(),
+                    log.display()
+                )));
+            }
+            Err(err) => return Err(Error::Simulation(format!("waiting for ngspice: {err}"))),
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------------
+
+/// Grid position in nm and mV.
+type Key = (i64, i64, i64, i64);
+
+/// Rows as the deck writes them, one for every grid point, then a line
+/// reading end.
+fn parse_rows(text: &str, job: &Job) -> Result<Vec<(Key, [f64; RAW_VALUES])>, Error> {
+    let mut rows: HashMap<Key, [f64; RAW_VALUES]> = HashMap::new();
+    let mut ended = false;
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        if ended {
+            return Err(Error::Simulation(format!("line {number} follows the end line")));
+        }
+        if line == "end" {
+            ended = true;
+            continue;
+        }
+        let garbled = || Error::Simulation(format!("line {number} is garbled: {line}"));
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != 5 + RAW_VALUES || words[0] != "row" {
+            return Err(garbled());
+        }
+        let length: i64 = words[1].parse().map_err(|_| garbled())?;
+        let mut coordinates = [0; 3];
+        for (value, word) in coordinates.iter_mut().zip(&words[2..5]) {
+            let volts: f64 = word.parse().map_err(|_| garbled())?;
+            let millivolts = (volts * 1000.0).round();
+            if !volts.is_finite() || (volts * 1000.0 - millivolts).abs() >= 1e-6 {
+                return Err(garbled());
+            }
+            *value = millivolts as i64;
+        }
+        let mut values = [0.0; RAW_VALUES];
+        for (value, word) in values.iter_mut().zip(&words[5..]) {
+            *value = word.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(garbled)?;
+        }
+        let key = (length, coordinates[0], coordinates[1], coordinates[2]);
+        if rows.insert(key, values).is_some() {
+            return Err(Error::Simulation(format!("line {number} repeats a grid point: {line}")));
+        }
+    }
+    if !ended {
+        return Err(Error::Simulation("the run stopped before its end line".to_string()));
+    }
+
+    let mut sorted = Vec::new();
+    for &length in &job.lengths {
+        for &vds in grid(job.flavour).vds {
+            for &vsb in grid(job.flavour).vsb {
+                for vgs in vgs_values(job.flavour) {
+                    let key = (length, vds, vsb, vgs);
+                    let values = rows.remove(&key).ok_or_else(|| {
+                        Error::Simulation(format!(
+                            "no row at l {} um, vds {} V, vsb {} V, vgs {} V",
+                            um_text(length.into()),
+                            volts(vds),
+                            volts(vsb),
+                            volts(vgs)
+                        ))
+                    })?;
+                    sorted.push((key, values));
+                }
+            }
+        }
+    }
+    if let Some(key) = rows.keys().min() {
+        return Err(Error::Simulation(format!("{} rows outside the grid, such as {key:?}", rows.len())));
+    }
+    Ok(sorted)
+}
+
+/// Table columns from the raw operating point and noise, per um of width.
+/// ngspice's cgg, cgs and cgd are intrinsic, with cgs and cgd as dQg/dVs
+/// and dQg/dVd, so the overlaps are added and the two signs turned.
+fn figures(raw: &[f64; RAW_VALUES]) -> [f64; COLUMNS.len() - 4] {
+    let [id, gm, gds, gmbs, cgg, cgs, cgd, cgso, cgdo, cgbo, vth, vdsat, sid_1k, sid_1m] = *raw;
+    let width = FINGER_WIDTH as f64 / 1000.0;
+    [
+        id / width,
+        gm / id,
+        gds / id,
+        gmbs / gm,
+        (cgg + cgso + cgdo + cgbo) / width,
+        (cgso - cgs) / width,
+        (cgdo - cgd) / width,
+        vth,
+        vdsat,
+        sid_1k / width,
+        sid_1m / width,
+    ]
+}
+
+/// A number to five significant digits, in the shorter of plain and
+/// exponent form.
+pub fn significant(value: f64) -> String {
+    let exponent_form = format!("{value:.4e}");
+    let (mantissa, exponent) = exponent_form.split_once('e').unwrap_or((&exponent_form, "0"));
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    let trim = |text: &str| -> String {
+        if text.contains('.') {
+            text.trim_end_matches('0').trim_end_matches('.').to_string()
+        } else {
+            text.to_string()
+        }
+    };
+    if (-4..5).contains(&exponent) {
+        let decimals = (4 - exponent) as usize;
+        let text = trim(&format!("{value:.decimals$}"));
+        if text == "-0" { "0".to_string() } else { text }
+    } else {
+        format!("{}e{exponent}", trim(mantissa))
+    }
+}
+
+fn table_text(job: &Job, rows: &[(Key, [f64; RAW_VALUES])], path: &Path) -> Result<String, Error> {
+    let rule = format!("# {}", "-".repeat(76));
+    let file = path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+    let mut text = String::new();
+    let _ = writeln!(text, "{rule}");
+    let _ = writeln!(text, "# {file} : gm/ID table of one nfet flavour at one corner");
+    let _ = writeln!(text, "{rule}");
+    let _ = writeln!(
+        text,
+        "# Generated by {} from {} at {} (section {}, {} C) with one finger {} um wide",
+        job.command(),
+        job.flavour.model(),
+        job.corner.name,
+        job.corner.section,
+        job.corner.temperature,
+        um_text(FINGER_WIDTH.into())
+    );
+    let _ = writeln!(text, "{}", COLUMNS.join(" "));
+
+    for ((length, vds, vsb, vgs), raw) in rows {
+        let values = figures(raw);
+        if let Some(column) = values.iter().zip(&COLUMNS[4..]).find(|(v, _)| !v.is_finite()).map(|(_, c)| c) {
+            return Err(Error::Simulation(format!(
+                "{column} is not finite at l {} um, vds {} V, vsb {} V, vgs {} V, so no table is written",
+                um_text((*length).into()),
+                volts(*vds),
+                volts(*vsb),
+                volts(*vgs)
+            )));
+        }
+        let mut words = vec![um_text((*length).into()), volts(*vds), volts(*vsb), volts(*vgs)];
+        words.extend(values.iter().map(|&v| significant(v)));
+        let _ = writeln!(text, "{}", words.join(" "));
+    }
+    Ok(text)
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(flavour: Flavour, corner_name: &str, lengths: &[i64]) -> Job {
+        Job { flavour, corner: corner(corner_name).unwrap(), lengths: lengths.to_vec() }
+    }
+
+    fn raw_row() -> [f64; RAW_VALUES] {
+        [
+            3.4e-5, 1.7e-4, 2.7e-6, 2.8e-5, 2.6e-15, -2.4e-15, -2.3e-18, 2.5e-16, 2.4e-16, 5e-21, 0.53, 0.3, 3.2e-20,
+            1.3e-23,
+        ]
+    }
+
+    /// Rows of a whole sweep of `job` in the deck's own loop order.
+    fn rows_text(job: &Job) -> Vec<String> {
+        let mut lines = Vec::new();
+        for &vds in grid(job.flavour).vds {
+            for &vsb in grid(job.flavour).vsb {
+                for vgs in vgs_values(job.flavour) {
+                    for length in &job.lengths {
+                        let values: Vec<String> = raw_row().iter().map(|v| format!("{v:E}")).collect();
+                        let coordinates = format!("{length} {} {} {}", volts(vds), volts(vsb), volts(vgs));
+                        lines.push(format!("row {coordinates} {}", values.join(" ")));
+                    }
+                }
+            }
+        }
+        lines
+    }
+
+    fn parse(lines: &[String], job: &Job) -> Result<usize, Error> {
+        let text = format!("# header\n{}\nend\n", lines.join("\n"));
+        parse_rows(&text, job).map(|rows| rows.len())
+    }
+
+    #[test]
+    fn corners_follow_their_names() {
+        assert_eq!(corner("ss_m40"), Some(Corner { name: "ss_m40", section: "ss", temperature: -40 }));
+        assert_eq!(corner("fs_85"), Some(Corner { name: "fs_85", section: "fs", temperature: 85 }));
+        assert_eq!(corner("tt_25"), None);
+        assert_eq!(CORNERS.iter().filter_map(|c| corner(c)).count(), 15);
+    }
+
+    #[test]
+    fn plan_names_and_slices() {
+        assert_eq!(plan(None, None, None).unwrap().len(), 45);
+        let jobs = plan(Some("nfet_01v8_lvt"), Some("tt_27"), Some("0.5")).unwrap();
+        assert_eq!(jobs, vec![job(Flavour::LowVt, "tt_27", &[500])]);
+        assert_eq!(jobs[0].command(), "ferry gmid --flavour nfet_01v8_lvt --corner tt_27 --length 0.5");
+        assert_eq!(plan(None, Some("ss_85"), Some("0.50")).unwrap().len(), 3);
+        let whole = plan(Some("nfet_03v3_nvt"), Some("ff_m40"), None).unwrap();
+        assert_eq!(whole[0].command(), "ferry gmid --flavour nfet_03v3_nvt --corner ff_m40");
+
+        let text = plan(Some("nfet_05v0"), None, None).unwrap_err().to_string();
+        assert!(text.contains("unknown flavour nfet_05v0"), "{text}");
+        let text = plan(None, Some("tt_25"), None).unwrap_err().to_string();
+        assert!(text.contains("unknown corner tt_25"), "{text}");
+        let text = plan(Some("nfet_03v3_nvt"), None, Some("0.15")).unwrap_err().to_string();
+        assert!(text.contains("not swept for nfet_03v3_nvt") && text.contains("0.5, 0.9"), "{text}");
+        assert!(plan(None, None, Some("0.15")).is_err());
+        assert!(plan(None, None, Some("half")).is_err());
+        assert!(plan(Some("nfet_01v8"), None, Some("0.5000001")).is_err());
+    }
+
+    #[test]
+    fn rows_in_any_order_come_out_sorted() {
+        let job = job(Flavour::Regular, "tt_27", &[500, 2000]);
+        let mut lines = rows_text(&job);
+        assert_eq!(parse(&lines, &job).unwrap(), 2 * 6 * 2 * 27);
+        lines.reverse();
+        let text = format!("{}\nend\n", lines.join("\n"));
+        let rows = parse_rows(&text, &job).unwrap();
+        assert_eq!(rows[0].0, (500, 50, 0, 200));
+        assert_eq!(rows[1].0, (500, 50, 0, 250));
+        assert_eq!(rows[rows.len() - 1].0, (2000, 1600, 1000, 1500));
+    }
+
+    #[test]
+    fn garbled_or_missing_rows_fail() {
+        let job = job(Flavour::Native, "tt_27", &[500]);
+        let lines = rows_text(&job);
+
+        let mut short = lines.clone();
+        short.remove(40);
+        let text = parse(&short, &job).unwrap_err().to_string();
+        assert!(text.contains("no row at l 0.5 um, vds 0.05 V, vsb 0.9 V, vgs 0.35 V"), "{text}");
+
+        let mut repeated = lines.clone();
+        repeated.push(lines[3].clone());
+        assert!(parse(&repeated, &job).unwrap_err().to_string().contains("repeats"));
+
+        let mut extra = lines.clone();
+        extra.push(lines[3].replace("row 500", "row 700"));
+        assert!(parse(&extra, &job).unwrap_err().to_string().contains("outside the grid"));
+
+        let edits = [
+            (7, "E-5", "E-5 1"),
+            (8, "row", "raw"),
+            (9, " 0.4 ", " 0.4x "),
+            (10, "3.4E-5", "nan"),
+            (11, "0.5", "0.5004"),
+            (12, "row 500 0.05", "row 500 nan"),
+        ];
+        for (index, from, to) in edits {
+            let mut garbled = lines.clone();
+            garbled[index] = garbled[index].replacen(from, to, 1);
+            let text = parse(&garbled, &job).unwrap_err().to_string();
+            assert!(text.contains("garbled"), "{from} to {to}: {text}");
+        }
+
+        let text = format!("{}\n", lines.join("\n"));
+        assert!(parse_rows(&text, &job).unwrap_err().to_string().contains("end line"));
+        let text = format!("{}\nend\n{}\n", lines.join("\n"), lines[0]);
+        assert!(parse_rows(&text, &job).unwrap_err().to_string().contains("follows the end"));
+    }
+
+    #[test]
+    fn figures_turn_signs_and_add_overlaps() {
+        let values = figures(&raw_row());
+        assert!((values[1] - 1.7e-4 / 3.4e-5).abs() < 1e-12);
+        assert!((values[4] - (2.6e-15 + 2.5e-16 + 2.4e-16 + 5e-21)).abs() < 1e-27);
+        assert!((values[5] - (2.4e-15 + 2.5e-16)).abs() < 1e-27);
+        assert!((values[6] - (2.3e-18 + 2.4e-16)).abs() < 1e-27);
+    }
+
+    #[test]
+    fn zero_current_writes_no_table() {
+        let job = job(Flavour::LowVt, "tt_27", &[500]);
+        let mut raw = raw_row();
+        raw[0] = 0.0;
+        let rows = vec![((500, 100, 0, 0), raw)];
+        let text = table_text(&job, &rows, Path::new("x.tsv")).unwrap_err().to_string();
+        assert!(text.contains("gm_id is not finite at l 0.5 um, vds 0.1 V, vsb 0 V, vgs 0 V"), "{text}");
+    }
+
+    #[test]
+    fn five_significant_digits() {
+        for (value, text) in [
+            (3.435614e-5, "3.4356e-5"),
+            (0.531757, "0.53176"),
+            (-2.35584e-15, "-2.3558e-15"),
+            (24.99996, "25"),
+            (24.9994, "24.999"),
+            (12345.7, "12346"),
+            (123456.7, "1.2346e5"),
+            (0.0001, "0.0001"),
+            (0.00001234567, "1.2346e-5"),
+            (0.5, "0.5"),
+            (0.0, "0"),
+            (9.99996e-5, "0.0001"),
+        ] {
+            assert_eq!(significant(value), text, "{value}");
+            let back: f64 = significant(value).parse().unwrap();
+            assert!((back - value).abs() <= 5e-5 * value.abs(), "{value}");
+        }
+    }
+
+    #[test]
+    fn deck_is_filled_whole() {
+        let names = [("a", "1".to_string())];
+        assert_eq!(fill("x {{a}} y", &names).unwrap(), "x 1 y");
+        assert!(fill("x y", &names).unwrap_err().to_string().contains("no {{a}}"));
+        assert!(fill("{{a}} {{b}}", &names).unwrap_err().to_string().contains("{{b}} unfilled"));
+    }
+}

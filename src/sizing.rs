@@ -1,0 +1,988 @@
+// ----------------------------------------------------------------------------
+// sizing.rs : column sizing and its predictions from gm/ID tables
+// ----------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::Path;
+
+use crate::gmid::{Point, Table, CORNERS};
+use crate::models::Flavour;
+use crate::Error;
+
+// ----------------------------------------------------------------------------
+// Constants of the column
+// ----------------------------------------------------------------------------
+
+/// Supply, and the high level of RST and RS.
+pub const VDD: f64 = 1.8;
+
+/// Column load of every bench, and the wiring expected on the column.
+pub const CLOAD: f64 = 4e-12;
+pub const COLUMN_WIRING: f64 = 0.1e-12;
+
+/// Every device is drawn in fingers of this width, the tables' width.
+pub const FINGER_UM: f64 = 1.0;
+
+/// Width of a source or drain strip of a finger, as the crate draws it.
+pub const STRIP_UM: f64 = 0.29;
+
+/// Electron charge and Boltzmann's constant.
+pub const Q: f64 = 1.602_176_634e-19;
+pub const K: f64 = 1.380_649e-23;
+
+/// Band of the integrated noise.
+pub const NOISE_BAND: (f64, f64) = (1e3, 100e6);
+
+/// Corner frequency between the tabulated noise densities.
+const NOISE_KNEE: (f64, f64) = (1e3, 1e6);
+
+/// Drain-source voltage at which the tables give a switch's channel
+/// conductance, which is read as id / vds there.
+const TRIODE_VDS: f64 = 0.05;
+
+/// n+ to p-well junction of the FD's strips, from the kit's diode model at
+/// tt (cj, mj, pb, cjsw, mjsw, php), per um^2 and per um.
+const JUNCTION: (f64, f64, f64, f64, f64, f64) = (1.35e-15, 0.44, 0.729, 3.6001e-17, 0.0009, 0.2);
+
+/// Kit mismatch of the threshold, in V um, by flavour (sw_mm_vth0).
+pub fn vth_mismatch(flavour: Flavour) -> f64 {
+    match flavour {
+        Flavour::Regular => 3.356e-3,
+        Flavour::LowVt => 5.456e-3,
+        Flavour::Native => 6.0e-3,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// The sizing
+// ----------------------------------------------------------------------------
+
+/// A device of `fingers` fingers of FINGER_UM at length `l` (um).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Device {
+    pub fingers: u32,
+    pub l: f64,
+}
+
+impl Device {
+    pub fn width(&self) -> f64 {
+        f64::from(self.fingers) * FINGER_UM
+    }
+}
+
+/// Every size and level of the pixel and the column load, chosen in one
+/// place and read by the schematic and the layouts.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ColumnSizing {
+    pub sf: Device,
+    pub rs: Device,
+    pub tx: Device,
+    pub rst: Device,
+    pub m6: Device,
+    pub reference: Device,
+    pub m7: Option<Device>,
+    /// nfet_01v8_lvt, or nfet_01v8 for a weaker M7 at the same size.
+    pub m7_flavour: Flavour,
+    pub ibias: f64,
+    pub vrst: f64,
+    pub vtxh: f64,
+    pub cfd_add: f64,
+    pub cs: f64,
+    pub photodiode_um: (f64, f64),
+    pub filter_l_um: f64,
+    pub filter_c_um: f64,
+    pub t_reset: f64,
+    pub t_shr: f64,
+    pub t_shs: f64,
+    /// Height of the full-signal FD above the photodiode barrier.
+    pub fd_margin: f64,
+}
+
+/// The committed sizing, attempt 1 of Column sizing, section 4. No point of
+/// the search holds every row. This one comes nearest on the two rows that
+/// the schematic-level deck measures directly, integrated noise and
+/// bandwidth, and keeps the supply current inside its limit with three
+/// sigma; it misses the noise at the hot corners and, by the tables'
+/// estimate, the conversion gain and the nonlinearity. M7 carries 80 % of
+/// the dark current at tt_27, a share that no row has yet chosen.
+pub fn chosen() -> ColumnSizing {
+    ColumnSizing {
+        sf: Device { fingers: 3, l: 0.5 },
+        rs: Device { fingers: 3, l: 0.15 },
+        tx: Device { fingers: 1, l: 0.5 },
+        rst: Device { fingers: 1, l: 0.5 },
+        m6: Device { fingers: 3, l: 2.0 },
+        reference: Device { fingers: 1, l: 2.0 },
+        m7: Some(Device { fingers: 1, l: 4.0 }),
+        m7_flavour: Flavour::LowVt,
+        ibias: 0.5e-6,
+        vrst: 1.8,
+        vtxh: 1.25,
+        cfd_add: 1.5e-15,
+        cs: 0.5e-12,
+        photodiode_um: (2.0, 2.0),
+        filter_l_um: 1000.0,
+        filter_c_um: 40.0,
+        t_reset: 1e-6,
+        t_shr: 500e-9,
+        t_shs: 2.0e-6,
+        fd_margin: 0.05,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tables of one corner
+// ----------------------------------------------------------------------------
+
+/// The three flavours' tables at one corner, with its temperature.
+pub struct Corner {
+    pub name: String,
+    pub kelvin: f64,
+    pub regular: Table,
+    pub low_vt: Table,
+    pub native: Table,
+}
+
+impl Corner {
+    pub fn open(folder: &Path, name: &str) -> Result<Corner, Error> {
+        let celsius = match name.rsplit_once('_').map(|(_, t)| t) {
+            Some("m40") => -40.0,
+            Some("27") => 27.0,
+            Some("85") => 85.0,
+            _ => return Err(Error::Kit(format!("corner {name} has no temperature of -40, 27 or 85 C"))),
+        };
+        Ok(Corner {
+            name: name.to_string(),
+            kelvin: celsius + 273.15,
+            regular: Table::open(folder, Flavour::Regular, name)?,
+            low_vt: Table::open(folder, Flavour::LowVt, name)?,
+            native: Table::open(folder, Flavour::Native, name)?,
+        })
+    }
+
+    fn table(&self, flavour: Flavour) -> &Table {
+        match flavour {
+            Flavour::Regular => &self.regular,
+            Flavour::LowVt => &self.low_vt,
+            Flavour::Native => &self.native,
+        }
+    }
+}
+
+/// One device at a bias, scaled by its width.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bias {
+    pub id: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub gmb: f64,
+    pub cgg: f64,
+    pub cgs: f64,
+    pub cgd: f64,
+    pub vth: f64,
+    pub vdsat: f64,
+    pub noise_1k: f64,
+    pub noise_1m: f64,
+}
+
+fn bias(corner: &Corner, flavour: Flavour, device: Device, vds: f64, vsb: f64, vgs: f64) -> Result<Bias, Error> {
+    let p: Point = corner.table(flavour).at(device.l, vds, vsb, vgs)?;
+    let w = device.width();
+    let id = p.id_w * w;
+    let gm = p.gm_id * id;
+    Ok(Bias {
+        id,
+        gm,
+        gds: p.gds_id * id,
+        gmb: p.gmb_gm * gm,
+        cgg: p.cgg_w * w,
+        cgs: p.cgs_w * w,
+        cgd: p.cgd_w * w,
+        vth: p.vth,
+        vdsat: p.vdsat,
+        noise_1k: p.sid_1k_w * w,
+        noise_1m: p.sid_1m_w * w,
+    })
+}
+
+/// Bisection for a root of a falling or rising function on [lo, hi], which
+/// must change sign there.
+fn solve(lo: f64, hi: f64, what: &str, f: impl Fn(f64) -> Result<f64, Error>) -> Result<f64, Error> {
+    let (mut lo, mut hi) = (lo, hi);
+    let (flo, fhi) = (f(lo)?, f(hi)?);
+    if flo.signum() == fhi.signum() {
+        return Err(Error::Kit(format!("{what}: no solution between {lo:.3} and {hi:.3} V")));
+    }
+    let rising = flo < fhi;
+    for _ in 0..60 {
+        let mid = 0.5 * (lo + hi);
+        let value = f(mid)?;
+        if (value < 0.0) == rising {
+            lo = mid;
+        } else {
+            hi = mid;
+        }
+    }
+    Ok(0.5 * (lo + hi))
+}
+
+// ----------------------------------------------------------------------------
+// Operating points
+// ----------------------------------------------------------------------------
+
+/// The column read at one FD level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Operating {
+    pub fd: f64,
+    pub source: f64,
+    pub column: f64,
+    pub sf: Bias,
+    pub rs_conductance: f64,
+    /// RS's transconductance with its body effect: its source is the column,
+    /// so a falling column raises its gate drive.
+    pub rs_gate: f64,
+    pub m6: Bias,
+    pub m7: Option<Bias>,
+    pub reference_vgs: f64,
+}
+
+/// Gate voltage of the diode-connected reference at IBIAS.
+fn reference_vgs(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    let table = corner.table(Flavour::Regular);
+    let id_w = sizing.ibias / sizing.reference.width();
+    let mut vgs = table.vgs_for_id_w(sizing.reference.l, 0.6, 0.0, id_w)?;
+    for _ in 0..20 {
+        vgs = table.vgs_for_id_w(sizing.reference.l, vgs, 0.0, id_w)?;
+    }
+    Ok(vgs)
+}
+
+fn load_current(corner: &Corner, sizing: &ColumnSizing, vgs6: f64, column: f64) -> Result<(Bias, Option<Bias>), Error> {
+    let m6 = bias(corner, Flavour::Regular, sizing.m6, column, 0.0, vgs6)?;
+    // M7 below the table's lowest gate voltage is off: at that edge it
+    // carries a few nA or less, against M6's microamperes (Column sizing,
+    // section 2)
+    let lowest = corner.table(sizing.m7_flavour).vgs_values()[0];
+    let m7 = match sizing.m7 {
+        Some(device) if column >= lowest => Some(bias(corner, sizing.m7_flavour, device, column, 0.0, column)?),
+        Some(_) => Some(Bias { id: 0.0, gm: 0.0, gds: 0.0, gmb: 0.0, cgg: 0.0, cgs: 0.0, cgd: 0.0, vth: f64::NAN, vdsat: 0.0, noise_1k: 0.0, noise_1m: 0.0 }),
+        None => None,
+    };
+    Ok((m6, m7))
+}
+
+/// Channel conductance of RS, on with its gate at VDD, its source at the
+/// column.
+/// RS's transconductance and body transconductance at its small drain
+/// voltage, which scale with it in the linear region.
+fn rs_gate(corner: &Corner, sizing: &ColumnSizing, column: f64, vds: f64) -> Result<f64, Error> {
+    let on = bias(corner, Flavour::LowVt, sizing.rs, TRIODE_VDS, column, VDD - column)?;
+    Ok((on.gm + on.gmb) * vds / TRIODE_VDS)
+}
+
+fn rs_conductance(corner: &Corner, sizing: &ColumnSizing, column: f64) -> Result<f64, Error> {
+    let on = bias(corner, Flavour::LowVt, sizing.rs, TRIODE_VDS, column, VDD - column)?;
+    Ok(on.id / TRIODE_VDS)
+}
+
+/// Margin of M6's drain-source voltage over its saturation voltage at the
+/// lowest column level of the swing.
+pub const SATURATION_MARGIN: f64 = 0.05;
+
+/// Floor of the column's swing, which keeps RS's gate drive and the
+/// follower's drain-source voltage inside the low-Vt table.
+pub const COLUMN_FLOOR: f64 = 0.21;
+
+/// Lowest column level of the swing: M6's saturation voltage there, with
+/// its margin, and never below COLUMN_FLOOR.
+pub fn lowest_column(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    let vgs6 = reference_vgs(corner, sizing)?;
+    let mut column = 0.3;
+    for _ in 0..20 {
+        let m6 = bias(corner, Flavour::Regular, sizing.m6, column, 0.0, vgs6)?;
+        column = (m6.vdsat + SATURATION_MARGIN).max(COLUMN_FLOOR);
+    }
+    Ok(column)
+}
+
+/// FD level at which the column sits at `column`: the follower's gate for
+/// the load's current at its source.
+pub fn fd_at_column(corner: &Corner, sizing: &ColumnSizing, column: f64) -> Result<f64, Error> {
+    let vgs6 = reference_vgs(corner, sizing)?;
+    let (m6, m7) = load_current(corner, sizing, vgs6, column)?;
+    let current = m6.id + m7.map_or(0.0, |b| b.id);
+    let source = column + current / rs_conductance(corner, sizing, column)?;
+    let table = corner.table(Flavour::LowVt);
+    let vgs = table.vgs_for_id_w(sizing.sf.l, VDD - source, source, current / sizing.sf.width())?;
+    Ok(source + vgs)
+}
+
+pub fn operating(corner: &Corner, sizing: &ColumnSizing, fd: f64) -> Result<Operating, Error> {
+    let vgs6 = reference_vgs(corner, sizing)?;
+    let source_of = |column: f64| -> Result<(f64, f64), Error> {
+        let (m6, m7) = load_current(corner, sizing, vgs6, column)?;
+        let current = m6.id + m7.map_or(0.0, |b| b.id);
+        let grs = rs_conductance(corner, sizing, column)?;
+        Ok((column + current / grs, current))
+    };
+    let table = corner.table(Flavour::LowVt);
+    let lowest_vgs = table.vgs_values()[0];
+    let balance = |column: f64| -> Result<f64, Error> {
+        let (source, load) = source_of(column)?;
+        // below the table's lowest VGS the follower is off for the solver,
+        // whose answer must itself lie inside the table
+        if fd - source < lowest_vgs {
+            return Ok(-load);
+        }
+        let sf = bias(corner, Flavour::LowVt, sizing.sf, VDD - source, source, fd - source)?;
+        Ok(sf.id - load)
+    };
+    let column = solve(lowest_vgs, (fd - lowest_vgs).min(1.2), "column level", balance)?;
+    let (source, _) = source_of(column)?;
+    let sf = bias(corner, Flavour::LowVt, sizing.sf, VDD - source, source, fd - source)?;
+    let (m6, m7) = load_current(corner, sizing, vgs6, column)?;
+    Ok(Operating {
+        fd,
+        source,
+        column,
+        sf,
+        rs_conductance: rs_conductance(corner, sizing, column)?,
+        rs_gate: rs_gate(corner, sizing, column, source - column)?,
+        m6,
+        m7,
+        reference_vgs: vgs6,
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Small signal with the FD floating
+// ----------------------------------------------------------------------------
+
+/// Conductances and capacitances of a read at one operating point.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SmallSignal {
+    /// Load on the column: M7 and the output conductance of M6.
+    pub g_load: f64,
+    /// The follower and RS in series, seen from the column, FD driven.
+    pub g_source: f64,
+    /// Column capacitance: cload, CS, wiring and M7's gate.
+    pub c_column: f64,
+    /// v(col)/v(fd) and v(source)/v(fd) at low frequency.
+    pub gain: f64,
+    pub source_gain: f64,
+    /// FD capacitance with the SF gate following its source.
+    pub cfd: f64,
+    /// Share of the FD capacitance that is the SF's gate-source.
+    pub k: f64,
+    /// FD capacitance with the follower's source held, as on a fast edge.
+    pub cfd_edge: f64,
+    pub bandwidth: f64,
+    pub bandwidth_charge: f64,
+}
+
+/// FD junctions of the TX drain and RST source strips at a reverse bias.
+fn fd_junction(sizing: &ColumnSizing, reverse: f64) -> f64 {
+    let (cj, mj, pb, cjsw, mjsw, php) = JUNCTION;
+    [sizing.tx, sizing.rst]
+        .iter()
+        .map(|device| {
+            let area = STRIP_UM * device.width();
+            let perimeter = 2.0 * (STRIP_UM + device.width());
+            cj * area / (1.0 + reverse / pb).powf(mj) + cjsw * perimeter / (1.0 + reverse / php).powf(mjsw)
+        })
+        .sum()
+}
+
+/// Overlaps of the off TX and RST on the FD, from their tables at VGS 0.
+fn fd_overlaps(corner: &Corner, sizing: &ColumnSizing, fd: f64) -> Result<f64, Error> {
+    let tx = bias(corner, Flavour::Regular, sizing.tx, 1.0_f64.min(fd), 0.0, 0.2)?;
+    Ok(tx.cgd + rst_overlap(corner, sizing)?)
+}
+
+pub fn small_signal(corner: &Corner, sizing: &ColumnSizing, op: &Operating) -> Result<SmallSignal, Error> {
+    let g4 = op.sf.gm + op.sf.gmb + op.sf.gds;
+    let (grs, gx) = (op.rs_conductance, op.rs_gate);
+    let g_load = op.m6.gds + op.m7.map_or(0.0, |m7| m7.gm + m7.gds);
+    let g_source = g4 * (grs + gx) / (g4 + grs);
+    let gain = op.sf.gm / (g4 * (1.0 + (g_load + gx) / grs) + g_load);
+    let source_gain = gain * (1.0 + (g_load + gx) / grs);
+    let c_column = CLOAD + sizing.cs + COLUMN_WIRING + op.m7.map_or(0.0, |m7| m7.cgg);
+
+    let c_gate_rest = op.sf.cgd + (op.sf.cgg - op.sf.cgs - op.sf.cgd).max(0.0);
+    let c_other = c_gate_rest + fd_overlaps(corner, sizing, op.fd)? + fd_junction(sizing, op.fd) + sizing.cfd_add;
+    let cfd = op.sf.cgs * (1.0 - source_gain) + c_other;
+    let k = op.sf.cgs / (op.sf.cgs + c_other);
+
+    let bandwidth = (g_load + g_source) / (2.0 * PI * c_column);
+    let g4_floating = op.sf.gm * (1.0 - k) + op.sf.gmb + op.sf.gds;
+    let g_floating = g4_floating * (grs + gx) / (g4_floating + grs);
+    let bandwidth_charge = (g_load + g_floating) / (2.0 * PI * c_column);
+    Ok(SmallSignal {
+        g_load,
+        g_source,
+        c_column,
+        gain,
+        source_gain,
+        cfd,
+        k,
+        cfd_edge: op.sf.cgs + c_other,
+        bandwidth,
+        bandwidth_charge,
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Noise
+// ----------------------------------------------------------------------------
+
+/// Thermal density and flicker density at 1 kHz of a drain current noise
+/// given at 1 kHz and 1 MHz, for a density of S_th + S_1k (1 kHz / f).
+fn split_noise(at_1k: f64, at_1m: f64) -> (f64, f64) {
+    let ratio = NOISE_KNEE.0 / NOISE_KNEE.1;
+    let flicker = ((at_1k - at_1m) / (1.0 - ratio)).max(0.0);
+    ((at_1m - flicker * ratio).max(0.0), flicker)
+}
+
+/// Integrated output noise at the column in V rms, the FD floating.
+pub fn integrated_noise(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> Result<f64, Error> {
+    Ok(noise_terms(corner, sizing, op, ss)?.iter().map(|(_, v)| v).sum::<f64>().sqrt())
+}
+
+/// Each source's share of the integrated output noise, in V^2: the SF, RS,
+/// M6 and M7 channels, and the mirror (its reference and the filter
+/// resistor, through the filter on M6's gate).
+pub fn noise_terms(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> Result<Vec<(&'static str, f64)>, Error> {
+    let grs = op.rs_conductance;
+    let g4 = op.sf.gm * (1.0 - ss.k) + op.sf.gmb + op.sf.gds;
+    let g_total = ss.g_load + g4 * (grs + op.rs_gate) / (g4 + grs);
+    let kt4 = 4.0 * K * corner.kelvin;
+
+    // each source as (name, density at 1 kHz, at 1 MHz, gain to the column)
+    let mut sources = vec![
+        ("sf", op.sf.noise_1k, op.sf.noise_1m, grs / (g4 + grs)),
+        ("rs", kt4 * grs, kt4 * grs, g4 / (g4 + grs)),
+        ("m6", op.m6.noise_1k, op.m6.noise_1m, 1.0),
+    ];
+    if let Some(m7) = op.m7 {
+        sources.push(("m7", m7.noise_1k, m7.noise_1m, 1.0));
+    }
+
+    let reference = bias(corner, Flavour::Regular, sizing.reference, op.reference_vgs, 0.0, op.reference_vgs)?;
+    let mirror = op.m6.gm / reference.gm;
+    let resistance = filter_resistance(sizing.filter_l_um);
+    let filter_pole = 1.0 / (2.0 * PI * (resistance + 1.0 / reference.gm) * filter_capacitance(sizing.filter_c_um));
+    let resistor_noise = kt4 * resistance * op.m6.gm * op.m6.gm;
+
+    let steps = 4000;
+    let (f_lo, f_hi) = NOISE_BAND;
+    let ratio = (f_hi / f_lo).ln() / steps as f64;
+    let mut totals = vec![0.0; sources.len() + 1];
+    let mut previous: Option<(f64, Vec<f64>)> = None;
+    for i in 0..=steps {
+        let f = f_lo * (ratio * i as f64).exp();
+        let z2 = 1.0 / (g_total * g_total + (2.0 * PI * f * ss.c_column).powi(2));
+        let mut values: Vec<f64> = sources
+            .iter()
+            .map(|&(_, at_1k, at_1m, share)| {
+                let (thermal, flicker) = split_noise(at_1k, at_1m);
+                (thermal + flicker * NOISE_KNEE.0 / f) * share * share * z2
+            })
+            .collect();
+        let (thermal, flicker) = split_noise(reference.noise_1k, reference.noise_1m);
+        let filtered = 1.0 / (1.0 + (f / filter_pole).powi(2));
+        values.push(((thermal + flicker * NOISE_KNEE.0 / f) * mirror * mirror + resistor_noise) * filtered * z2);
+        if let Some((f0, v0)) = &previous {
+            for (total, (v, v0)) in totals.iter_mut().zip(values.iter().zip(v0)) {
+                *total += 0.5 * (v + v0) * (f - f0);
+            }
+        }
+        previous = Some((f, values));
+    }
+    let mut names: Vec<&'static str> = sources.iter().map(|s| s.0).collect();
+    names.push("mirror");
+    Ok(names.into_iter().zip(totals).collect())
+}
+
+/// res_high_po_0p35 of one segment, from the kit's model at tt.
+pub fn filter_resistance(l_um: f64) -> f64 {
+    let weff = 0.35 - 0.001 - 0.0672 * (0.69 - 0.35);
+    345.8312 / (weff + 0.1558) + 325.0 * (l_um + 0.247) / weff
+}
+
+/// cap_mim_m3_1 of one square unit, from the kit's model at tt.
+pub fn filter_capacitance(side_um: f64) -> f64 {
+    2e-15 * (side_um + 0.15).powi(2)
+}
+
+// ----------------------------------------------------------------------------
+// Levels
+// ----------------------------------------------------------------------------
+
+/// FD after the reset pulse from the full-signal level, less the RST gate's
+/// feedthrough as RST falls to 0 V and half of the channel charge it holds.
+pub fn fd_after_reset(corner: &Corner, sizing: &ColumnSizing, start: f64, cfd: f64) -> Result<f64, Error> {
+    let mut fd = start;
+    let mut time = 0.0;
+    while time < sizing.t_reset {
+        let vds = sizing.vrst - fd;
+        if vds <= TRIODE_VDS {
+            break;
+        }
+        let rst = bias(corner, Flavour::Native, sizing.rst, vds, fd, VDD - fd)?;
+        let rate = rst.id / cfd;
+        let dt = (STEP_VOLTS / rate).min(sizing.t_reset - time);
+        fd += rate * dt;
+        time += dt;
+    }
+    // half the channel charge left under RST goes to the FD as it turns off
+    let fd = fd.min(sizing.vrst - TRIODE_VDS);
+    let on = bias(corner, Flavour::Native, sizing.rst, TRIODE_VDS, fd, VDD - fd)?;
+    let channel = (on.cgg - rst_overlap(corner, sizing)? * 2.0).max(0.0) * (VDD - fd - on.vth).max(0.0);
+    Ok(fd - VDD * rst_overlap(corner, sizing)? / cfd - 0.5 * channel / cfd)
+}
+
+/// RST's gate capacitance to the FD once it is off: the native device at
+/// the table's lowest gate voltage, where the channel is gone and only the
+/// overlap remains.
+fn rst_overlap(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    let off = corner.table(Flavour::Native).vgs_values()[0];
+    Ok(bias(corner, Flavour::Native, sizing.rst, TRIODE_VDS, 0.0, off)?.cgs)
+}
+
+/// Largest change of a node in one step of a transient.
+const STEP_VOLTS: f64 = 1e-3;
+
+/// Transfer time of the read sequence, over which the barrier is read.
+pub const T_TRANSFER: f64 = 300e-9;
+
+/// Photodiode level that a full photodiode reaches through TX, its gate at
+/// VTXH and its drain at VRST, at the end of the transfer: the barrier. The
+/// charging is followed from 0.2 V, where TX is still far in strong
+/// inversion, so that its drain-source voltage stays inside the table.
+pub fn barrier(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    let (cj, mj, pb, cjsw, mjsw, php) = JUNCTION;
+    let (w, h) = sizing.photodiode_um;
+    let capacitance = |v: f64| cj * w * h / (1.0 + v / pb).powf(mj) + cjsw * 2.0 * (w + h) / (1.0 + v / php).powf(mjsw);
+    let mut pd = 0.2;
+    let mut time = 0.0;
+    while time < T_TRANSFER {
+        let tx = bias(corner, Flavour::Regular, sizing.tx, sizing.vrst - pd, pd, sizing.vtxh - pd)?;
+        let rate = tx.id / capacitance(pd);
+        let dt = (STEP_VOLTS / rate).min(T_TRANSFER - time);
+        pd += rate * dt;
+        time += dt;
+    }
+    Ok(pd)
+}
+
+// ----------------------------------------------------------------------------
+// Predictions at one corner
+// ----------------------------------------------------------------------------
+
+/// Every figure that the sizing predicts at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Prediction {
+    pub corner: String,
+    pub dark: Operating,
+    pub full: Operating,
+    pub dark_ss: SmallSignal,
+    pub full_ss: SmallSignal,
+    pub barrier: f64,
+    pub fd_reset: f64,
+    pub noise: f64,
+    pub conversion_gain: f64,
+    pub slope_ratio: f64,
+    pub nonlinearity: f64,
+    pub swing: f64,
+    pub supply: f64,
+    pub supply_sigma: f64,
+    pub slew: f64,
+    pub shs_needed: f64,
+    pub gm_per_cfd: f64,
+    /// Dark bandwidth with M7 removed, where the column without it stays
+    /// inside the tables.
+    pub bandwidth_no_m7: Option<f64>,
+}
+
+pub fn predict(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Error> {
+    // the FD capacitance first at the plan's level, then at the predicted one
+    let mut fd_reset = sizing.vrst - 0.1;
+    let barrier = barrier(corner, sizing)?;
+    let full_fd = (barrier + sizing.fd_margin).max(fd_at_column(corner, sizing, lowest_column(corner, sizing)?)?);
+    for _ in 0..3 {
+        let op = operating(corner, sizing, fd_reset)?;
+        let cfd = small_signal(corner, sizing, &op)?.cfd_edge;
+        fd_reset = fd_after_reset(corner, sizing, full_fd, cfd)?;
+    }
+
+    let dark = operating(corner, sizing, fd_reset)?;
+    let full = operating(corner, sizing, full_fd)?;
+    let dark_ss = small_signal(corner, sizing, &dark)?;
+    let full_ss = small_signal(corner, sizing, &full)?;
+    let noise = integrated_noise(corner, sizing, &dark, &dark_ss)?;
+
+    let cg_dark = dark_ss.gain * Q / dark_ss.cfd;
+    let cg_full = full_ss.gain * Q / full_ss.cfd;
+    let slope_ratio = cg_full / cg_dark;
+    let nonlinearity = (slope_ratio - 1.0).abs() / (6.0 * (slope_ratio + 1.0));
+
+    // slew of the column from dark to full on M6 and M7 alone
+    let vgs6 = dark.reference_vgs;
+    let steps = 200;
+    let dv = (dark.column - full.column) / steps as f64;
+    let mut slew = 0.0;
+    for i in 0..steps {
+        let v = dark.column - (i as f64 + 0.5) * dv;
+        let (m6, m7) = load_current(corner, sizing, vgs6, v)?;
+        slew += dark_ss.c_column * dv / (m6.id + m7.map_or(0.0, |b| b.id));
+    }
+    let tau_full = 1.0 / (2.0 * PI * full_ss.bandwidth_charge);
+    let shs_needed = slew + 7.0 * tau_full;
+
+    let without = ColumnSizing { m7: None, ..sizing.clone() };
+    let bandwidth_no_m7 = match operating(corner, &without, fd_reset) {
+        Ok(op) => Some(small_signal(corner, &without, &op)?.bandwidth),
+        Err(_) => None,
+    };
+
+    Ok(Prediction {
+        corner: corner.name.clone(),
+        barrier,
+        fd_reset,
+        noise,
+        conversion_gain: cg_dark,
+        slope_ratio,
+        nonlinearity,
+        swing: dark.column - full.column,
+        supply: dark.sf.id + sizing.ibias,
+        supply_sigma: supply_sigma(sizing, &dark, &dark_ss),
+        slew,
+        shs_needed,
+        gm_per_cfd: dark.sf.gm / dark_ss.cfd,
+        bandwidth_no_m7,
+        dark,
+        full,
+        dark_ss,
+        full_ss,
+    })
+}
+
+/// Sigma of the column's supply current from the kit's threshold mismatch
+/// of the SF, M7, M6 and the reference, the FD held.
+pub fn supply_sigma(sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> f64 {
+    let sigma = |flavour: Flavour, device: Device| vth_mismatch(flavour) / (device.width() * device.l).sqrt();
+    let g_total = ss.g_load + ss.g_source;
+    let g4 = op.sf.gm + op.sf.gmb + op.sf.gds;
+    let sf = op.sf.gm * op.rs_conductance / (g4 + op.rs_conductance) * ss.g_load / g_total;
+    let load = ss.g_source / g_total;
+    let mut variance = (sf * sigma(Flavour::LowVt, sizing.sf)).powi(2);
+    variance += (load * op.m6.gm * sigma(Flavour::Regular, sizing.m6)).powi(2);
+    variance += (load * op.m6.gm * sigma(Flavour::Regular, sizing.reference)).powi(2);
+    if let (Some(m7), Some(device)) = (op.m7, sizing.m7) {
+        variance += (load * m7.gm * sigma(sizing.m7_flavour, device)).powi(2);
+    }
+    variance.sqrt()
+}
+
+/// Predictions at every corner, from the tables in `folder`.
+pub fn predict_all(folder: &Path, sizing: &ColumnSizing) -> Result<BTreeMap<String, Prediction>, Error> {
+    let mut all = BTreeMap::new();
+    for name in CORNERS {
+        let corner = Corner::open(folder, name)?;
+        let prediction = predict(&corner, sizing)
+            .map_err(|err| Error::Kit(format!("sizing at {name}: {err}")))?;
+        all.insert(name.to_string(), prediction);
+    }
+    Ok(all)
+}
+
+// ----------------------------------------------------------------------------
+// Views of the sizing
+// ----------------------------------------------------------------------------
+
+/// The sizing as the .param lines of the schematic-level deck.
+pub fn params_text(sizing: &ColumnSizing) -> String {
+    let device = |name: &str, d: Device| format!(".param {name}_nf = {}\n.param {name}_l = {}\n", d.fingers, d.l);
+    let m7 = sizing.m7.unwrap_or(Device { fingers: 0, l: 2.0 });
+    let mut text = String::from("* column sizing, written by ferry size\n");
+    text += &format!(".param vdd = {VDD}\n.param vrst = {}\n.param vtxh = {}\n.param ibias = {:e}\n", sizing.vrst, sizing.vtxh, sizing.ibias);
+    text += &device("sf", sizing.sf);
+    text += &device("rs", sizing.rs);
+    text += &device("tx", sizing.tx);
+    text += &device("rst", sizing.rst);
+    text += &device("m6", sizing.m6);
+    text += &format!(".param ref_nf = {}\n", sizing.reference.fingers);
+    text += &device("m7", m7);
+    text += &format!(".param cfd_add = {:e}\n.param cs = {:e}\n.param cload = {CLOAD:e}\n", sizing.cfd_add, sizing.cs);
+    text += &format!(".param pd_w = {}\n.param pd_h = {}\n", sizing.photodiode_um.0, sizing.photodiode_um.1);
+    text += &format!(".param filt_l = {}\n.param filt_c = {}\n", sizing.filter_l_um, sizing.filter_c_um);
+    text += &format!(".param t_reset = {:e}\n.param fd_margin = {}\n", sizing.t_reset, sizing.fd_margin);
+    text += &format!(".param col_floor = {COLUMN_FLOOR}\n");
+    text
+}
+
+/// Predicted figures that the schematic-level deck measures too, by corner.
+pub fn compared_figures(p: &Prediction) -> Vec<(&'static str, f64)> {
+    let mut figures = vec![
+        ("sf_id_a", p.dark.sf.id),
+        ("sf_gm_s", p.dark.sf.gm),
+        ("sf_gmb_s", p.dark.sf.gmb),
+        ("sf_cgs_f", p.dark.sf.cgs),
+    ];
+    if let Some(m7) = p.dark.m7 {
+        figures.extend([("m7_id_a", m7.id), ("m7_gm_s", m7.gm), ("m7_gmb_s", m7.gmb), ("m7_cgs_f", m7.cgs)]);
+    }
+    figures.extend([
+        ("bw_hz", p.dark_ss.bandwidth),
+        ("out_uvrms", p.noise * 1e6),
+        ("a_dark", p.dark_ss.gain),
+        ("a_full", p.full_ss.gain),
+        ("cfd_dark_f", p.dark_ss.cfd),
+        ("cfd_full_f", p.full_ss.cfd),
+    ]);
+    figures
+}
+
+/// Worst corner of each budget, by its predicted figure, with the figure.
+pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, String, f64)> {
+    let pick = |name: &'static str, value: &dyn Fn(&Prediction) -> f64, high_is_bad: bool| {
+        let mut worst: Option<(&String, f64)> = None;
+        for (corner, p) in all {
+            let v = value(p);
+            let worse = match worst {
+                None => true,
+                Some((_, w)) => if high_is_bad { v > w } else { v < w },
+            };
+            if worse {
+                worst = Some((corner, v));
+            }
+        }
+        worst.map(|(corner, v)| (name, corner.clone(), v))
+    };
+    [
+        pick("bandwidth", &|p| p.dark_ss.bandwidth, false),
+        pick("integrated_noise", &|p| p.noise, true),
+        pick("conversion_gain", &|p| p.conversion_gain, false),
+        pick("output_swing", &|p| p.swing, false),
+        pick("nonlinearity", &|p| p.nonlinearity, true),
+        pick("supply_current", &|p| p.supply + 3.0 * p.supply_sigma, true),
+    ]
+    .into_iter()
+    .flatten()
+    .collect()
+}
+
+/// Predictions as JSON for the comparison with the deck: every corner's
+/// compared figures, the corners to compare at (tt_27 and each budget's
+/// worst) and the supply current's sigma at tt_27.
+pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> String {
+    let mut text = String::from("{\n  \"corners\": {\n");
+    let corners: Vec<String> = all
+        .iter()
+        .map(|(name, p)| {
+            let figures: Vec<String> = compared_figures(p)
+                .iter()
+                .map(|(key, value)| format!("\"{key}\": {value:e}"))
+                .collect();
+            format!("    \"{name}\": {{{}}}", figures.join(", "))
+        })
+        .collect();
+    text += &corners.join(",\n");
+    text += "\n  },\n";
+    let mut compare = vec!["tt_27".to_string()];
+    for (_, corner, _) in worst_corners(all) {
+        if !compare.contains(&corner) {
+            compare.push(corner);
+        }
+    }
+    let quoted: Vec<String> = compare.iter().map(|c| format!("\"{c}\"")).collect();
+    text += &format!("  \"compare_at\": [{}],\n", quoted.join(", "));
+    let sigma = all.get("tt_27").map_or(f64::NAN, |p| p.supply_sigma);
+    text += &format!("  \"idd_sigma_a\": {sigma:e}\n}}\n");
+    text
+}
+
+/// A table of the predicted figures of every budget at every corner.
+pub fn table_text(all: &BTreeMap<String, Prediction>) -> String {
+    let mut text = format!(
+        "{:<8} {:>7} {:>7} {:>7} {:>7} {:>8} {:>8} {:>7} {:>6} {:>7} {:>7} {:>7} {:>7} {:>7}\n",
+        "corner", "fd_rst", "barr", "col_dk", "col_fl", "bw_MHz", "bw_noM7", "noise", "cg", "r", "nl_%", "swing", "idd_uA", "shs_us"
+    );
+    for (name, p) in all {
+        text += &format!(
+            "{:<8} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>8.2} {:>8} {:>7.1} {:>6.1} {:>7.3} {:>7.2} {:>7.3} {:>7.2} {:>7.2}\n",
+            name,
+            p.fd_reset,
+            p.barrier,
+            p.dark.column,
+            p.full.column,
+            p.dark_ss.bandwidth / 1e6,
+            p.bandwidth_no_m7.map_or("-".to_string(), |b| format!("{:.2}", b / 1e6)),
+            p.noise * 1e6,
+            p.conversion_gain * 1e6,
+            p.slope_ratio,
+            p.nonlinearity * 100.0,
+            p.swing,
+            (p.supply + 3.0 * p.supply_sigma) * 1e6,
+            p.shs_needed * 1e6,
+        );
+    }
+    text
+}
+
+// ----------------------------------------------------------------------------
+// Budgets and the share of M7
+// ----------------------------------------------------------------------------
+
+/// The binding rows of the specification, as the limits file gives them:
+/// name, limit, and whether the figure must stay below it.
+pub const ROWS: [(&str, f64, bool); 6] = [
+    ("integrated_noise", 60.0, true),
+    ("bandwidth", 4.0, false),
+    ("conversion_gain", 20.0, false),
+    ("output_swing", 0.5, false),
+    ("nonlinearity", 2.0, true),
+    ("supply_current", 12.0, true),
+];
+
+/// A row's predicted figure in the specification's unit.
+pub fn row_figure(row: &str, p: &Prediction) -> f64 {
+    match row {
+        "integrated_noise" => p.noise * 1e6,
+        "bandwidth" => p.dark_ss.bandwidth / 1e6,
+        "conversion_gain" => p.conversion_gain * 1e6,
+        "output_swing" => p.swing,
+        "nonlinearity" => p.nonlinearity * 100.0,
+        "supply_current" => (p.supply + 3.0 * p.supply_sigma) * 1e6,
+        _ => f64::NAN,
+    }
+}
+
+/// Margin of a figure to its limit, as a fraction of the limit: positive
+/// where the row holds.
+pub fn margin(limit: f64, below: bool, figure: f64) -> f64 {
+    if below {
+        (limit - figure) / limit
+    } else {
+        (figure - limit) / limit
+    }
+}
+
+/// Worst corner and its margin for each row.
+pub fn row_margins(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, String, f64, f64)> {
+    ROWS.iter()
+        .filter_map(|&(row, limit, below)| {
+            all.iter()
+                .map(|(corner, p)| {
+                    let figure = row_figure(row, p);
+                    (corner.clone(), figure, margin(limit, below, figure))
+                })
+                .min_by(|a, b| a.2.total_cmp(&b.2))
+                .map(|(corner, figure, m)| (row, corner, figure, m))
+        })
+        .collect()
+}
+
+/// One point of the M7 share sweep: M7 and M6 as given, its share of the
+/// dark current at tt_27, each row's worst-corner margin, and the least
+/// relative loss of dark bandwidth without M7.
+#[derive(Clone, Debug)]
+pub struct SharePoint {
+    pub m7: Option<Device>,
+    pub m6: Device,
+    pub share: f64,
+    pub margins: Vec<(&'static str, String, f64, f64)>,
+    pub bandwidth_loss: f64,
+}
+
+/// Candidates of the sweep: M7 from none to one that carries most of the
+/// current, with M6 set so the dark current at tt_27 stays near the
+/// chosen sizing's.
+pub fn share_candidates(base: &ColumnSizing) -> Vec<ColumnSizing> {
+    let mut candidates = Vec::new();
+    let m7s = [
+        None,
+        Some(Device { fingers: 1, l: 4.0 }),
+        Some(Device { fingers: 1, l: 2.0 }),
+        Some(Device { fingers: 2, l: 2.0 }),
+        Some(Device { fingers: 3, l: 2.0 }),
+    ];
+    for m7 in m7s {
+        for m6_fingers in [2, 4, 6, 8, 10, 12, 14, 16, 20] {
+            candidates.push(ColumnSizing {
+                m7,
+                m6: Device { fingers: m6_fingers, l: base.m6.l },
+                ..base.clone()
+            });
+        }
+    }
+    candidates
+}
+
+pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, Error> {
+    let all = predict_all(folder, sizing)?;
+    let tt = &all["tt_27"];
+    let m7 = tt.dark.m7.map_or(0.0, |b| b.id);
+    let share = m7 / (m7 + tt.dark.m6.id);
+    let bandwidth_loss = all
+        .values()
+        .filter_map(|p| p.bandwidth_no_m7.map(|b| 1.0 - b / p.dark_ss.bandwidth))
+        .fold(f64::INFINITY, f64::min);
+    Ok(SharePoint {
+        m7: sizing.m7,
+        m6: sizing.m6,
+        share,
+        margins: row_margins(&all),
+        bandwidth_loss,
+    })
+}
+
+/// The sizing in a few lines.
+pub fn summary_text(s: &ColumnSizing) -> String {
+    let d = |name: &str, flavour: &str, d: Device| format!("{name:<4} {flavour:<14} {} x {} um / {} um\n", d.fingers, FINGER_UM, d.l);
+    let mut text = String::from("column sizing (src/sizing.rs, chosen)\n");
+    text += &d("SF", "nfet_01v8_lvt", s.sf);
+    text += &d("RS", "nfet_01v8_lvt", s.rs);
+    text += &d("TX", "nfet_01v8", s.tx);
+    text += &d("RST", "nfet_03v3_nvt", s.rst);
+    text += &d("M6", "nfet_01v8", s.m6);
+    text += &d("REF", "nfet_01v8", s.reference);
+    match s.m7 {
+        Some(m7) => text += &d("M7", sizing_model_name(s.m7_flavour), m7),
+        None => text += "M7   none\n",
+    }
+    text += &format!(
+        "IBIAS {:.2} uA, VRST {} V, VTXH {} V, CFD added {:.2} fF, CS {:.2} pF, reset {:.0} ns",
+        s.ibias * 1e6, s.vrst, s.vtxh, s.cfd_add * 1e15, s.cs * 1e12, s.t_reset * 1e9
+    );
+    text
+}
+
+/// The share sweep as a table: M7, M6, share at tt_27, each row's
+/// worst-corner margin in percent and the dark bandwidth lost without M7.
+pub fn sweep_text(folder: &Path, base: &ColumnSizing) -> Result<String, Error> {
+    let mut text = format!("{:<10} {:>4} {:>6}", "m7", "m6", "share");
+    for (row, _, _) in ROWS {
+        text += &format!(" {:>9}", &row[..row.len().min(9)]);
+    }
+    text += "   bw_loss\n";
+    for candidate in share_candidates(base) {
+        let m7 = candidate.m7.map_or("none".to_string(), |d| format!("{}x{}", d.fingers, d.l));
+        match share_point(folder, &candidate) {
+            Ok(point) => {
+                text += &format!("{m7:<10} {:>4} {:>6.2}", point.m6.fingers, point.share);
+                for (_, _, _, m) in &point.margins {
+                    text += &format!(" {:>9.1}", m * 100.0);
+                }
+                text += &format!("   {:>7.1}\n", point.bandwidth_loss * 100.0);
+            }
+            Err(err) => text += &format!("{m7:<10} {:>4} no prediction: {err}\n", candidate.m6.fingers),
+        }
+    }
+    Ok(text)
+}
+
+fn sizing_model_name(flavour: Flavour) -> &'static str {
+    crate::gmid::flavour_name(flavour)
+}

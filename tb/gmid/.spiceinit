@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* .spiceinit : ngspice settings for the gm/ID sweeps
+* ----------------------------------------------------------------------------
+
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1

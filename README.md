@@ -24,6 +24,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 `ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix, as DIR/spice, DIR/gds and DIR/lef. A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
 
+`ferry gmid` sweeps the three nfet flavours at the 15 corners in ngspice and writes the gm/ID tables in data/gmid (`make gmid`, not part of CI), and `ferry size` prints the column's sizing with the figures that it predicts from those tables at every corner (`make size`). `make sizing-deck` runs the schematic-level deck of the sized pixel and column load at every corner and compares the predictions with it.
+
 `ferry centroid [CELL ...]` checks that the matched devices of the pairs and mirrors share one centroid within one grid step, and `make test` runs it on the matrix.
 
 ## 2. First run on a new machine
@@ -49,6 +51,7 @@ A run leaves its output in build/. The sign-off empties build/signoff/readout/ a
 | doc/primitives.rst | the datasheet of the primitives, whose figures name their run under runs/ |
 | doc/mirror_ratio.rst | the mirrors' output current against input current on their extracted netlists |
 | doc/passives.rst | the unit-cap arrays' capacitance, the resistors' resistance and the photodiodes' junction capacitance on their extracted netlists, against hand calculations |
+| doc/sizing.rst | the gm/ID tables, the column's sizing, its headroom at 15 corners and its predictions against the schematic-level deck |
 
 Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
 `ferry list` prints the kinds of cell with their ranges, and the matrix.
@@ -79,3 +82,5 @@ The folders are listed below.
 | tb/ | ngspice benches and probes |
 | doc/ | datasheets, design review and studies |
 | tests/ | the crate's and the checks' tests, with their cases in tests/cases/ |
+| data/gmid/ | the generated gm/ID tables, one per flavour and corner |
+| examples/ | the sizing's grid search, run by hand |
