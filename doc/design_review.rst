@@ -20,11 +20,14 @@ readout plan, introduction and sections 1 to 10).
 The second review raised three more cases, which were then tested with short
 ngspice probes (Second review probes).
 
-Only the crate skeleton, the nfet finger device and the p-tap guard ring are
-being built now.
-No test or run that covers a finding of the first review exists yet, and the
-cases of the second review are covered so far only by their probes.
-Each row names the cover that will be added with its part.
+The primitives are built, and the column has its first sizing (Column
+sizing, attempt 1), predicted from gm/ID tables and measured on a
+schematic-level deck at all 15 corners.
+Findings 2 to 6 and 11 to 13 are now covered in part by those runs, and the
+rows name the run. The column's benches, which will cover the rest, are not
+built yet.
+The plan's second round added five findings after the first landing, which
+section 3 lists.
 
 
 1. First review
@@ -71,7 +74,10 @@ measure each.
        seven time constants, and picks a wider window, more M6 current or a
        pull-down ahead of SHS. The transfer bench prints settle_mv (the
        architecture, section 3.5).
-     - The transfer bench at ss_m40 with settle_mv. Not built yet.
+     - The sizing predicts the slew plus seven charge-response time
+       constants at 2.5 to 3.4 µs over the corners (Column sizing, runs on
+       428d2c4). The transfer bench at ss_m40 with settle_mv is not built
+       yet.
    * - 3
      - The FD capacitance raises the nonlinearity. The SF gate loads the FD as
        Cgs(1 - A), estimated at about 1.2 fF of 2.5 fF in the dark and 0.5 fF
@@ -85,8 +91,9 @@ measure each.
        flavour. If the diode load cannot meet it with the other rows met, the
        row is printed as unmet after three recorded attempts (the
        architecture, section 3.3).
-     - The transfer bench on the schematic at tt_27, then on the extracted
-       column at every corner. Not built yet.
+     - The sizing counts Cgs(1 - As) and predicts r of 1.23 to 1.64 for
+       the committed sizing, which misses the row (Column sizing, section 5,
+       attempt 1). The transfer bench is not built yet.
    * - 4
      - Reset feedthrough and a soft reset shrink the swing. The falling RST
        gate lowers the FD by an estimated 0.1 V through about 0.16 fF, and a
@@ -99,8 +106,11 @@ measure each.
        from the ff_85 barrier (about 1.3 V expected), and the reset width,
        VRST and the lag of a bright frame before a dark one are measured at
        the cold corners (the architecture, section 3.2).
-     - The sizing study's headroom at all 15 corners and a lag case in the
-       transfer bench. Not built yet.
+     - The headroom at all 15 corners on the sizing deck: the FD at 1.69 to
+       1.71 V after a 1 µs reset, the barrier at 0.64 to 0.86 V under VTXH of
+       1.25 V, a column swing of at least 0.58 V with M6 saturated (Column
+       sizing, section 5). The lag case of the transfer bench is not built
+       yet.
    * - 5
      - The noise budget assumed a driven FD. During the read the FD follows
        the column through Cgs with an estimated k of about 0.7, so the
@@ -112,8 +122,10 @@ measure each.
      - The noise bench leaves the FD floating, held only by a noiseless
        resistor of 1 TΩ or more, and the budget uses gm4(1 - k) + gmb4 + gm7
        (the architecture, section 3.4).
-     - The noise bench and the analytic noise model, which floats the FD in
-       the same way. Not built yet.
+     - The sizing's noise sum and the sizing deck both float the FD. They
+       give 47 to 65 and 50 to 66 µVrms, and the committed sizing misses
+       the row at the 85 °C corners (Column sizing, sections 5 and 6). The
+       noise bench and the analytic noise model are not built yet.
    * - 6
      - Bandwidth and conversion gain are tied at ss_85. Their product is
        gm4 q/(2π CL CFD) whatever gm7 is. A follower small enough for 2.5 fF
@@ -124,8 +136,9 @@ measure each.
      - The sizing holds gm4/CFD ≥ 1.6e10 S/F at ss_85 with that corner's SF
        current, may spend the whole 12 µA and keeps CS small (the
        architecture, section 3.4).
-     - The sizing study's check against an ngspice operating point at ss_85.
-       Not built yet.
+     - At ss_85 the sizing predicts gm4/CFD of 1.75e10 S/F and the deck
+       measures 1.79e10 S/F, and the comparison holds gm4 and CFD within
+       4.4 % and 2.3 % (Column sizing, section 6).
    * - 7
      - The datasheet cannot be a rebuilt view. It is made from report.json,
        which every sign-off run empties first, so on a fresh checkout it
@@ -205,8 +218,10 @@ each probe at tt_27, the fix planned for the part and its cover.
        and noise benches raise their hold source by the drop across the
        1 TΩ resistor in two operating points, and fail unless the FD is then
        within 10 mV of the level found after reset.
-     - The probe tb/probes/gmin_fd_hold.sp. The benches' FD check is not
-       built yet.
+     - The probe tb/probes/gmin_fd_hold.sp. The sizing deck now holds the FD
+       through an inductor switched in after the reset, prints the hold
+       current (at most 0.114 fA) and fails above 1 pA. The benches' FD check
+       is not built yet.
    * - 12
      - No binding row is checked with mismatch, so a column sized to the
        specification's 12 µA limit fails the supply current in about one
@@ -222,8 +237,11 @@ each probe at tt_27, the fix planned for the part and its cover.
        three sigma, with sigma from 40 tt_mm samples of the sized column.
        The ac bench's long form prints the mean and sigma of idd_ua over 40
        fixed-seed samples. The specification's row is unchanged.
-     - The probe tb/probes/column_current_mismatch.sp. The sizing margin and
-       the ac bench's mismatch figures are not built yet.
+     - The probe tb/probes/column_current_mismatch.sp. The sizing holds the
+       supply current with three sigma of the kit's threshold mismatch
+       (11.2 µA at sf_m40), and its sigma of 0.108 µA at tt_27 lies within
+       21 % of the deck's 0.136 µA over 100 seeds (Column sizing, section 6).
+       The ac bench's mismatch figures are not built yet.
    * - 13
      - In a rising staircase of exposures CS already sits near the new level,
        so the transfer bench never shows the slew of CS from the previous
@@ -237,5 +255,75 @@ each probe at tt_27, the fix planned for the part and its cover.
      - Each frame that feeds the swing, the nonlinearity and settle_mv is
        preceded by a dark read in the transfer bench. The sizing study sizes
        the SHS window with CS pulled down from the dark level.
-     - The probe tb/probes/cs_previous_row.sp. The transfer bench's dark
-       read is not built yet.
+     - The probe tb/probes/cs_previous_row.sp. The sizing's window counts the
+       slew from the dark level. The transfer bench's dark read is not built
+       yet.
+
+
+3. Second round of the plan
+===========================
+
+After the first landing the plan changed in five places, and one more
+reviewer worked cases through the changed parts (Design review of the
+readout plan, second round). The five findings are listed below in the
+project's words, with the cover that exists now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - 14
+     - The bandwidth row reads the follower from its gate, while a read sees
+       the floating FD follow the column, whose charge response is slower
+       by (1 - kA), about 20 % on the plan's probes.
+     - high
+     - The row keeps the gate figure, the ac bench prints the charge
+       response beside it, and the SHS window is sized from the slower one.
+     - The sizing deck prints both: 4.25 against 2.66 MHz at ss_85 (Column
+       sizing, section 5). The ac bench is not built yet.
+   * - 15
+     - Under the open-strap fault LVS fails, and a deck then reaches only the
+       nets labelled in the top cell, so the FD of row 0 is out of reach and
+       the run is void.
+     - high
+     - The column labels each pixel's FD on metal without a port, and the
+       faulted copy is run once to show the row fails on a figure.
+     - Not built yet; it needs the laid-out column.
+   * - 16
+     - The share of M7 could be chosen inside the prediction error, with a
+       bandwidth margin of 6 % against a check that allows 10 % of error in
+       a predicted gm.
+     - medium
+     - The share is confirmed on the schematic-level deck at all 15 corners
+       with a margin above the prediction tolerance plus the extraction
+       shift, and is then committed with its reason.
+     - The comparison holds every prediction to the deck, worst 7.0 %
+       (Column sizing, section 6). The share itself is not chosen yet,
+       because no searched sizing holds every row.
+   * - 17
+     - The guard on the held FD level could not fail, since an inductor is a
+       DC short, and an inductor present from time zero read the reset level
+       40 mV low or stopped the transient.
+     - medium
+     - The hold branch is open during the reset transient, its current is
+       printed and fails above 1 pA, and the FD is read when SHR would sample
+       from the full-signal level.
+     - The sizing deck does all three, at most 0.114 fA (Column sizing,
+       section 5). The column's benches are not built yet.
+   * - 18
+     - Added FD capacitance at the top of its range breaks the conversion
+       gain, and with it the product of bandwidth and conversion gain that
+       both rows need.
+     - medium
+     - The added capacitance is bounded by the conversion gain with margin,
+       counting the FD wiring, and gm4/CFD of at least 1.6e10 S/F stays a
+       constraint.
+     - The sizing predicts the conversion gain at every corner, and the
+       deck shows the committed 1.5 fF already too much: 15.5 to 19.5 µV/e-
+       at the dark level (Column sizing, section 5).
+

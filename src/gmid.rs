@@ -429,11 +429,14 @@ mod tests {
         format!("# test table\n{}\n{}\n", COLUMNS.join(" "), rows.join("\n"))
     }
 
-    /// A table written to its own file and loaded from there.
+    /// A table written to its own file and loaded from there. Tests run in
+    /// parallel and several load the same name, so every file is numbered.
     fn load(name: &str, text: &str) -> Result<Table, Error> {
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let number = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
         let folder = std::env::temp_dir().join(format!("ferry_gmid_{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("{name}.tsv"));
+        let path = folder.join(format!("{name}_{number}.tsv"));
         fs::write(&path, text).unwrap();
         let table = Table::load(&path);
         fs::remove_file(&path).unwrap();
