@@ -190,6 +190,11 @@ The committed sizing is listed below with the reason for each value.
    * - added FD capacitance, CS
      - 1.5 fF, 0.5 pF
      - noise against conversion gain, and the column's load
+   * - SHR and SHS windows
+     - 0.5 µs, 3.5 µs
+     - above the predicted seven charge-response time constants at the dark
+       level and the slew plus seven at full signal (at most 3.35 µs, at
+       fs_27), which a test holds at every corner
    * - reset width
      - 1 µs
      - with 200 ns the column was still rising when RST fell at fs_m40 and
@@ -346,7 +351,7 @@ share of M7 is not chosen by section 3.6 of the architecture.
 Not yet done are the next attempts (wider devices, other lengths, a thick
 RS or an M7 of other flavour, more FD capacitance traded against the
 conversion gain), the share point with its margin over the prediction
-tolerance, the SHS and SHR windows from the transfer bench, and the cover
+tolerance, the SHS and SHR windows confirmed by the transfer bench, and the cover
 of the review's findings by the column's benches.
 The deck runs the column load with an ideal CS and an ideal added FD
 capacitor, which the column schematic will draw as MIM and FD wiring.

@@ -126,7 +126,7 @@ pub fn chosen() -> ColumnSizing {
         filter_c_um: 40.0,
         t_reset: 1e-6,
         t_shr: 500e-9,
-        t_shs: 2.0e-6,
+        t_shs: 3.5e-6,
         fd_margin: 0.05,
     }
 }
@@ -599,6 +599,8 @@ pub struct Prediction {
     pub supply_sigma: f64,
     pub slew: f64,
     pub shs_needed: f64,
+    /// Seven charge-response time constants at the dark level.
+    pub shr_needed: f64,
     pub gm_per_cfd: f64,
     /// Dark bandwidth with M7 removed, where the column without it stays
     /// inside the tables.
@@ -659,6 +661,7 @@ pub fn predict(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Err
         supply_sigma: supply_sigma(sizing, &dark, &dark_ss),
         slew,
         shs_needed,
+        shr_needed: 7.0 / (2.0 * PI * dark_ss.bandwidth_charge),
         gm_per_cfd: dark.sf.gm / dark_ss.cfd,
         bandwidth_no_m7,
         dark,

@@ -85,6 +85,17 @@ fn every_corner_is_predicted() {
     }
 }
 
+/// The committed sampling windows cover what the sizing predicts each
+/// needs at every corner.
+#[test]
+fn windows_cover_their_settling() {
+    let sizing = chosen();
+    for (name, p) in predictions() {
+        assert!(sizing.t_shs >= p.shs_needed, "{name}: SHS {} s against {} s", sizing.t_shs, p.shs_needed);
+        assert!(sizing.t_shr >= p.shr_needed, "{name}: SHR {} s against {} s", sizing.t_shr, p.shr_needed);
+    }
+}
+
 /// The filter's resistor and capacitor follow the passives' hand
 /// calculation (Passive primitives, tt_27 datasheet, section 3): a 0.35 um
 /// segment of 10 um has a head of 717.56 Ohm and a body of 10 210.8 Ohm at
