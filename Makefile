@@ -12,7 +12,7 @@ CONFIG           := signoff/readout.toml
 
 export PDK_ROOT PDK CARGO_TARGET_DIR
 
-.PHONY: all ferry cells signoff test test-crate test-checks check-rings check-centroid check-bodies pending clean
+.PHONY: all ferry cells schematics signoff test test-crate test-checks check-rings check-centroid check-bodies pending clean
 
 all: signoff
 
@@ -25,6 +25,10 @@ ferry:
 
 cells: ferry
 	$(FERRY) build --out build
+
+# The readout cells alone, as schematics: naming one writes all six.
+schematics: ferry
+	$(FERRY) build --out build column
 
 # ----------------------------------------------------------------------------
 # Sign-off
@@ -136,6 +140,39 @@ sizing-deck: ferry
 	$(PYTHON) checks/sizing_deck.py compare --measured build/sizing/measured.json --predicted build/sizing/predicted.json
 
 # ----------------------------------------------------------------------------
+# Column characterisation
+# ----------------------------------------------------------------------------
+
+CHARACTERISE    := ac noise transfer
+VARIANTS        := ac_nom7 noise_nom7
+
+.PHONY: check-cg characterise column-record
+
+# The hand calculation of the conversion gain, on the last sign-off run.
+check-cg:
+	$(PYTHON) checks/conversion_gain.py --spec build/signoff/readout/spec
+
+# The variant without M7 in short form and the long forms of the column's
+# benches, each at every corner on the schematic, in
+# build/signoff/readout.sim.BENCH. Not part of CI. signoff sim exits 1 when
+# a row is missed, so every bench runs and its exit status is printed;
+# column-record then refuses a corner that printed no figures.
+characterise: schematics
+	@for bench in $(VARIANTS); do \
+	    signoff sim $(CONFIG) $$bench --schematic > build/characterise.$$bench.out 2>&1; \
+	    echo "$$bench: exit $$?, build/characterise.$$bench.out"; \
+	done
+	@for bench in $(CHARACTERISE); do \
+	    signoff sim $(CONFIG) $$bench --schematic --at long=1 > build/characterise.$$bench.out 2>&1; \
+	    echo "$$bench, long form: exit $$?, build/characterise.$$bench.out"; \
+	done
+
+# Collects the last sign-off run and characterisation into runs/$(RUN).
+column-record:
+	@test -n "$(RUN)" || { echo "error: name the record, make column-record RUN=DATE-COMMIT"; exit 1; }
+	$(PYTHON) doc/column_tables.py collect runs/$(RUN)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -147,6 +184,7 @@ test-checks: cells
 
 test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet mirror-ratio passives
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
+	@$(MAKE) --no-print-directory check-cg
 	@$(MAKE) --no-print-directory pending
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

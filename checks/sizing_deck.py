@@ -33,13 +33,16 @@ OUT           = os.path.join(ROOT, "build", "sizing")
 
 PARAMETERS = (
     "vdd", "vrst", "vtxh", "ibias",
-    "sf_nf", "sf_l", "rs_nf", "rs_l", "tx_nf", "tx_l", "rst_nf", "rst_l",
-    "m6_nf", "m6_l", "ref_nf", "m7_nf", "m7_l",
+    "sf_nf", "sf_fw", "sf_l", "rs_nf", "rs_fw", "rs_l", "tx_nf", "tx_fw", "tx_l",
+    "rst_nf", "rst_fw", "rst_l", "m6_nf", "m6_fw", "m6_l", "ref_nf", "ref_fw",
+    "m7_nf", "m7_fw", "m7_l",
     "cfd_add", "cs", "cload", "pd_w", "pd_h", "filt_l", "filt_c",
     "t_reset", "fd_margin", "col_floor",
 )
 FINGERS     = ("sf_nf", "rs_nf", "tx_nf", "rst_nf", "m6_nf", "ref_nf", "m7_nf")
 MAX_FINGERS = 64
+WIDTHS      = ("sf_fw", "rs_fw", "tx_fw", "rst_fw", "m6_fw", "ref_fw", "m7_fw")
+FINGER_UM   = (0.42, 100.0)
 MAY_BE_ZERO = ("cfd_add", "fd_margin")
 
 PARAM_LINE  = re.compile(r"^\.param\s+([a-z0-9_]+)\s*=\s*(\S+)$", re.IGNORECASE)
@@ -134,6 +137,10 @@ def read_params(path):
             if value != int(value) or not least <= value <= MAX_FINGERS:
                 raise Fatal("%s: %s = %g is not a whole number of fingers from %d to %d"
                             % (path, name, value, least, MAX_FINGERS))
+        elif name in WIDTHS:
+            if not FINGER_UM[0] <= value <= FINGER_UM[1]:
+                raise Fatal("%s: %s = %g um is not a finger width from %g to %g um"
+                            % (path, name, value, FINGER_UM[0], FINGER_UM[1]))
         elif value < 0 or value == 0 and name not in MAY_BE_ZERO:
             raise Fatal("%s: %s = %g is out of range" % (path, name, value))
     return params

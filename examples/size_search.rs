@@ -16,11 +16,11 @@ fn main() {
     let corners: Vec<Corner> = CORNERS.iter().map(|c| Corner::open(folder, c).expect("gm/ID tables")).collect();
     let base = chosen();
     let m7s = [
-        Device { fingers: 1, l: 4.0 },
-        Device { fingers: 2, l: 4.0 },
-        Device { fingers: 1, l: 2.0 },
-        Device { fingers: 2, l: 2.0 },
-        Device { fingers: 3, l: 2.0 },
+        Device { fingers: 1, finger_um: 1.0, l: 4.0 },
+        Device { fingers: 2, finger_um: 1.0, l: 4.0 },
+        Device { fingers: 1, finger_um: 1.0, l: 2.0 },
+        Device { fingers: 2, finger_um: 1.0, l: 2.0 },
+        Device { fingers: 3, finger_um: 1.0, l: 2.0 },
     ];
 
     let mut points = Vec::new();
@@ -32,8 +32,8 @@ fn main() {
                     for cfd_add in [0.0, 0.5e-15, 1.5e-15, 2.5e-15] {
                         for cs in [0.5e-12, 1.0e-12, 1.5e-12] {
                             let sizing = ColumnSizing {
-                                sf: Device { fingers: sf, l: 0.5 },
-                                m6: Device { fingers: m6, l: 2.0 },
+                                sf: Device { fingers: sf, finger_um: 1.0, l: 0.5 },
+                                m6: Device { fingers: m6, finger_um: 1.0, l: 2.0 },
                                 m7: Some(m7),
                                 ibias,
                                 cfd_add,

@@ -6,6 +6,7 @@ use std::fmt::Write;
 
 use crate::geometry::{um_text, Nm};
 use crate::models::Flavour;
+use crate::Error;
 
 /// A transistor drawn as parallel fingers that share their diffusion.
 #[derive(Clone, Debug, PartialEq)]
@@ -43,12 +44,20 @@ pub struct Diode {
     pub perimeter: f64,
 }
 
+/// An instance of another cell's subcircuit, its nets in that cell's port
+/// order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element {
     Mos(Mos),
     Mim(Mim),
     Resistor(Resistor),
     Diode(Diode),
+    Instance(Instance),
 }
 
 /// One device with its terminal nets, in the model's terminal order.
@@ -85,6 +94,44 @@ impl Circuit {
             devices: Vec::new(),
             sites: Vec::new(),
         }
+    }
+
+    /// Copy every device of `child` into this circuit. Each port of the
+    /// child is joined to the net that `connections` gives it, and its inner
+    /// nets become PREFIX_NET. A lone device takes the prefix as its name,
+    /// and the others PREFIX_NAME.
+    pub fn place(&mut self, prefix: &str, child: &Circuit, connections: &[(&str, &str)]) -> Result<(), Error> {
+        for (port, _) in connections {
+            if !child.ports.iter().any(|p| p == port) {
+                return Err(Error::Pattern(format!("{} has no port {port}", child.name)));
+            }
+        }
+        let mut nets = Vec::with_capacity(child.ports.len());
+        for port in &child.ports {
+            let joined: Vec<&str> = connections.iter().filter(|(p, _)| p == port).map(|(_, net)| *net).collect();
+            match joined.as_slice() {
+                [net] => nets.push((port.as_str(), *net)),
+                [] => return Err(Error::Pattern(format!("port {port} of {} is not connected at {prefix}", child.name))),
+                _ => return Err(Error::Pattern(format!("port {port} of {} is connected twice at {prefix}", child.name))),
+            }
+        }
+        let net_of = |net: &str| match nets.iter().find(|(port, _)| *port == net) {
+            Some((_, outer)) => outer.to_string(),
+            None => format!("{prefix}_{net}"),
+        };
+        let lone = child.devices.len() == 1;
+        for device in &child.devices {
+            let name = if lone { prefix.to_string() } else { format!("{prefix}_{}", device.name) };
+            if self.devices.iter().any(|d| d.name == name) {
+                return Err(Error::Pattern(format!("{} holds two devices named {name}", self.name)));
+            }
+            self.devices.push(Device {
+                name,
+                element: device.element.clone(),
+                nets: device.nets.iter().map(|net| net_of(net)).collect(),
+            });
+        }
+        Ok(())
     }
 
     pub fn mos(&self) -> impl Iterator<Item = (&Device, &Mos)> {
@@ -142,6 +189,9 @@ impl Circuit {
                         resistor.model,
                         resistor.length.um_text(),
                     );
+                }
+                Element::Instance(instance) => {
+                    let _ = writeln!(text, "X{} {} {}", device.name, device.nets.join(" "), instance.cell);
                 }
                 Element::Diode(diode) => {
                     let _ = writeln!(

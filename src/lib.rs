@@ -51,6 +51,9 @@ pub mod centroid;
 pub mod gmid;
 pub mod sizing;
 
+// readout, from the sizing
+pub mod readout;
+
 pub use primitives::{write_views, Primitive};
 
 use std::fmt;

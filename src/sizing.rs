@@ -58,16 +58,19 @@ pub fn vth_mismatch(flavour: Flavour) -> f64 {
 // The sizing
 // ----------------------------------------------------------------------------
 
-/// A device of `fingers` fingers of FINGER_UM at length `l` (um).
+/// A device of `fingers` fingers of `finger_um` at length `l` (um). The
+/// tables hold fingers of FINGER_UM, and a narrower finger is read from
+/// them by its current per width.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Device {
     pub fingers: u32,
+    pub finger_um: f64,
     pub l: f64,
 }
 
 impl Device {
     pub fn width(&self) -> f64 {
-        f64::from(self.fingers) * FINGER_UM
+        f64::from(self.fingers) * self.finger_um
     }
 }
 
@@ -108,13 +111,13 @@ pub struct ColumnSizing {
 /// the dark current at tt_27, a share that no row has yet chosen.
 pub fn chosen() -> ColumnSizing {
     ColumnSizing {
-        sf: Device { fingers: 3, l: 0.5 },
-        rs: Device { fingers: 3, l: 0.15 },
-        tx: Device { fingers: 1, l: 0.5 },
-        rst: Device { fingers: 1, l: 0.5 },
-        m6: Device { fingers: 3, l: 2.0 },
-        reference: Device { fingers: 1, l: 2.0 },
-        m7: Some(Device { fingers: 1, l: 4.0 }),
+        sf: Device { fingers: 3, finger_um: 1.0, l: 0.5 },
+        rs: Device { fingers: 3, finger_um: 1.0, l: 0.15 },
+        tx: Device { fingers: 1, finger_um: 1.0, l: 0.5 },
+        rst: Device { fingers: 1, finger_um: 1.0, l: 0.5 },
+        m6: Device { fingers: 3, finger_um: 1.0, l: 2.0 },
+        reference: Device { fingers: 1, finger_um: 1.0, l: 2.0 },
+        m7: Some(Device { fingers: 1, finger_um: 1.0, l: 4.0 }),
         m7_flavour: Flavour::LowVt,
         ibias: 0.5e-6,
         vrst: 1.8,
@@ -381,15 +384,21 @@ pub struct SmallSignal {
     pub bandwidth_charge: f64,
 }
 
+/// Capacitance of an n+ to p-well junction of `area` um^2 and `perimeter`
+/// um at a reverse bias, from the kit's diode model at tt.
+pub fn junction_capacitance(area: f64, perimeter: f64, reverse: f64) -> f64 {
+    let (cj, mj, pb, cjsw, mjsw, php) = JUNCTION;
+    cj * area / (1.0 + reverse / pb).powf(mj) + cjsw * perimeter / (1.0 + reverse / php).powf(mjsw)
+}
+
 /// FD junctions of the TX drain and RST source strips at a reverse bias.
 fn fd_junction(sizing: &ColumnSizing, reverse: f64) -> f64 {
-    let (cj, mj, pb, cjsw, mjsw, php) = JUNCTION;
     [sizing.tx, sizing.rst]
         .iter()
         .map(|device| {
             let area = STRIP_UM * device.width();
             let perimeter = 2.0 * (STRIP_UM + device.width());
-            cj * area / (1.0 + reverse / pb).powf(mj) + cjsw * perimeter / (1.0 + reverse / php).powf(mjsw)
+            junction_capacitance(area, perimeter, reverse)
         })
         .sum()
 }
@@ -706,8 +715,10 @@ pub fn predict_all(folder: &Path, sizing: &ColumnSizing) -> Result<BTreeMap<Stri
 
 /// The sizing as the .param lines of the schematic-level deck.
 pub fn params_text(sizing: &ColumnSizing) -> String {
-    let device = |name: &str, d: Device| format!(".param {name}_nf = {}\n.param {name}_l = {}\n", d.fingers, d.l);
-    let m7 = sizing.m7.unwrap_or(Device { fingers: 0, l: 2.0 });
+    let device = |name: &str, d: Device| {
+        format!(".param {name}_nf = {}\n.param {name}_fw = {}\n.param {name}_l = {}\n", d.fingers, d.finger_um, d.l)
+    };
+    let m7 = sizing.m7.unwrap_or(Device { fingers: 0, finger_um: 1.0, l: 2.0 });
     let mut text = String::from("* column sizing, written by ferry size\n");
     text += &format!(".param vdd = {VDD}\n.param vrst = {}\n.param vtxh = {}\n.param ibias = {:e}\n", sizing.vrst, sizing.vtxh, sizing.ibias);
     text += &device("sf", sizing.sf);
@@ -715,7 +726,7 @@ pub fn params_text(sizing: &ColumnSizing) -> String {
     text += &device("tx", sizing.tx);
     text += &device("rst", sizing.rst);
     text += &device("m6", sizing.m6);
-    text += &format!(".param ref_nf = {}\n", sizing.reference.fingers);
+    text += &format!(".param ref_nf = {}\n.param ref_fw = {}\n", sizing.reference.fingers, sizing.reference.finger_um);
     text += &device("m7", m7);
     text += &format!(".param cfd_add = {:e}\n.param cs = {:e}\n.param cload = {CLOAD:e}\n", sizing.cfd_add, sizing.cs);
     text += &format!(".param pd_w = {}\n.param pd_h = {}\n", sizing.photodiode_um.0, sizing.photodiode_um.1);
@@ -906,16 +917,16 @@ pub fn share_candidates(base: &ColumnSizing) -> Vec<ColumnSizing> {
     let mut candidates = Vec::new();
     let m7s = [
         None,
-        Some(Device { fingers: 1, l: 4.0 }),
-        Some(Device { fingers: 1, l: 2.0 }),
-        Some(Device { fingers: 2, l: 2.0 }),
-        Some(Device { fingers: 3, l: 2.0 }),
+        Some(Device { fingers: 1, finger_um: 1.0, l: 4.0 }),
+        Some(Device { fingers: 1, finger_um: 1.0, l: 2.0 }),
+        Some(Device { fingers: 2, finger_um: 1.0, l: 2.0 }),
+        Some(Device { fingers: 3, finger_um: 1.0, l: 2.0 }),
     ];
     for m7 in m7s {
         for m6_fingers in [2, 4, 6, 8, 10, 12, 14, 16, 20] {
             candidates.push(ColumnSizing {
                 m7,
-                m6: Device { fingers: m6_fingers, l: base.m6.l },
+                m6: Device { fingers: m6_fingers, finger_um: 1.0, l: base.m6.l },
                 ..base.clone()
             });
         }
@@ -943,7 +954,7 @@ pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, E
 
 /// The sizing in a few lines.
 pub fn summary_text(s: &ColumnSizing) -> String {
-    let d = |name: &str, flavour: &str, d: Device| format!("{name:<4} {flavour:<14} {} x {} um / {} um\n", d.fingers, FINGER_UM, d.l);
+    let d = |name: &str, flavour: &str, d: Device| format!("{name:<4} {flavour:<14} {} x {} um / {} um\n", d.fingers, d.finger_um, d.l);
     let mut text = String::from("column sizing (src/sizing.rs, chosen)\n");
     text += &d("SF", "nfet_01v8_lvt", s.sf);
     text += &d("RS", "nfet_01v8_lvt", s.rs);

@@ -147,7 +147,7 @@ fn cell_names_round_trip() {
 }
 
 #[test]
-fn matrix_is_the_signoff_list() {
+fn matrix_and_readout_cells_are_the_signoff_list() {
     // the [library] cells of signoff/readout.toml, one quoted name a line
     let config = std::fs::read_to_string("signoff/readout.toml").unwrap();
     let start = config.find("cells      = [").expect("a cells list");
@@ -158,7 +158,8 @@ fn matrix_is_the_signoff_list() {
         .map(|line| line.trim().trim_end_matches(',').trim_matches('"'))
         .filter(|name| !name.is_empty())
         .collect();
-    let cells: Vec<String> = matrix::cells(&kit()).unwrap().iter().map(|c| c.cell_name()).collect();
+    let mut cells: Vec<String> = matrix::cells(&kit()).unwrap().iter().map(|c| c.cell_name()).collect();
+    cells.extend(ferry_readout::readout::CELLS.iter().map(|name| name.to_string()));
     assert_eq!(listed, cells);
 }
 

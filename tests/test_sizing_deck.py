@@ -85,6 +85,7 @@ class ParamsTest(unittest.TestCase):
                  ("params_garbled.param", "is garbled: vtxh 1.4"),
                  ("params_bad_value.param", "is garbled: .param vtxh = 1.3x"),
                  ("params_fractional.param", "sf_nf = 1.5 is not a whole number of fingers"),
+                 ("params_narrow.param", "sf_fw = 0.4 um is not a finger width from 0.42"),
                  ("params_negative.param", "ibias = -5e-07 is out of range"))
         for name, reason in cases:
             with self.subTest(case=name):

@@ -8,7 +8,7 @@ use std::process::ExitCode;
 use ferry_readout::gmid::sweep;
 use ferry_readout::sizing;
 use ferry_readout::kit::Kit;
-use ferry_readout::{centroid, geometry, matrix, write_views, Error, Primitive};
+use ferry_readout::{centroid, geometry, matrix, readout, write_views, Error, Primitive};
 
 const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry centroid [CELL ...]
@@ -18,8 +18,12 @@ const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry help";
 
 const HELP: &str = "
-build  writes the named cells, or the whole matrix, as DIR/spice, DIR/gds
-       and DIR/lef, with DIR build unless --out names another
+build  writes the named cells, or the whole matrix and the readout cells,
+       as DIR/spice, DIR/gds and DIR/lef, with DIR build unless --out
+       names another. The readout cells (pixel, column_load,
+       column_load_nom7, cds, column, column_nom7) are written from the
+       committed sizing as SPICE only, beside DIR/spice/readout_levels.spice,
+       the levels and windows that the column's benches read
 centroid
        checks that the matched devices of the named cells, or of every
        cell of the matrix that has them, share one centroid in both axes
@@ -121,11 +125,23 @@ fn build(args: &[String]) -> Result<(), String> {
     let out = out.unwrap_or_else(|| PathBuf::from("build"));
 
     let kit = open_kit()?;
-    let cells = named_cells(&kit, &names)?;
-    for cell in &cells {
-        write_views(cell.as_ref(), &kit, &out)
-            .map_err(|e: Error| format!("cell {}: {e}", cell.cell_name()))?;
-        println!("built {}", cell.cell_name());
+    let readout_named = names.iter().any(|name| readout::CELLS.contains(&name.as_str()));
+    names.retain(|name| !readout::CELLS.contains(&name.as_str()));
+    let whole = names.is_empty() && !readout_named;
+    if whole || !names.is_empty() {
+        let cells = named_cells(&kit, &names)?;
+        for cell in &cells {
+            write_views(cell.as_ref(), &kit, &out)
+                .map_err(|e: Error| format!("cell {}: {e}", cell.cell_name()))?;
+            println!("built {}", cell.cell_name());
+        }
+    }
+    if whole || readout_named {
+        let written = readout::write_schematics(&kit, &sizing::chosen(), &out)
+            .map_err(|e| format!("readout cells: {e}"))?;
+        for name in written {
+            println!("built {name} (schematic)");
+        }
     }
     println!("views in {} (spice, gds, lef)", out.display());
     Ok(())

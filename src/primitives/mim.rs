@@ -58,6 +58,11 @@ impl MimArray {
         })
     }
 
+    /// Side of one unit in um.
+    pub fn unit_um(&self) -> f64 {
+        self.unit.um()
+    }
+
     /// Rings of dummy units, 0 or 1.
     fn ring(&self) -> u32 {
         u32::from(self.dummies)

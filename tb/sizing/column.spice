@@ -2,14 +2,14 @@
 * column.spice : one pixel on the column load, sized by parameters
 * ----------------------------------------------------------------------------
 
-* Every device is drawn in fingers of 1 um with strips 0.29 um wide, so the
+* Every device is drawn in fingers of fw um with strips 0.29 um wide, so the
 * junctions follow the finger count exactly as the crate writes them. The
 * drain strips, the odd ones, are never more than the source strips, and TX
 * and RST have their drains on the FD.
-.func drain_area(n)        {0.29 * floor((n + 1) / 2)}
-.func source_area(n)       {0.29 * (n + 1 - floor((n + 1) / 2))}
-.func drain_perimeter(n)   {2.58 * floor((n + 1) / 2)}
-.func source_perimeter(n)  {2.58 * (n + 1 - floor((n + 1) / 2))}
+.func drain_area(n, fw)        {0.29 * fw * floor((n + 1) / 2)}
+.func source_area(n, fw)       {0.29 * fw * (n + 1 - floor((n + 1) / 2))}
+.func drain_perimeter(n, fw)   {2 * (0.29 + fw) * floor((n + 1) / 2)}
+.func source_perimeter(n, fw)  {2 * (0.29 + fw) * (n + 1 - floor((n + 1) / 2))}
 
 * read sequence
 .param t_start    = 10n
@@ -38,14 +38,14 @@ IBIAS    vdd        bias  {ibias}
 * ----------------------------------------------------------------------------
 
 XPD      0    pd    sky130_fd_pr__diode_pw2nd_05v5 area={pd_w * pd_h} perim={2 * (pd_w + pd_h)}
-XTX      fd   tx    pd      0  sky130_fd_pr__nfet_01v8     w={tx_nf} l={tx_l} nf={tx_nf}
-+        ad={drain_area(tx_nf)} as={source_area(tx_nf)} pd={drain_perimeter(tx_nf)} ps={source_perimeter(tx_nf)}
-XRST     fd   rst   vrst    0  sky130_fd_pr__nfet_03v3_nvt w={rst_nf} l={rst_l} nf={rst_nf}
-+        ad={drain_area(rst_nf)} as={source_area(rst_nf)} pd={drain_perimeter(rst_nf)} ps={source_perimeter(rst_nf)}
-XSF      vdd  fd    source  0  sky130_fd_pr__nfet_01v8_lvt w={sf_nf} l={sf_l} nf={sf_nf}
-+        ad={drain_area(sf_nf)} as={source_area(sf_nf)} pd={drain_perimeter(sf_nf)} ps={source_perimeter(sf_nf)}
-XRS      source rs  col     0  sky130_fd_pr__nfet_01v8_lvt w={rs_nf} l={rs_l} nf={rs_nf}
-+        ad={drain_area(rs_nf)} as={source_area(rs_nf)} pd={drain_perimeter(rs_nf)} ps={source_perimeter(rs_nf)}
+XTX      fd   tx    pd      0  sky130_fd_pr__nfet_01v8     w={tx_nf * tx_fw} l={tx_l} nf={tx_nf}
++        ad={drain_area(tx_nf, tx_fw)} as={source_area(tx_nf, tx_fw)} pd={drain_perimeter(tx_nf, tx_fw)} ps={source_perimeter(tx_nf, tx_fw)}
+XRST     fd   rst   vrst    0  sky130_fd_pr__nfet_03v3_nvt w={rst_nf * rst_fw} l={rst_l} nf={rst_nf}
++        ad={drain_area(rst_nf, rst_fw)} as={source_area(rst_nf, rst_fw)} pd={drain_perimeter(rst_nf, rst_fw)} ps={source_perimeter(rst_nf, rst_fw)}
+XSF      vdd  fd    source  0  sky130_fd_pr__nfet_01v8_lvt w={sf_nf * sf_fw} l={sf_l} nf={sf_nf}
++        ad={drain_area(sf_nf, sf_fw)} as={source_area(sf_nf, sf_fw)} pd={drain_perimeter(sf_nf, sf_fw)} ps={source_perimeter(sf_nf, sf_fw)}
+XRS      source rs  col     0  sky130_fd_pr__nfet_01v8_lvt w={rs_nf * rs_fw} l={rs_l} nf={rs_nf}
++        ad={drain_area(rs_nf, rs_fw)} as={source_area(rs_nf, rs_fw)} pd={drain_perimeter(rs_nf, rs_fw)} ps={source_perimeter(rs_nf, rs_fw)}
 CFD      fd   0     {cfd_add}
 
 * ----------------------------------------------------------------------------
@@ -53,12 +53,12 @@ CFD      fd   0     {cfd_add}
 * ----------------------------------------------------------------------------
 
 * M7 is in its own file, which the driver includes only when m7_nf > 0.
-XREF     bias bias  0       0  sky130_fd_pr__nfet_01v8     w={ref_nf} l={m6_l} nf={ref_nf}
-+        ad={drain_area(ref_nf)} as={source_area(ref_nf)} pd={drain_perimeter(ref_nf)} ps={source_perimeter(ref_nf)}
+XREF     bias bias  0       0  sky130_fd_pr__nfet_01v8     w={ref_nf * ref_fw} l={m6_l} nf={ref_nf}
++        ad={drain_area(ref_nf, ref_fw)} as={source_area(ref_nf, ref_fw)} pd={drain_perimeter(ref_nf, ref_fw)} ps={source_perimeter(ref_nf, ref_fw)}
 XRF      bias gate6 0          sky130_fd_pr__res_high_po_0p35 l={filt_l}
 XCF      gate6 0               sky130_fd_pr__cap_mim_m3_1 w={filt_c} l={filt_c}
-XM6      col  gate6 0       0  sky130_fd_pr__nfet_01v8     w={m6_nf} l={m6_l} nf={m6_nf}
-+        ad={drain_area(m6_nf)} as={source_area(m6_nf)} pd={drain_perimeter(m6_nf)} ps={source_perimeter(m6_nf)}
+XM6      col  gate6 0       0  sky130_fd_pr__nfet_01v8     w={m6_nf * m6_fw} l={m6_l} nf={m6_nf}
++        ad={drain_area(m6_nf, m6_fw)} as={source_area(m6_nf, m6_fw)} pd={drain_perimeter(m6_nf, m6_fw)} ps={source_perimeter(m6_nf, m6_fw)}
 
 * CS with its switch closed
 CLOAD    col  0     {cload}
@@ -99,8 +99,8 @@ IINJ     0    fd    dc 0 ac 1
 * the FD takes, where the TX barrier is highest. The photodiode starts at 0 V,
 * full of charge.
 XPDB     0    pdb   sky130_fd_pr__diode_pw2nd_05v5 area={pd_w * pd_h} perim={2 * (pd_w + pd_h)}
-XTXB     fdb  txb   pdb     0  sky130_fd_pr__nfet_01v8     w={tx_nf} l={tx_l} nf={tx_nf}
-+        ad={drain_area(tx_nf)} as={source_area(tx_nf)} pd={drain_perimeter(tx_nf)} ps={source_perimeter(tx_nf)}
+XTXB     fdb  txb   pdb     0  sky130_fd_pr__nfet_01v8     w={tx_nf * tx_fw} l={tx_l} nf={tx_nf}
++        ad={drain_area(tx_nf, tx_fw)} as={source_area(tx_nf, tx_fw)} pd={drain_perimeter(tx_nf, tx_fw)} ps={source_perimeter(tx_nf, tx_fw)}
 VFDB     fdb  0     {vrst}
 VTXB     txb  0     dc 0 pwl(0 0 {t_start} 0 {t_start + t_edge} {vtxh}
 +                            {t_barrier} {vtxh} {t_barrier + t_edge} 0)

@@ -207,9 +207,10 @@ mismatch_log("mismatch_short.txt", "only 99 seeds", samples=99)
 # ----------------------------------------------------------------------------
 
 PARAMS = (("vdd", "1.8"), ("vrst", "1.8"), ("vtxh", "1.3"), ("ibias", "0.5u"),
-          ("sf_nf", "1"), ("sf_l", "0.5"), ("rs_nf", "3"), ("rs_l", "0.15"), ("tx_nf", "1"), ("tx_l", "0.5"),
-          ("rst_nf", "1"), ("rst_l", "0.5"), ("m6_nf", "4"), ("m6_l", "2"), ("ref_nf", "1"),
-          ("m7_nf", "1"), ("m7_l", "2"), ("cfd_add", "0"), ("cs", "1e-12"), ("cload", "4p"),
+          ("sf_nf", "1"), ("sf_fw", "1"), ("sf_l", "0.5"), ("rs_nf", "3"), ("rs_fw", "1"), ("rs_l", "0.15"),
+          ("tx_nf", "1"), ("tx_fw", "1"), ("tx_l", "0.5"), ("rst_nf", "1"), ("rst_fw", "1"), ("rst_l", "0.5"),
+          ("m6_nf", "4"), ("m6_fw", "1"), ("m6_l", "2"), ("ref_nf", "1"), ("ref_fw", "1"),
+          ("m7_nf", "1"), ("m7_fw", "1"), ("m7_l", "2"), ("cfd_add", "0"), ("cs", "1e-12"), ("cload", "4p"),
           ("pd_w", "2"), ("pd_h", "2"), ("filt_l", "50"), ("filt_c", "10"), ("t_reset", "2.0e-7"),
           ("fd_margin", "0.05"), ("col_floor", "0.21"))
 
@@ -230,4 +231,5 @@ params("params_bad_value.param", "with a value that is no number", changes={"vtx
 params("params_fractional.param", "with 1.5 SF fingers", changes={"sf_nf": "1.5"})
 params("params_negative.param", "with a negative bias current", changes={"ibias": "-0.5u"})
 params("params_vdd.param", "with a supply other than the corners'", changes={"vdd": "1.62"})
+params("params_narrow.param", "with an SF finger narrower than the kit's 0.42 um", changes={"sf_fw": "0.4"})
 params("params_outside_bins.param", "with a native RST longer than its bins", changes={"rst_l": "5"})

@@ -8,7 +8,7 @@ ferry-readout is a Rust crate of typed SKY130 layout primitives and the pixel re
 The primitives so far are the finger device in three flavours (nfet_01v8, nfet_01v8_lvt and the native nfet_03v3_nvt), the matched pair, the common-centroid mirror, the p-tap guard ring, the cap_mim_m3_1 unit-cap array, the res_high_po resistor and the n+/p-well photodiode.
 Each primitive is a struct of validated sizes. Its SPICE subcircuit, its GDS (written with gds21) and its LEF abstract (written with lef21) all come from one circuit description, so the views cannot drift apart.
 The sign-off checks the GDS against the kit's rules (KLayout and Magic DRC) and against the SPICE (Magic extraction and netgen LVS). LVS compares the connectivity, the pins and each device's W, L and nf. It does not compare the junction areas and perimeters (ad, as, pd, ps), which a test holds against a hand calculation, nor resistor bodies, and it cannot judge a lone guard ring, which holds no device. checks/ring_continuity.py stands in for the rings' LVS, as signoff/pending records.
-The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky, and is built from these primitives in later steps.
+The readout column (pixel, M6/M7 diode-connected column load, bias mirror and CDS) follows the diode-connected-load image sensor of Elsayed and Mekky. Its cells are written from the committed sizing as schematics built from the primitives' circuit descriptions, and until they are laid out the sign-off holds the schematic of the column to every row of the specification at all 15 corners.
 
 ## 1. Commands
 
@@ -16,15 +16,17 @@ Two commands do all the work on a fresh machine, from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the `ferry` command, writes every layout and netlist of the size matrix into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off, and prints signoff/pending |
+| `make` | builds the `ferry` command, writes every layout and netlist of the size matrix and the readout schematics into build/, and runs `signoff run signoff/readout.toml` |
+| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off with the column's benches, the conversion-gain check on that run, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
 
-`ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix, as DIR/spice, DIR/gds and DIR/lef. A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
+`ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix and the readout cells, as DIR/spice, DIR/gds and DIR/lef. The readout cells (pixel, column_load, column_load_nom7, cds, column, column_nom7) are SPICE only for now, and naming one of them writes all six (`make schematics`). A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
 
 `ferry gmid` sweeps the three nfet flavours at the 15 corners in ngspice and writes the gm/ID tables in data/gmid (`make gmid`, not part of CI), and `ferry size` prints the column's sizing with the figures that it predicts from those tables at every corner (`make size`). `make sizing-deck` runs the schematic-level deck of the sized pixel and column load at every corner and compares the predictions with it.
+
+The column's benches are in tb/column. `make characterise` runs the variant without M7 and the long forms of the benches at every corner on the schematic (not part of CI), and `make column-record RUN=NAME` keeps that and the last sign-off run in runs/NAME for doc/column.rst.
 
 `ferry centroid [CELL ...]` checks that the matched devices of the pairs and mirrors share one centroid within one grid step, and `make test` runs it on the matrix.
 
@@ -52,6 +54,7 @@ A run leaves its output in build/. The sign-off empties build/signoff/readout/ a
 | doc/mirror_ratio.rst | the mirrors' output current against input current on their extracted netlists |
 | doc/passives.rst | the unit-cap arrays' capacitance, the resistors' resistance and the photodiodes' junction capacitance on their extracted netlists, against hand calculations |
 | doc/sizing.rst | the gm/ID tables, the column's sizing, its headroom at 15 corners and its predictions against the schematic-level deck |
+| doc/column.rst | the column's schematic against every row of the specification at 15 corners, with and without M7 |
 
 Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
 `ferry list` prints the kinds of cell with their ranges, and the matrix.
@@ -76,11 +79,12 @@ The folders are listed below.
 |---|---|
 | src/ | the crate: foundation (lengths, kit layers and bins, drawing rules), views (device models, circuit and SPICE, layout and GDS, LEF) and the size matrix |
 | src/primitives/ | the primitive cells and the writing of their three views |
+| src/readout/ | the readout cells, written from the column sizing |
 | src/bin/ | the `ferry` command |
 | signoff/ | readout.toml, the copied specification readout.limits.toml, and pending |
 | checks/ | KLayout Python checks |
 | tb/ | ngspice benches and probes |
 | doc/ | datasheets, design review and studies |
-| tests/ | the crate's and the checks' tests, with their cases in tests/cases/ |
+| tests/ | the crate's and the checks' tests, with their cases in tests/cases/ and the fault patches in tests/faults/ |
 | data/gmid/ | the generated gm/ID tables, one per flavour and corner |
 | examples/ | the sizing's grid search, run by hand |
