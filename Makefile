@@ -153,10 +153,11 @@ check-cg:
 	$(PYTHON) checks/conversion_gain.py --spec build/signoff/readout/spec
 
 # The variant without M7 in short form and the long forms of the column's
-# benches, each at every corner on the schematic, in
-# build/signoff/readout.sim.BENCH. Not part of CI. signoff sim exits 1 when
-# a row is missed, so every bench runs and its exit status is printed;
-# column-record then refuses a corner that printed no figures.
+# benches, each at every corner on the schematic, and the cds bench over
+# 300 mismatch samples, in build/signoff/readout.sim.BENCH. Not part of CI.
+# signoff sim exits 1 when a row is missed, so every bench runs and its exit
+# status is printed; column-record then refuses a corner that printed no
+# figures.
 characterise: schematics
 	@for bench in $(VARIANTS); do \
 	    signoff sim $(CONFIG) $$bench --schematic > build/characterise.$$bench.out 2>&1; \
@@ -166,6 +167,8 @@ characterise: schematics
 	    signoff sim $(CONFIG) $$bench --schematic --at long=1 > build/characterise.$$bench.out 2>&1; \
 	    echo "$$bench, long form: exit $$?, build/characterise.$$bench.out"; \
 	done
+	@signoff sim $(CONFIG) cds --schematic --samples 300 > build/characterise.cds.out 2>&1; \
+	    echo "cds, 300 samples: exit $$?, build/characterise.cds.out"
 
 # Collects the last sign-off run and characterisation into runs/$(RUN).
 column-record:

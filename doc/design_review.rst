@@ -23,9 +23,9 @@ ngspice probes (Second review probes).
 The primitives are built, and the column has its first sizing (Column
 sizing, attempt 1), predicted from gm/ID tables and measured on a
 schematic-level deck at all 15 corners.
-Findings 2 to 6 and 11 to 13 are now covered in part by those runs, and the
-rows name the run. The column's benches, which will cover the rest, are not
-built yet.
+The column's schematic and its four benches now measure every binding row
+at all 15 corners (Readout column), and findings 1 to 6, 9 and 11 to 14 and
+17 are covered by those runs in whole or in part. The rows name the run.
 The plan's second round added five findings after the first landing, which
 section 3 lists.
 
@@ -62,7 +62,9 @@ measure each.
      - RST is off in the ac bench. The FD is driven through a large coupling
        capacitor, its DC is held by a noiseless resistor of 1 TΩ or more, and
        the bandwidth is read from v(col)/v(fd) (the architecture, section 2).
-     - The ac bench at ss_m40 and tt_m40. Not built yet.
+     - The ac bench holds RST off and the FD on a noiseless inductor, and
+       gives 5.57 MHz at ss_m40 and 6.26 MHz at tt_m40 on the schematic
+       (Readout column, section 3, run 2026-12-24-column-82a2298).
    * - 2
      - A bright frame cannot settle in the plan's 800 ns signal window.
        With the SF off, only M6 (1.5 µA) and the fading M7 pull 4 pF from
@@ -76,8 +78,9 @@ measure each.
        architecture, section 3.5).
      - The sizing predicts the slew plus seven charge-response time
        constants at 2.5 to 3.4 µs over the corners (Column sizing, runs on
-       428d2c4). The transfer bench at ss_m40 with settle_mv is not built
-       yet.
+       428d2c4). With the 3.5 µs window the transfer bench's settle_mv stays
+       under 0.03 mV at every corner (Readout column, section 3, run
+       2026-12-24-column-82a2298).
    * - 3
      - The FD capacitance raises the nonlinearity. The SF gate loads the FD as
        Cgs(1 - A), estimated at about 1.2 fF of 2.5 fF in the dark and 0.5 fF
@@ -93,7 +96,9 @@ measure each.
        architecture, section 3.3).
      - The sizing counts Cgs(1 - As) and predicts r of 1.23 to 1.64 for
        the committed sizing, which misses the row (Column sizing, section 5,
-       attempt 1). The transfer bench is not built yet.
+       attempt 1). The transfer bench measures 3.4 to 6.6 % on the
+       schematic, most of it from the photodiode's transfer lag (Readout
+       column, section 5, run 2026-12-24-column-82a2298).
    * - 4
      - Reset feedthrough and a soft reset shrink the swing. The falling RST
        gate lowers the FD by an estimated 0.1 V through about 0.16 fF, and a
@@ -125,7 +130,9 @@ measure each.
      - The sizing's noise sum and the sizing deck both float the FD. They
        give 47 to 65 and 50 to 66 µVrms, and the committed sizing misses
        the row at the 85 °C corners (Column sizing, sections 5 and 6). The
-       noise bench and the analytic noise model are not built yet.
+       noise bench floats the FD on the column schematic and gives 50.1 to
+       68.2 µVrms (Readout column, section 3, run 2026-12-24-column-82a2298). The analytic
+       noise model is not built yet.
    * - 6
      - Bandwidth and conversion gain are tied at ss_85. Their product is
        gm4 q/(2π CL CFD) whatever gm7 is. A follower small enough for 2.5 fF
@@ -173,8 +180,9 @@ measure each.
        the swing and nonlinearity rows of the transient, and the ac bench
        prints bw_mid_mhz and bw_full_mhz beside the row (the architecture,
        section 2).
-     - The ac bench at its three levels and the transfer bench's settle_mv.
-       Not built yet.
+     - The ac bench at its three levels: bw_full_mhz is 1.14 to 1.50 MHz
+       against bw_mhz of 4.09 MHz or more (Readout column, section 3, run
+       2026-12-24-column-82a2298). The transfer bench prints settle_mv.
    * - 10
      - The fault stage does not fit CI's time. Six or seven [[fault]] entries,
        each recompiling the crate and rebuilding every cell, were estimated to
@@ -218,10 +226,10 @@ each probe at tt_27, the fix planned for the part and its cover.
        and noise benches raise their hold source by the drop across the
        1 TΩ resistor in two operating points, and fail unless the FD is then
        within 10 mV of the level found after reset.
-     - The probe tb/probes/gmin_fd_hold.sp. The sizing deck now holds the FD
-       through an inductor switched in after the reset, prints the hold
-       current (at most 0.114 fA) and fails above 1 pA. The benches' FD check
-       is not built yet.
+     - The probe tb/probes/gmin_fd_hold.sp. The sizing deck and the ac,
+       noise and transfer benches hold the FD through an inductor switched in
+       after the reset, print the hold current and stop the run above 1 pA
+       (tb/column/held.spice and transfer_control.spice).
    * - 12
      - No binding row is checked with mismatch, so a column sized to the
        specification's 12 µA limit fails the supply current in about one
@@ -241,7 +249,9 @@ each probe at tt_27, the fix planned for the part and its cover.
        supply current with three sigma of the kit's threshold mismatch
        (11.2 µA at sf_m40), and its sigma of 0.108 µA at tt_27 lies within
        21 % of the deck's 0.136 µA over 100 seeds (Column sizing, section 6).
-       The ac bench's mismatch figures are not built yet.
+       The ac bench gives 10.31 µA at its worst corner, ff_m40, without
+       mismatch (Readout column, section 3, run 2026-12-24-column-82a2298). Its mismatch
+       figures are not built yet.
    * - 13
      - In a rising staircase of exposures CS already sits near the new level,
        so the transfer bench never shows the slew of CS from the previous
@@ -256,8 +266,9 @@ each probe at tt_27, the fix planned for the part and its cover.
        preceded by a dark read in the transfer bench. The sizing study sizes
        the SHS window with CS pulled down from the dark level.
      - The probe tb/probes/cs_previous_row.sp. The sizing's window counts the
-       slew from the dark level. The transfer bench's dark read is not built
-       yet.
+       slew from the dark level. Every lit frame of the transfer bench
+       follows a dark read, so CS starts each signal sample at the dark
+       level (Readout column, section 2).
 
 
 3. Second round of the plan
@@ -285,7 +296,9 @@ project's words, with the cover that exists now.
      - The row keeps the gate figure, the ac bench prints the charge
        response beside it, and the SHS window is sized from the slower one.
      - The sizing deck prints both: 4.25 against 2.66 MHz at ss_85 (Column
-       sizing, section 5). The ac bench is not built yet.
+       sizing, section 5). The ac bench prints both on the column schematic,
+       4.09 against 2.61 MHz at ss_85 (Readout column, section 3,
+       run 2026-12-24-column-82a2298).
    * - 15
      - Under the open-strap fault LVS fails, and a deck then reaches only the
        nets labelled in the top cell, so the FD of row 0 is out of reach and
@@ -314,7 +327,9 @@ project's words, with the cover that exists now.
        printed and fails above 1 pA, and the FD is read when SHR would sample
        from the full-signal level.
      - The sizing deck does all three, at most 0.114 fA (Column sizing,
-       section 5). The column's benches are not built yet.
+       section 5). The ac, noise and transfer benches do the same on the
+       column schematic, and stop the run above 1 pA (Readout column,
+       section 2).
    * - 18
      - Added FD capacitance at the top of its range breaks the conversion
        gain, and with it the product of bandwidth and conversion gain that

@@ -8,13 +8,12 @@ import os
 import re
 import sys
 
+from rst_tables import CORNERS, table
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 RUN = "runs/2026-12-24-sizing-428d2c4"
 OUT = os.path.join(HERE, "sizing_tables.rst")
-
-CORNERS = ("tt_m40", "tt_27", "tt_85", "ss_m40", "ss_27", "ss_85", "ff_m40", "ff_27", "ff_85",
-           "sf_m40", "sf_27", "sf_85", "fs_m40", "fs_27", "fs_85")
 
 Q = 1.602176634e-19
 
@@ -22,14 +21,6 @@ Q = 1.602176634e-19
 def read(name):
     with open(os.path.join(ROOT, RUN, name), encoding="utf-8") as handle:
         return handle.read()
-
-
-def table(title, widths, header, rows):
-    lines = [".. list-table:: %s" % title, "   :header-rows: 1", "   :widths: %s" % " ".join(map(str, widths)), ""]
-    for row in [header] + rows:
-        lines.append("   * - %s" % row[0])
-        lines += ["     - %s" % cell for cell in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def headroom(measured):
