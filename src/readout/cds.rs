@@ -2,13 +2,14 @@
 // cds.rs : reset and signal sampling capacitors with their switches
 // ----------------------------------------------------------------------------
 
-use super::{circuit_of, Schematic, MIM_DENSITY};
+use super::{Schematic, MIM_DENSITY};
 use crate::circuit::Circuit;
 use crate::geometry::GRID;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
 use crate::primitives::mim::{MimArray, MAX_UNIT, MIN_UNIT};
+use crate::primitives::Primitive;
 use crate::sizing::ColumnSizing;
 use crate::Error;
 
@@ -33,9 +34,9 @@ pub fn schematic(kit: &Kit, sizing: &ColumnSizing) -> Result<Schematic, Error> {
 
     let mut circuit = Circuit::new("cds", &PORTS);
     for (level, gate, complement, plate) in [("R", "SHR", "SHRB", "VR"), ("S", "SHS", "SHSB", "VS")] {
-        circuit.place(&format!("SW{level}"), &circuit_of(&switch), &[("D", "COL"), ("G", gate), ("S", plate), ("B", "VSS")])?;
-        circuit.place(&format!("DM{level}"), &circuit_of(&dummy), &[("D", plate), ("G", complement), ("S", plate), ("B", "VSS")])?;
-        circuit.place(&format!("C{level}"), &circuit_of(&capacitor), &[("TOP", plate), ("BOT", "VSS")])?;
+        circuit.place(&format!("SW{level}"), &switch.circuit(), &[("D", "COL"), ("G", gate), ("S", plate), ("B", "VSS")])?;
+        circuit.place(&format!("DM{level}"), &dummy.circuit(), &[("D", plate), ("G", complement), ("S", plate), ("B", "VSS")])?;
+        circuit.place(&format!("C{level}"), &capacitor.circuit(), &[("TOP", plate), ("BOT", "VSS")])?;
     }
 
     let unit_um = capacitor.unit_um();

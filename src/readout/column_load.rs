@@ -2,13 +2,14 @@
 // column_load.rs : M6/M7 column load with its filtered bias mirror
 // ----------------------------------------------------------------------------
 
-use super::{circuit_of, finger, nm, Schematic};
+use super::{finger, nm, Schematic};
 use crate::circuit::Circuit;
 use crate::geometry::GRID;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::mim::{self, MimArray};
 use crate::primitives::resistor::{self, PolyResistor, ResistorBin};
+use crate::primitives::Primitive;
 use crate::sizing::{ColumnSizing, Device};
 use crate::Error;
 
@@ -34,17 +35,17 @@ pub fn schematic(kit: &Kit, sizing: &ColumnSizing, name: &str) -> Result<Schemat
     let capacitor = filter_capacitor(sizing.filter_c_um)?;
 
     let mut circuit = Circuit::new(name, &PORTS);
-    circuit.place("REF", &circuit_of(&reference), &[("D", "IBIAS"), ("G", "IBIAS"), ("S", "VSS"), ("B", "VSS")])?;
-    circuit.place("M6", &circuit_of(&m6), &[("D", "COL"), ("G", "gate6"), ("S", "VSS"), ("B", "VSS")])?;
+    circuit.place("REF", &reference.circuit(), &[("D", "IBIAS"), ("G", "IBIAS"), ("S", "VSS"), ("B", "VSS")])?;
+    circuit.place("M6", &m6.circuit(), &[("D", "COL"), ("G", "gate6"), ("S", "VSS"), ("B", "VSS")])?;
     for index in 0..MIRROR_DUMMIES {
-        circuit.place(&format!("DUM{index}"), &circuit_of(&dummy), &[("D", "VSS"), ("G", "VSS"), ("S", "VSS"), ("B", "VSS")])?;
+        circuit.place(&format!("DUM{index}"), &dummy.circuit(), &[("D", "VSS"), ("G", "VSS"), ("S", "VSS"), ("B", "VSS")])?;
     }
-    circuit.place("RF", &circuit_of(&resistor), &[("P", "IBIAS"), ("N", "gate6"), ("B", "VSS")])?;
-    circuit.place("CF", &circuit_of(&capacitor), &[("TOP", "gate6"), ("BOT", "VSS")])?;
+    circuit.place("RF", &resistor.circuit(), &[("P", "IBIAS"), ("N", "gate6"), ("B", "VSS")])?;
+    circuit.place("CF", &capacitor.circuit(), &[("TOP", "gate6"), ("BOT", "VSS")])?;
     let m7_text = match sizing.m7 {
         Some(m7_size) => {
             let m7 = finger(kit, sizing.m7_flavour, m7_size, "M7")?;
-            circuit.place("M7", &circuit_of(&m7), &[("D", "COL"), ("G", "COL"), ("S", "VSS"), ("B", "VSS")])?;
+            circuit.place("M7", &m7.circuit(), &[("D", "COL"), ("G", "COL"), ("S", "VSS"), ("B", "VSS")])?;
             format!("M7 {} {} x {} / {} um", sizing.m7_flavour.model(), m7_size.fingers, m7_size.finger_um, m7_size.l)
         }
         None => "no M7".to_string(),

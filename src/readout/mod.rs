@@ -19,7 +19,6 @@ use crate::circuit::Circuit;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
-use crate::primitives::Primitive;
 use crate::sizing::{self, ColumnSizing};
 use crate::Error;
 
@@ -131,9 +130,4 @@ pub(crate) fn nm(um: f64) -> i64 {
 pub(crate) fn finger(kit: &Kit, flavour: Flavour, device: sizing::Device, what: &str) -> Result<FingerDevice, Error> {
     FingerDevice::new(kit, flavour, nm(device.finger_um), nm(device.l), device.fingers)
         .map_err(|err| Error::Pattern(format!("{what}: {err}")))
-}
-
-/// The circuit of a primitive, for placing into a readout cell.
-pub(crate) fn circuit_of(cell: &dyn Primitive) -> Circuit {
-    cell.circuit()
 }

@@ -2,12 +2,13 @@
 // pixel.rs : four-transistor pixel from the column sizing
 // ----------------------------------------------------------------------------
 
-use super::{circuit_of, finger, nm, Schematic, FD_DARK_V};
+use super::{finger, nm, Schematic, FD_DARK_V};
 use crate::circuit::{Circuit, Element};
 use crate::geometry::GRID;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::photodiode::Photodiode;
+use crate::primitives::Primitive;
 use crate::sizing::{junction_capacitance, ColumnSizing};
 use crate::Error;
 
@@ -32,11 +33,11 @@ pub fn schematic(kit: &Kit, sizing: &ColumnSizing) -> Result<Schematic, Error> {
     let rs = finger(kit, Flavour::LowVt, sizing.rs, "RS")?;
 
     let mut circuit = Circuit::new("pixel", &PORTS);
-    circuit.place("PD", &circuit_of(&photodiode), &[("K", "pd"), ("A", "VSS")])?;
-    circuit.place("TX", &circuit_of(&tx), &[("D", "fd"), ("G", "TX"), ("S", "pd"), ("B", "VSS")])?;
-    circuit.place("RST", &circuit_of(&rst), &[("D", "fd"), ("G", "RST"), ("S", "VRST"), ("B", "VSS")])?;
-    circuit.place("SF", &circuit_of(&sf), &[("D", "VDD"), ("G", "fd"), ("S", "source"), ("B", "VSS")])?;
-    circuit.place("RS", &circuit_of(&rs), &[("D", "source"), ("G", "RS"), ("S", "COL"), ("B", "VSS")])?;
+    circuit.place("PD", &photodiode.circuit(), &[("K", "pd"), ("A", "VSS")])?;
+    circuit.place("TX", &tx.circuit(), &[("D", "fd"), ("G", "TX"), ("S", "pd"), ("B", "VSS")])?;
+    circuit.place("RST", &rst.circuit(), &[("D", "fd"), ("G", "RST"), ("S", "VRST"), ("B", "VSS")])?;
+    circuit.place("SF", &sf.circuit(), &[("D", "VDD"), ("G", "fd"), ("S", "source"), ("B", "VSS")])?;
+    circuit.place("RS", &rs.circuit(), &[("D", "source"), ("G", "RS"), ("S", "COL"), ("B", "VSS")])?;
     if let Some(side) = fd_diffusion_side(sizing.cfd_add)? {
         let (area, perimeter) = diffusion_junction(side);
         for device in circuit.devices.iter_mut().filter(|d| d.name == "TX") {

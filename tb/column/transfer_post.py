@@ -36,6 +36,7 @@ inconsistent line is an error, and the script exits 1 without figures.
 
 import math
 import os
+import statistics
 import sys
 
 FRAMES_FILE = "transfer_frames.txt"
@@ -151,9 +152,7 @@ def figures(electrons_step, noise_v, subs):
     steepest = max(steps)
     if steepest <= 0:
         raise Fatal("the transfer curve does not rise (steepest step %.3g V/e-)" % steepest)
-    typical = sorted(step for step in steps if step >= steepest / 4)
-    middle = len(typical) // 2
-    slope = typical[middle] if len(typical) % 2 else (typical[middle - 1] + typical[middle]) / 2
+    slope = statistics.median(step for step in steps if step >= steepest / 4)
     end = None
     for _ in range(MAX_PASSES):
         new_end = swing_end(points, slope)
