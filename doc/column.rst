@@ -38,7 +38,7 @@ benches.
      - photodiode 2 x 2 µm (diode_pw2nd_05v5), TX nfet_01v8 1 x 1/0.5 µm,
        RST nfet_03v3_nvt 1 x 1/0.5 µm, SF nfet_01v8_lvt 3 x 1/0.5 µm, RS
        nfet_01v8_lvt 3 x 1/0.15 µm. The added FD capacitance (1.5 fF at the
-       dark level) is a 1.285 µm square of n+ diffusion joined to TX's drain,
+       dark level) is a 1.31 µm square of n+ diffusion joined to TX's drain,
        counted in that drain's area and perimeter.
    * - column_load
      - mirror reference nfet_01v8 1 x 1/2 µm on IBIAS, M6 3 x 1/2 µm on the
