@@ -135,7 +135,7 @@ size: ferry
 # sizing's predictions against it. Not part of CI.
 sizing-deck: ferry
 	@mkdir -p build/sizing
-	-$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json
+	$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json || test $$? -eq 1
 	$(PYTHON) checks/sizing_deck.py run --params build/sizing/sizing.param -j $(SIZING_JOBS)
 	$(PYTHON) checks/sizing_deck.py compare --measured build/sizing/measured.json --predicted build/sizing/predicted.json
 

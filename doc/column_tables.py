@@ -110,8 +110,8 @@ def collect(target):
         handle.write("\n")
 
     ferry = os.path.join(ROOT, "target", "debug", "ferry")
-    # ferry size exits 1 when a row is predicted to miss; the table is
-    # checked when the record is read
+    # ferry size exits 1 when a row is predicted to miss, which the record
+    # keeps, and 2 when it cannot predict; the table is checked when read
     size = subprocess.run([ferry, "size"], cwd=ROOT, capture_output=True, text=True)
     if size.returncode not in (0, 1):
         raise Fatal("ferry size failed: %s" % size.stderr.strip())

@@ -19,20 +19,21 @@ pub const CORNERS: [&str; 15] = [
     "fs_m40", "fs_27", "fs_85",
 ];
 
-/// Columns of a table, the four bias coordinates first.
-pub const COLUMNS: [&str; 15] = [
-    "l_um", "vds_v", "vsb_v", "vgs_v",
+/// Columns of a table, the finger's size and its bias first.
+pub const COLUMNS: [&str; 16] = [
+    "w_um", "l_um", "vds_v", "vsb_v", "vgs_v",
     "id_w", "gm_id", "gds_id", "gmb_gm",
     "cgg_w", "cgs_w", "cgd_w",
     "vth_v", "vdsat_v",
     "sid_1k_w", "sid_1m_w",
 ];
 
-const COORDINATES: usize = 4;
+const COORDINATES: usize = 5;
 const QUANTITIES: usize = COLUMNS.len() - COORDINATES;
 
-/// Lengths match within this many um, voltages within this many V.
-const LENGTH_TOLERANCE: f64 = 1e-9;
+/// Widths and lengths match within this many um, voltages within this
+/// many V.
+const SIZE_TOLERANCE: f64 = 1e-9;
 const VOLTAGE_TOLERANCE: f64 = 1e-9;
 
 /// The flavour as tables name it, the model without the kit's prefix.
@@ -128,11 +129,12 @@ fn mix(a: &[f64; QUANTITIES], b: &[f64; QUANTITIES], t: f64) -> [f64; QUANTITIES
 // Table
 // ----------------------------------------------------------------------------
 
-/// One flavour at one corner on a full grid of length, VDS, VSB and VGS.
+/// One flavour at one corner: fingers of several widths and lengths, each
+/// on the full grid of VDS, VSB and VGS.
 #[derive(Clone, Debug)]
 pub struct Table {
     source: String,
-    lengths: Vec<f64>,
+    sizes: Vec<(f64, f64)>,
     vds: Vec<f64>,
     vsb: Vec<f64>,
     vgs: Vec<f64>,
@@ -146,6 +148,10 @@ struct Bracket {
     low: usize,
     high: usize,
     t: f64,
+}
+
+fn um_list(values: &[f64]) -> String {
+    values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", ")
 }
 
 impl Table {
@@ -207,7 +213,7 @@ impl Table {
             }
             if let Some((_, previous)) = rows.last() {
                 if previous[..COORDINATES] >= row[..COORDINATES] {
-                    let message = "rows are not sorted by l, vds, vsb and vgs, or one is repeated";
+                    let message = "rows are not sorted by w, l, vds, vsb and vgs, or one is repeated";
                     return Err(fail(number, message.to_string()));
                 }
             }
@@ -224,13 +230,15 @@ impl Table {
             values.dedup();
             values
         };
-        let (lengths, vds, vsb, vgs) = (axis(0), axis(1), axis(2), axis(3));
+        let mut sizes: Vec<(f64, f64)> = rows.iter().map(|(_, row)| (row[0], row[1])).collect();
+        sizes.dedup();
+        let (vds, vsb, vgs) = (axis(2), axis(3), axis(4));
         let mut expected = Vec::with_capacity(rows.len());
-        for &l in &lengths {
+        for &(w, l) in &sizes {
             for &d in &vds {
                 for &s in &vsb {
                     for &g in &vgs {
-                        expected.push([l, d, s, g]);
+                        expected.push([w, l, d, s, g]);
                     }
                 }
             }
@@ -238,9 +246,9 @@ impl Table {
         for (index, coordinates) in expected.iter().enumerate() {
             let found = rows.get(index).map(|(_, row)| &row[..COORDINATES]);
             if found != Some(&coordinates[..]) {
+                let [w, l, d, s, g] = *coordinates;
                 return Err(Error::Table(format!(
-                    "gm/ID table {source}: the grid has no row at l {} um, vds {} V, vsb {} V, vgs {} V",
-                    coordinates[0], coordinates[1], coordinates[2], coordinates[3]
+                    "gm/ID table {source}: the grid has no row at w {w} um, l {l} um, vds {d} V, vsb {s} V, vgs {g} V"
                 )));
             }
         }
@@ -248,17 +256,17 @@ impl Table {
             .iter()
             .map(|(_, row)| std::array::from_fn(|i| row[COORDINATES + i]))
             .collect();
-        let table = Table { source: source.to_string(), lengths, vds, vsb, vgs, values };
+        let table = Table { source: source.to_string(), sizes, vds, vsb, vgs, values };
 
         // drain current rising with VGS
-        for li in 0..table.lengths.len() {
+        for size in 0..table.sizes.len() {
             for di in 0..table.vds.len() {
                 for si in 0..table.vsb.len() {
                     for gi in 1..table.vgs.len() {
-                        let below = table.values[table.index(li, di, si, gi - 1)][0];
-                        let here = table.values[table.index(li, di, si, gi)][0];
+                        let below = table.values[table.index(size, di, si, gi - 1)][0];
+                        let here = table.values[table.index(size, di, si, gi)][0];
                         if here <= below {
-                            let (number, _) = rows[table.index(li, di, si, gi)];
+                            let (number, _) = rows[table.index(size, di, si, gi)];
                             return Err(fail(
                                 number,
                                 format!("id_w of {here:e} A/um does not rise from {below:e} A/um one VGS step lower"),
@@ -271,9 +279,26 @@ impl Table {
         Ok(table)
     }
 
-    /// Lengths in um.
-    pub fn lengths(&self) -> &[f64] {
-        &self.lengths
+    /// Finger widths and lengths in um, in the order of the rows.
+    pub fn sizes(&self) -> &[(f64, f64)] {
+        &self.sizes
+    }
+
+    /// Finger widths in um.
+    pub fn widths(&self) -> Vec<f64> {
+        let mut widths: Vec<f64> = self.sizes.iter().map(|&(w, _)| w).collect();
+        widths.dedup();
+        widths
+    }
+
+    /// Lengths in um swept at width `w`, none if it is not one of the
+    /// table's widths.
+    pub fn lengths(&self, w: f64) -> Vec<f64> {
+        self.sizes
+            .iter()
+            .filter(|&&(width, _)| (width - w).abs() <= SIZE_TOLERANCE)
+            .map(|&(_, l)| l)
+            .collect()
     }
 
     pub fn vds_values(&self) -> &[f64] {
@@ -288,20 +313,29 @@ impl Table {
         &self.vgs
     }
 
-    fn index(&self, length: usize, vds: usize, vsb: usize, vgs: usize) -> usize {
-        ((length * self.vds.len() + vds) * self.vsb.len() + vsb) * self.vgs.len() + vgs
+    fn index(&self, size: usize, vds: usize, vsb: usize, vgs: usize) -> usize {
+        ((size * self.vds.len() + vds) * self.vsb.len() + vsb) * self.vgs.len() + vgs
     }
 
-    fn length_index(&self, l: f64) -> Result<usize, Error> {
-        self.lengths
+    fn size_index(&self, w: f64, l: f64) -> Result<usize, Error> {
+        let lengths = self.lengths(w);
+        if lengths.is_empty() {
+            return Err(Error::Table(format!(
+                "gm/ID table {}: width {w} um is not one of its widths ({} um)",
+                self.source,
+                um_list(&self.widths())
+            )));
+        }
+        self.sizes
             .iter()
-            .position(|&length| (length - l).abs() <= LENGTH_TOLERANCE)
+            .position(|&(width, length)| {
+                (width - w).abs() <= SIZE_TOLERANCE && (length - l).abs() <= SIZE_TOLERANCE
+            })
             .ok_or_else(|| {
-                let listed: Vec<String> = self.lengths.iter().map(|l| l.to_string()).collect();
                 Error::Table(format!(
-                    "gm/ID table {}: length {l} um is not one of its lengths ({} um)",
+                    "gm/ID table {}: length {l} um is not one of its lengths at width {w} um ({} um)",
                     self.source,
-                    listed.join(", ")
+                    um_list(&lengths)
                 ))
             })
     }
@@ -323,36 +357,36 @@ impl Table {
         Ok(Bracket { low, high: low + 1, t })
     }
 
-    /// Values at one length, mixed over VDS and VSB, at grid step `vgs`.
-    fn mixed(&self, length: usize, vds: Bracket, vsb: Bracket, vgs: usize) -> [f64; QUANTITIES] {
-        let at = |d: usize, s: usize| &self.values[self.index(length, d, s, vgs)];
+    /// Values of one finger, mixed over VDS and VSB, at grid step `vgs`.
+    fn mixed(&self, size: usize, vds: Bracket, vsb: Bracket, vgs: usize) -> [f64; QUANTITIES] {
+        let at = |d: usize, s: usize| &self.values[self.index(size, d, s, vgs)];
         let low = mix(at(vds.low, vsb.low), at(vds.low, vsb.high), vsb.t);
         let high = mix(at(vds.high, vsb.low), at(vds.high, vsb.high), vsb.t);
         mix(&low, &high, vds.t)
     }
 
-    /// The point at one of the table's lengths, interpolated between grid
-    /// points in VDS, VSB and VGS (see mix). A bias outside the grid is
-    /// refused.
-    pub fn at(&self, l: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Point, Error> {
-        let length = self.length_index(l)?;
+    /// The point of a finger of one of the table's widths and lengths,
+    /// interpolated between grid points in VDS, VSB and VGS (see mix). A
+    /// bias outside the grid is refused.
+    pub fn at(&self, w: f64, l: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Point, Error> {
+        let size = self.size_index(w, l)?;
         let vds = self.bracket(&self.vds, vds, "vds")?;
         let vsb = self.bracket(&self.vsb, vsb, "vsb")?;
         let vgs = self.bracket(&self.vgs, vgs, "vgs")?;
-        let low = self.mixed(length, vds, vsb, vgs.low);
-        let high = self.mixed(length, vds, vsb, vgs.high);
+        let low = self.mixed(size, vds, vsb, vgs.low);
+        let high = self.mixed(size, vds, vsb, vgs.high);
         Ok(Point::from_values(&mix(&low, &high, vgs.t)))
     }
 
     /// The VGS at which the drain current per um reaches `id_w`, on the
     /// log scale between VGS steps that `at` uses, so that `at` gives `id_w`
     /// back.
-    pub fn vgs_for_id_w(&self, l: f64, vds: f64, vsb: f64, id_w: f64) -> Result<f64, Error> {
-        let length = self.length_index(l)?;
+    pub fn vgs_for_id_w(&self, w: f64, l: f64, vds: f64, vsb: f64, id_w: f64) -> Result<f64, Error> {
+        let size = self.size_index(w, l)?;
         let vds_bracket = self.bracket(&self.vds, vds, "vds")?;
         let vsb_bracket = self.bracket(&self.vsb, vsb, "vsb")?;
         let currents: Vec<f64> = (0..self.vgs.len())
-            .map(|g| self.mixed(length, vds_bracket, vsb_bracket, g)[0])
+            .map(|g| self.mixed(size, vds_bracket, vsb_bracket, g)[0])
             .collect();
 
         let lowest = currents[0];
@@ -360,7 +394,7 @@ impl Table {
         if !(id_w >= lowest && id_w <= highest) {
             return Err(Error::Table(format!(
                 "gm/ID table {}: id_w of {id_w:e} A/um lies outside the swept {lowest:e} to {highest:e} A/um \
-                 at l {l} um, vds {vds} V, vsb {vsb} V",
+                 at w {w} um, l {l} um, vds {vds} V, vsb {vsb} V",
                 self.source
             )));
         }
@@ -381,49 +415,57 @@ impl Table {
 mod tests {
     use super::*;
 
-    const LENGTHS: [f64; 2] = [0.5, 1.0];
+    const SIZES: [(f64, f64); 3] = [(0.42, 0.5), (1.0, 0.5), (1.0, 1.0)];
     const VDS: [f64; 2] = [0.1, 0.9];
     const VSB: [f64; 2] = [0.0, 0.85];
     const VGS: [f64; 3] = [0.0, 0.5, 1.0];
 
     /// Figures linear in each voltage, so that trilinear interpolation is
-    /// exact everywhere. Some rise and some fall along every axis.
-    fn figures(l: f64, vds: f64, vsb: f64, vgs: f64) -> [f64; QUANTITIES] {
+    /// exact everywhere. Some rise and some fall along every axis, and the
+    /// current and threshold differ between widths.
+    fn figures(w: f64, l: f64, vds: f64, vsb: f64, vgs: f64) -> [f64; QUANTITIES] {
         [
-            1e-6 * l * (1.0 + 4.0 * vgs + 0.5 * vds - 0.25 * vsb),
+            1e-6 * l * (0.5 + w) * (1.0 + 4.0 * vgs + 0.5 * vds - 0.25 * vsb),
             30.0 - 12.0 * vgs - vds + 2.0 * vsb,
             0.5 + 0.1 * vgs - 0.3 * vds + 0.05 * vsb,
             0.2 - 0.05 * vgs + 0.01 * vds - 0.04 * vsb,
             1e-15 * (1.0 + vgs + 0.1 * vds + 0.2 * vsb),
             1e-15 * (0.8 + 0.5 * vgs - 0.1 * vds),
             1e-16 * (2.5 - 0.2 * vgs - 0.3 * vds + 0.1 * vsb),
-            0.4 + 0.1 * l + 0.2 * vsb - 0.02 * vds,
+            0.4 + 0.1 * l - 0.05 * w + 0.2 * vsb - 0.02 * vds,
             0.05 + 0.3 * vgs + 0.01 * vds,
             1e-20 * (1.0 + 8.0 * vgs - vsb),
             1e-23 * (2.0 + 3.0 * vgs + vds),
         ]
     }
 
-    fn row_text(l: f64, vds: f64, vsb: f64, vgs: f64, values: &[f64]) -> String {
-        let mut words = vec![l.to_string(), vds.to_string(), vsb.to_string(), vgs.to_string()];
+    fn row_text(w: f64, l: f64, vds: f64, vsb: f64, vgs: f64, values: &[f64]) -> String {
+        let mut words = vec![w.to_string(), l.to_string(), vds.to_string(), vsb.to_string(), vgs.to_string()];
         words.extend(values.iter().map(|v| format!("{v:e}")));
         words.join(" ")
     }
 
-    /// Rows of the test grid in table order.
-    fn grid_rows() -> Vec<String> {
+    /// Rows of the test grid in table order, each size on the given axes.
+    fn rows_on(sizes: &[(f64, f64)], vds_axis: &[f64], vsb_axis: &[f64], vgs_axis: &[f64]) -> Vec<String> {
         let mut rows = Vec::new();
-        for l in LENGTHS {
-            for vds in VDS {
-                for vsb in VSB {
-                    for vgs in VGS {
-                        rows.push(row_text(l, vds, vsb, vgs, &figures(l, vds, vsb, vgs)));
+        for &(w, l) in sizes {
+            for &vds in vds_axis {
+                for &vsb in vsb_axis {
+                    for &vgs in vgs_axis {
+                        rows.push(row_text(w, l, vds, vsb, vgs, &figures(w, l, vds, vsb, vgs)));
                     }
                 }
             }
         }
         rows
     }
+
+    fn grid_rows() -> Vec<String> {
+        rows_on(&SIZES, &VDS, &VSB, &VGS)
+    }
+
+    /// Rows of one size on the test grid.
+    const ROWS_PER_SIZE: usize = VDS.len() * VSB.len() * VGS.len();
 
     fn table_text(rows: &[String]) -> String {
         format!("# test table\n{}\n{}\n", COLUMNS.join(" "), rows.join("\n"))
@@ -451,12 +493,6 @@ mod tests {
         result.expect_err("must be refused").to_string()
     }
 
-    fn assert_close(found: &Point, wanted: &[f64; QUANTITIES]) {
-        for ((f, w), column) in found.values().iter().zip(wanted).zip(&COLUMNS[COORDINATES..]) {
-            assert!((f - w).abs() <= 1e-12 * w.abs(), "{column}: {f:e} against {w:e}");
-        }
-    }
-
     // ------------------------------------------------------------------------
     // Interpolation
     // ------------------------------------------------------------------------
@@ -464,14 +500,18 @@ mod tests {
     #[test]
     fn exact_at_grid_points() {
         let table = table();
-        assert_eq!(table.lengths(), &LENGTHS);
-        for l in LENGTHS {
+        assert_eq!(table.sizes(), &SIZES);
+        assert_eq!(table.widths(), vec![0.42, 1.0]);
+        assert_eq!(table.lengths(0.42), vec![0.5]);
+        assert_eq!(table.lengths(1.0), vec![0.5, 1.0]);
+        assert!(table.lengths(0.5).is_empty());
+        for (w, l) in SIZES {
             for vds in VDS {
                 for vsb in VSB {
                     for vgs in VGS {
-                        let point = table.at(l, vds, vsb, vgs).unwrap();
-                        let text = row_text(l, vds, vsb, vgs, &point.values());
-                        let wanted = row_text(l, vds, vsb, vgs, &figures(l, vds, vsb, vgs));
+                        let point = table.at(w, l, vds, vsb, vgs).unwrap();
+                        let text = row_text(w, l, vds, vsb, vgs, &point.values());
+                        let wanted = row_text(w, l, vds, vsb, vgs, &figures(w, l, vds, vsb, vgs));
                         assert_eq!(text, wanted);
                     }
                 }
@@ -484,14 +524,16 @@ mod tests {
         // the current and the noise mix on a log scale, the rest linearly
         let table = table();
         let biases = [(0.3, 0.0, 0.0), (0.1, 0.4, 0.0), (0.1, 0.0, 0.3), (0.5, 0.2, 0.75), (0.9, 0.85, 0.999)];
-        for (vds, vsb, vgs) in biases {
-            let point = table.at(1.0, vds, vsb, vgs).unwrap().values();
-            let wanted = figures(1.0, vds, vsb, vgs);
-            for (i, column) in COLUMNS[COORDINATES..].iter().enumerate() {
-                if GEOMETRIC.contains(&i) {
-                    continue;
+        for (w, l) in SIZES {
+            for (vds, vsb, vgs) in biases {
+                let point = table.at(w, l, vds, vsb, vgs).unwrap().values();
+                let wanted = figures(w, l, vds, vsb, vgs);
+                for (i, column) in COLUMNS[COORDINATES..].iter().enumerate() {
+                    if GEOMETRIC.contains(&i) {
+                        continue;
+                    }
+                    assert!((point[i] - wanted[i]).abs() <= 1e-12 * wanted[i].abs(), "{column} at w {w}, l {l}");
                 }
-                assert!((point[i] - wanted[i]).abs() <= 1e-12 * wanted[i].abs(), "{column}");
             }
         }
     }
@@ -499,9 +541,9 @@ mod tests {
     #[test]
     fn rising_and_falling_figures_both_interpolate() {
         let table = table();
-        let low = table.at(0.5, 0.1, 0.0, 0.5).unwrap();
-        let middle = table.at(0.5, 0.1, 0.0, 0.75).unwrap();
-        let high = table.at(0.5, 0.1, 0.0, 1.0).unwrap();
+        let low = table.at(1.0, 0.5, 0.1, 0.0, 0.5).unwrap();
+        let middle = table.at(1.0, 0.5, 0.1, 0.0, 0.75).unwrap();
+        let high = table.at(1.0, 0.5, 0.1, 0.0, 1.0).unwrap();
         assert!(low.id_w < middle.id_w && middle.id_w < high.id_w);
         assert!(low.gm_id > middle.gm_id && middle.gm_id > high.gm_id);
         assert!((middle.id_w - (low.id_w * high.id_w).sqrt()).abs() < 1e-12 * middle.id_w);
@@ -519,12 +561,12 @@ mod tests {
         ];
         for (name, below, above) in cases {
             for (vds, vsb, vgs) in [below, above] {
-                let text = message(table.at(0.5, vds, vsb, vgs));
+                let text = message(table.at(1.0, 0.5, vds, vsb, vgs));
                 assert!(text.contains(name) && text.contains("outside"), "{text}");
             }
         }
         for (vds, vsb, vgs) in [(0.1, 0.0, 0.0), (0.9, 0.85, 1.0)] {
-            assert!(table.at(0.5, vds, vsb, vgs).is_ok());
+            assert!(table.at(1.0, 0.5, vds, vsb, vgs).is_ok());
         }
     }
 
@@ -532,37 +574,57 @@ mod tests {
     fn length_not_in_the_table_is_refused() {
         let table = table();
         for l in [0.75, 0.5 + 1e-6, 0.15, 2.0] {
-            let text = message(table.at(l, 0.1, 0.0, 0.5));
-            assert!(text.contains("not one of its lengths") && text.contains("0.5, 1"), "{text}");
-            assert!(table.vgs_for_id_w(l, 0.1, 0.0, 1e-6).is_err());
+            let text = message(table.at(1.0, l, 0.1, 0.0, 0.5));
+            assert!(text.contains(&format!("length {l} um is not one of its lengths at width 1 um (0.5, 1 um)")), "{text}");
+            assert!(table.vgs_for_id_w(1.0, l, 0.1, 0.0, 1e-6).is_err());
         }
-        assert!(table.at(1.0 + 1e-10, 0.1, 0.0, 0.5).is_ok());
+        let text = message(table.at(0.42, 1.0, 0.1, 0.0, 0.5));
+        assert!(text.contains("length 1 um is not one of its lengths at width 0.42 um (0.5 um)"), "{text}");
+        assert!(table.at(1.0, 1.0 + 1e-10, 0.1, 0.0, 0.5).is_ok());
+    }
+
+    #[test]
+    fn width_not_in_the_table_is_refused() {
+        let table = table();
+        for w in [0.5, 0.42 + 1e-6, 0.55, 0.0, 2.0] {
+            for text in [
+                message(table.at(w, 0.5, 0.1, 0.0, 0.5)),
+                message(table.vgs_for_id_w(w, 0.5, 0.1, 0.0, 1e-6)),
+            ] {
+                let wanted = format!("width {w} um is not one of its widths (0.42, 1 um)");
+                assert!(text.contains(&wanted) && text.contains("grid_"), "{text}");
+            }
+        }
+        assert!(table.at(0.42 + 1e-10, 0.5, 0.1, 0.0, 0.5).is_ok());
+        assert!(table.at(1.0 - 1e-10, 1.0, 0.1, 0.0, 0.5).is_ok());
     }
 
     #[test]
     fn vgs_for_id_w_inverts_at() {
         let table = table();
         let biases = [(0.1, 0.0, 0.0), (0.1, 0.0, 0.25), (0.4, 0.6, 0.5), (0.9, 0.85, 0.8), (0.9, 0.85, 1.0)];
-        for (vds, vsb, vgs) in biases {
-            let id_w = table.at(0.5, vds, vsb, vgs).unwrap().id_w;
-            let found = table.vgs_for_id_w(0.5, vds, vsb, id_w).unwrap();
-            assert!((found - vgs).abs() < 1e-9, "vgs {vgs} found as {found}");
+        for (w, l) in SIZES {
+            for (vds, vsb, vgs) in biases {
+                let id_w = table.at(w, l, vds, vsb, vgs).unwrap().id_w;
+                let found = table.vgs_for_id_w(w, l, vds, vsb, id_w).unwrap();
+                assert!((found - vgs).abs() < 1e-9, "vgs {vgs} found as {found} at w {w}, l {l}");
+            }
         }
     }
 
     #[test]
     fn vgs_for_id_w_refuses_a_current_outside_the_sweep() {
         let table = table();
-        let lowest = figures(0.5, 0.1, 0.0, 0.0)[0];
-        let highest = figures(0.5, 0.1, 0.0, 1.0)[0];
+        let lowest = figures(0.42, 0.5, 0.1, 0.0, 0.0)[0];
+        let highest = figures(0.42, 0.5, 0.1, 0.0, 1.0)[0];
         for id_w in [lowest * (1.0 - 1e-9), highest * (1.0 + 1e-9)] {
-            let text = message(table.vgs_for_id_w(0.5, 0.1, 0.0, id_w));
-            assert!(text.contains("outside the swept"), "{text}");
+            let text = message(table.vgs_for_id_w(0.42, 0.5, 0.1, 0.0, id_w));
+            assert!(text.contains("outside the swept") && text.contains("at w 0.42 um, l 0.5 um"), "{text}");
         }
-        assert!(table.vgs_for_id_w(0.5, 0.1, 0.0, lowest).is_ok());
-        assert!(table.vgs_for_id_w(0.5, 0.1, 0.0, highest).is_ok());
-        assert!(message(table.vgs_for_id_w(0.5, 0.95, 0.0, lowest)).contains("vds"));
-        assert!(message(table.vgs_for_id_w(0.5, 0.1, -0.1, lowest)).contains("vsb"));
+        assert!(table.vgs_for_id_w(0.42, 0.5, 0.1, 0.0, lowest).is_ok());
+        assert!(table.vgs_for_id_w(0.42, 0.5, 0.1, 0.0, highest).is_ok());
+        assert!(message(table.vgs_for_id_w(0.42, 0.5, 0.95, 0.0, lowest)).contains("vds"));
+        assert!(message(table.vgs_for_id_w(0.42, 0.5, 0.1, -0.1, lowest)).contains("vsb"));
     }
 
     // ------------------------------------------------------------------------
@@ -579,7 +641,7 @@ mod tests {
         let words: Vec<&str> = rows[3].split_whitespace().collect();
         rows[3] = words[..words.len() - 1].join(" ");
         let text = message(load("short", &table_text(&rows)));
-        assert!(text.contains("line 6") && text.contains("14 values"), "{text}");
+        assert!(text.contains("line 6") && text.contains("15 values"), "{text}");
 
         let text = message(load("empty", "# nothing\n"));
         assert!(text.contains("no header"), "{text}");
@@ -588,16 +650,33 @@ mod tests {
     }
 
     #[test]
+    fn garbled_width_is_refused() {
+        for word in ["0.42x", "0,42", "w", "nan", "inf", "-"] {
+            let mut rows = grid_rows();
+            let mut words: Vec<String> = rows[4].split_whitespace().map(String::from).collect();
+            words[0] = word.to_string();
+            rows[4] = words.join(" ");
+            let text = message(load("width", &table_text(&rows)));
+            let wanted = format!("line 7: w_um of {word} is not a finite number");
+            assert!(text.contains(&wanted), "{word}: {text}");
+        }
+    }
+
+    #[test]
     fn missing_column_is_refused() {
         let rows = grid_rows();
-        let header = COLUMNS.iter().filter(|&&c| c != "cgd_w").copied().collect::<Vec<_>>().join(" ");
-        let text = message(load("missing", &format!("{header}\n{}\n", rows.join("\n"))));
-        assert!(text.contains("column cgd_w is missing"), "{text}");
+        for column in ["w_um", "cgd_w"] {
+            let header = COLUMNS.iter().filter(|&&c| c != column).copied().collect::<Vec<_>>().join(" ");
+            let text = message(load("missing", &format!("{header}\n{}\n", rows.join("\n"))));
+            assert!(text.contains(&format!("column {column} is missing")), "{text}");
+        }
 
-        let mut swapped = COLUMNS;
-        swapped.swap(5, 6);
-        let text = message(load("swapped", &format!("{}\n{}\n", swapped.join(" "), rows.join("\n"))));
-        assert!(text.contains("header must read"), "{text}");
+        for (a, b) in [(6, 7), (0, 1)] {
+            let mut swapped = COLUMNS;
+            swapped.swap(a, b);
+            let text = message(load("swapped", &format!("{}\n{}\n", swapped.join(" "), rows.join("\n"))));
+            assert!(text.contains("header must read"), "{text}");
+        }
     }
 
     #[test]
@@ -605,7 +684,7 @@ mod tests {
         for word in ["NaN", "inf", "-inf", "nan"] {
             let mut rows = grid_rows();
             let mut words: Vec<String> = rows[7].split_whitespace().map(String::from).collect();
-            words[9] = word.to_string();
+            words[10] = word.to_string();
             rows[7] = words.join(" ");
             let text = message(load("nan", &table_text(&rows)));
             assert!(text.contains("cgs_w") && text.contains("not a finite number"), "{word}: {text}");
@@ -622,6 +701,11 @@ mod tests {
         rows.swap(0, 3);
         assert!(message(load("unsorted_vsb", &table_text(&rows))).contains("not sorted"));
 
+        // the widest finger's rows ahead of the narrow ones
+        let mut rows = grid_rows();
+        rows.rotate_left(ROWS_PER_SIZE);
+        assert!(message(load("unsorted_width", &table_text(&rows))).contains("not sorted"));
+
         let mut rows = grid_rows();
         let repeated = rows[4].clone();
         rows.insert(4, repeated);
@@ -630,7 +714,7 @@ mod tests {
 
     #[test]
     fn gappy_grid_is_refused() {
-        for gap in [0, 4, 13, 23] {
+        for gap in [0, 4, 13, 23, 30, 35] {
             let mut rows = grid_rows();
             rows.remove(gap);
             let text = message(load("gap", &table_text(&rows)));
@@ -639,24 +723,47 @@ mod tests {
     }
 
     #[test]
+    fn ragged_width_is_refused() {
+        // the narrow finger without the top VGS step
+        let mut rows = rows_on(&SIZES[..1], &VDS, &VSB, &VGS[..2]);
+        rows.extend(rows_on(&SIZES[1..], &VDS, &VSB, &VGS));
+        let text = message(load("ragged_vgs", &table_text(&rows)));
+        assert!(text.contains("the grid has no row at w 0.42 um, l 0.5 um, vds 0.1 V, vsb 0 V, vgs 1 V"), "{text}");
+
+        // the narrow finger with a VSB step of its own
+        let mut rows = rows_on(&SIZES[..1], &VDS, &[0.0, 0.4, 0.85], &VGS);
+        rows.extend(rows_on(&SIZES[1..], &VDS, &VSB, &VGS));
+        let text = message(load("ragged_vsb", &table_text(&rows)));
+        assert!(text.contains("the grid has no row at w 1 um, l 0.5 um, vds 0.1 V, vsb 0.4 V, vgs 0 V"), "{text}");
+
+        // the wide finger at its longer length without the high VDS
+        let mut rows = rows_on(&SIZES[..2], &VDS, &VSB, &VGS);
+        rows.extend(rows_on(&SIZES[2..], &VDS[..1], &VSB, &VGS));
+        let text = message(load("ragged_vds", &table_text(&rows)));
+        assert!(text.contains("the grid has no row at w 1 um, l 1 um, vds 0.9 V, vsb 0 V, vgs 0 V"), "{text}");
+    }
+
+    #[test]
     fn falling_drain_current_is_refused() {
         // Row 1 set below row 0, above row 2, equal to row 0, and row 2 set
-        // below row 1.
-        let current = |l, vgs| figures(l, 0.1, 0.0, vgs)[0];
-        let cases = [
-            (1, current(0.5, 0.0) * 0.9, 1),
-            (1, current(0.5, 1.0) * 1.1, 2),
-            (1, current(0.5, 0.0), 1),
-            (2, current(0.5, 0.5) * 0.9, 2),
-        ];
-        for (row, id_w, refused) in cases {
-            let mut rows = grid_rows();
-            let mut words: Vec<String> = rows[row].split_whitespace().map(String::from).collect();
-            words[4] = format!("{id_w:e}");
-            rows[row] = words.join(" ");
-            let text = message(load("falling", &table_text(&rows)));
-            let line = format!("line {}", refused + 3);
-            assert!(text.contains("does not rise") && text.contains(&line), "row {row}: {text}");
+        // below row 1, in the narrow finger and then in the next one.
+        for (first, (w, l)) in [(0, SIZES[0]), (ROWS_PER_SIZE, SIZES[1])] {
+            let current = |vgs| figures(w, l, 0.1, 0.0, vgs)[0];
+            let cases = [
+                (1, current(0.0) * 0.9, 1),
+                (1, current(1.0) * 1.1, 2),
+                (1, current(0.0), 1),
+                (2, current(0.5) * 0.9, 2),
+            ];
+            for (row, id_w, refused) in cases {
+                let mut rows = grid_rows();
+                let mut words: Vec<String> = rows[first + row].split_whitespace().map(String::from).collect();
+                words[COORDINATES] = format!("{id_w:e}");
+                rows[first + row] = words.join(" ");
+                let text = message(load("falling", &table_text(&rows)));
+                let line = format!("line {}", first + refused + 3);
+                assert!(text.contains("does not rise") && text.contains(&line), "row {row}: {text}");
+            }
         }
     }
 

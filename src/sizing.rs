@@ -58,9 +58,7 @@ pub fn vth_mismatch(flavour: Flavour) -> f64 {
 // The sizing
 // ----------------------------------------------------------------------------
 
-/// A device of `fingers` fingers of `finger_um` at length `l` (um). The
-/// tables hold fingers of FINGER_UM, and a narrower finger is read from
-/// them by its current per width.
+/// A device of `fingers` fingers of `finger_um` at length `l` (um).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Device {
     pub fingers: u32,
@@ -79,6 +77,8 @@ impl Device {
 #[derive(Clone, Debug, PartialEq)]
 pub struct ColumnSizing {
     pub sf: Device,
+    /// nfet_01v8_lvt, or nfet_01v8 in the search.
+    pub sf_flavour: Flavour,
     pub rs: Device,
     pub tx: Device,
     pub rst: Device,
@@ -96,28 +96,35 @@ pub struct ColumnSizing {
     pub filter_l_um: f64,
     pub filter_c_um: f64,
     pub t_reset: f64,
+    /// Photodiode reset, RST and TX together at the start of the exposure.
+    pub t_pdr: f64,
     pub t_shr: f64,
     pub t_shs: f64,
     /// Height of the full-signal FD above the photodiode barrier.
     pub fd_margin: f64,
 }
 
-/// The committed sizing, attempt 1 of Column sizing, section 4. No point of
-/// the search holds every row. This one comes nearest on the two rows that
-/// the schematic-level deck measures directly, integrated noise and
-/// bandwidth, and keeps the supply current inside its limit with three
-/// sigma; it misses the noise at the hot corners and, by the tables'
-/// estimate, the conversion gain and the nonlinearity. M7 carries 80 % of
-/// the dark current at tt_27, a share that no row has yet chosen.
+/// The committed sizing, attempt 2 of Column sizing, section 7. The SF on
+/// fingers of 0.15 um keeps its gate capacitance small, so the floating FD
+/// follows the column less and the noise and the conversion gain both gain
+/// margin; M6 and the reference are units of 1 x 8 um, whose low gm per
+/// current keeps the mirror's noise down. M7 and M6's units are fixed here
+/// as the share sweep's choice on the committed tables (M7 of 1 x 6 um low-Vt
+/// with six units, 0.61 of the dark current at tt_27): the largest share
+/// that holds every row's margin of SHARE_MARGINS, with the supply current's
+/// three-sigma mismatch. A test holds the sweep to this choice, so a change
+/// of the tables that moves it fails. The nonlinearity stays above its
+/// limit at every share, through the photodiode's transfer lag.
 pub fn chosen() -> ColumnSizing {
     ColumnSizing {
-        sf: Device { fingers: 3, finger_um: 1.0, l: 0.5 },
-        rs: Device { fingers: 3, finger_um: 1.0, l: 0.15 },
+        sf: Device { fingers: 3, finger_um: 1.0, l: 0.15 },
+        sf_flavour: Flavour::LowVt,
+        rs: Device { fingers: 6, finger_um: 1.0, l: 0.15 },
         tx: Device { fingers: 1, finger_um: 1.0, l: 0.5 },
         rst: Device { fingers: 1, finger_um: 1.0, l: 0.5 },
-        m6: Device { fingers: 3, finger_um: 1.0, l: 2.0 },
-        reference: Device { fingers: 1, finger_um: 1.0, l: 2.0 },
-        m7: Some(Device { fingers: 1, finger_um: 1.0, l: 4.0 }),
+        m6: Device { fingers: 6, finger_um: 1.0, l: 8.0 },
+        reference: Device { fingers: 1, finger_um: 1.0, l: 8.0 },
+        m7: Some(Device { fingers: 1, finger_um: 1.0, l: 6.0 }),
         m7_flavour: Flavour::LowVt,
         ibias: 0.5e-6,
         vrst: 1.8,
@@ -128,6 +135,7 @@ pub fn chosen() -> ColumnSizing {
         filter_l_um: 1000.0,
         filter_c_um: 40.0,
         t_reset: 1e-6,
+        t_pdr: 50e-9,
         t_shr: 500e-9,
         t_shs: 3.5e-6,
         fd_margin: 0.05,
@@ -190,7 +198,7 @@ pub struct Bias {
 }
 
 fn bias(corner: &Corner, flavour: Flavour, device: Device, vds: f64, vsb: f64, vgs: f64) -> Result<Bias, Error> {
-    let p: Point = corner.table(flavour).at(device.l, vds, vsb, vgs)?;
+    let p: Point = corner.table(flavour).at(device.finger_um, device.l, vds, vsb, vgs)?;
     let w = device.width();
     let id = p.id_w * w;
     let gm = p.gm_id * id;
@@ -254,9 +262,9 @@ pub struct Operating {
 fn reference_vgs(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
     let table = corner.table(Flavour::Regular);
     let id_w = sizing.ibias / sizing.reference.width();
-    let mut vgs = table.vgs_for_id_w(sizing.reference.l, 0.6, 0.0, id_w)?;
+    let mut vgs = table.vgs_for_id_w(sizing.reference.finger_um, sizing.reference.l, 0.6, 0.0, id_w)?;
     for _ in 0..20 {
-        vgs = table.vgs_for_id_w(sizing.reference.l, vgs, 0.0, id_w)?;
+        vgs = table.vgs_for_id_w(sizing.reference.finger_um, sizing.reference.l, vgs, 0.0, id_w)?;
     }
     Ok(vgs)
 }
@@ -316,8 +324,8 @@ pub fn fd_at_column(corner: &Corner, sizing: &ColumnSizing, column: f64) -> Resu
     let (m6, m7) = load_current(corner, sizing, vgs6, column)?;
     let current = m6.id + m7.map_or(0.0, |b| b.id);
     let source = column + current / rs_conductance(corner, sizing, column)?;
-    let table = corner.table(Flavour::LowVt);
-    let vgs = table.vgs_for_id_w(sizing.sf.l, VDD - source, source, current / sizing.sf.width())?;
+    let table = corner.table(sizing.sf_flavour);
+    let vgs = table.vgs_for_id_w(sizing.sf.finger_um, sizing.sf.l, VDD - source, source, current / sizing.sf.width())?;
     Ok(source + vgs)
 }
 
@@ -329,7 +337,7 @@ pub fn operating(corner: &Corner, sizing: &ColumnSizing, fd: f64) -> Result<Oper
         let grs = rs_conductance(corner, sizing, column)?;
         Ok((column + current / grs, current))
     };
-    let table = corner.table(Flavour::LowVt);
+    let table = corner.table(sizing.sf_flavour);
     let lowest_vgs = table.vgs_values()[0];
     let balance = |column: f64| -> Result<f64, Error> {
         let (source, load) = source_of(column)?;
@@ -338,12 +346,12 @@ pub fn operating(corner: &Corner, sizing: &ColumnSizing, fd: f64) -> Result<Oper
         if fd - source < lowest_vgs {
             return Ok(-load);
         }
-        let sf = bias(corner, Flavour::LowVt, sizing.sf, VDD - source, source, fd - source)?;
+        let sf = bias(corner, sizing.sf_flavour, sizing.sf, VDD - source, source, fd - source)?;
         Ok(sf.id - load)
     };
     let column = solve(lowest_vgs, (fd - lowest_vgs).min(1.2), "column level", balance)?;
     let (source, _) = source_of(column)?;
-    let sf = bias(corner, Flavour::LowVt, sizing.sf, VDD - source, source, fd - source)?;
+    let sf = bias(corner, sizing.sf_flavour, sizing.sf, VDD - source, source, fd - source)?;
     let (m6, m7) = load_current(corner, sizing, vgs6, column)?;
     Ok(Operating {
         fd,
@@ -566,23 +574,78 @@ const STEP_VOLTS: f64 = 1e-3;
 pub const T_TRANSFER: f64 = 300e-9;
 
 /// Photodiode level that a full photodiode reaches through TX, its gate at
-/// VTXH and its drain at VRST, at the end of the transfer: the barrier. The
+/// VTXH and its drain at VRST, after TX has conducted for `time`. The
 /// charging is followed from 0.2 V, where TX is still far in strong
 /// inversion, so that its drain-source voltage stays inside the table.
-pub fn barrier(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
-    let (cj, mj, pb, cjsw, mjsw, php) = JUNCTION;
-    let (w, h) = sizing.photodiode_um;
-    let capacitance = |v: f64| cj * w * h / (1.0 + v / pb).powf(mj) + cjsw * 2.0 * (w + h) / (1.0 + v / php).powf(mjsw);
+pub fn photodiode_level(corner: &Corner, sizing: &ColumnSizing, time: f64) -> Result<f64, Error> {
     let mut pd = 0.2;
-    let mut time = 0.0;
-    while time < T_TRANSFER {
+    let mut elapsed = 0.0;
+    while elapsed < time {
         let tx = bias(corner, Flavour::Regular, sizing.tx, sizing.vrst - pd, pd, sizing.vtxh - pd)?;
-        let rate = tx.id / capacitance(pd);
-        let dt = (STEP_VOLTS / rate).min(T_TRANSFER - time);
+        let rate = tx.id / photodiode_capacitance(sizing, pd);
+        let dt = (STEP_VOLTS / rate).min(time - elapsed);
         pd += rate * dt;
-        time += dt;
+        elapsed += dt;
     }
     Ok(pd)
+}
+
+/// The barrier: the level at the end of one transfer from a full photodiode.
+pub fn barrier(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    photodiode_level(corner, sizing, T_TRANSFER)
+}
+
+pub fn photodiode_capacitance(sizing: &ColumnSizing, reverse: f64) -> f64 {
+    let (w, h) = sizing.photodiode_um;
+    junction_capacitance(w * h, 2.0 * (w + h), reverse)
+}
+
+/// Electrons that the transfer bench's lit frames lose against its dark
+/// point. TX ends every transfer in weak inversion, so the photodiode keeps
+/// rising while TX conducts again: a lit frame ends one transfer above a
+/// full photodiode, while the photodiode before it has conducted through a
+/// lit transfer, a dark read and two photodiode resets, and the dark point
+/// through a transfer and two resets. Both differences are taken on the
+/// photodiode's own charging curve.
+pub fn transfer_lag(corner: &Corner, sizing: &ColumnSizing) -> Result<f64, Error> {
+    let once = photodiode_level(corner, sizing, T_TRANSFER)?;
+    let before_dark = photodiode_level(corner, sizing, T_TRANSFER + 2.0 * sizing.t_pdr)?;
+    let before_lit = photodiode_level(corner, sizing, 2.0 * T_TRANSFER + 2.0 * sizing.t_pdr)?;
+    let capacitance = photodiode_capacitance(sizing, once);
+    Ok(capacitance * ((before_lit - once) + (before_lit - before_dark)) / Q)
+}
+
+/// Electrons a lit frame of the transfer bench adds over the one before.
+pub const TRANSFER_STEP: f64 = 2500.0;
+
+/// Largest deviation from the least-squares line over the transfer bench's
+/// frames, as a fraction of the swing: the incremental gain rises linearly
+/// from `cg_dark` to `cg_full` (V/e-) over `swing` (V), and each lit frame
+/// loses `lag` electrons against the dark point.
+pub fn transfer_nonlinearity(cg_dark: f64, cg_full: f64, swing: f64, lag: f64, step: f64) -> f64 {
+    let span = 2.0 * swing / (cg_dark + cg_full);
+    if !(span > 0.0 && span.is_finite() && lag.is_finite() && step > 0.0) {
+        return f64::NAN;
+    }
+    let level = |x: f64| {
+        let x = x.clamp(0.0, span);
+        cg_dark * x + (cg_full - cg_dark) * x * x / (2.0 * span)
+    };
+    let frames = (span / step).floor().max(2.0) as usize;
+    let points: Vec<(f64, f64)> = (0..=frames)
+        .map(|k| {
+            let x = k as f64 * step;
+            (x, if k == 0 { 0.0 } else { level(x - lag) })
+        })
+        .collect();
+    let n = points.len() as f64;
+    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / n;
+    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / n;
+    let sxx: f64 = points.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
+    let slope = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum::<f64>() / sxx;
+    let intercept = mean_y - slope * mean_x;
+    let deviation = points.iter().map(|p| (p.1 - intercept - slope * p.0).abs()).fold(0.0, f64::max);
+    deviation / points[frames].1
 }
 
 // ----------------------------------------------------------------------------
@@ -602,6 +665,8 @@ pub struct Prediction {
     pub noise: f64,
     pub conversion_gain: f64,
     pub slope_ratio: f64,
+    /// Electrons that the photodiode's lit frames lose against its dark point.
+    pub transfer_lag: f64,
     pub nonlinearity: f64,
     pub swing: f64,
     pub supply: f64,
@@ -636,7 +701,9 @@ pub fn predict(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Err
     let cg_dark = dark_ss.gain * Q / dark_ss.cfd;
     let cg_full = full_ss.gain * Q / full_ss.cfd;
     let slope_ratio = cg_full / cg_dark;
-    let nonlinearity = (slope_ratio - 1.0).abs() / (6.0 * (slope_ratio + 1.0));
+    let lag = transfer_lag(corner, sizing)?;
+    let swing = dark.column - full.column;
+    let nonlinearity = transfer_nonlinearity(cg_dark, cg_full, swing, lag, TRANSFER_STEP);
 
     // slew of the column from dark to full on M6 and M7 alone
     let vgs6 = dark.reference_vgs;
@@ -664,6 +731,7 @@ pub fn predict(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Err
         noise,
         conversion_gain: cg_dark,
         slope_ratio,
+        transfer_lag: lag,
         nonlinearity,
         swing: dark.column - full.column,
         supply: dark.sf.id + sizing.ibias,
@@ -688,7 +756,7 @@ pub fn supply_sigma(sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> 
     let g4 = op.sf.gm + op.sf.gmb + op.sf.gds;
     let sf = op.sf.gm * op.rs_conductance / (g4 + op.rs_conductance) * ss.g_load / g_total;
     let load = ss.g_source / g_total;
-    let mut variance = (sf * sigma(Flavour::LowVt, sizing.sf)).powi(2);
+    let mut variance = (sf * sigma(sizing.sf_flavour, sizing.sf)).powi(2);
     variance += (load * op.m6.gm * sigma(Flavour::Regular, sizing.m6)).powi(2);
     variance += (load * op.m6.gm * sigma(Flavour::Regular, sizing.reference)).powi(2);
     if let (Some(m7), Some(device)) = (op.m7, sizing.m7) {
@@ -759,11 +827,11 @@ pub fn compared_figures(p: &Prediction) -> Vec<(&'static str, f64)> {
 }
 
 /// Worst corner of each budget, by its predicted figure, with the figure.
-pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, String, f64)> {
+pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Result<Vec<(&'static str, String, f64)>, Error> {
     let pick = |name: &'static str, value: &dyn Fn(&Prediction) -> f64, high_is_bad: bool| {
         let mut worst: Option<(&String, f64)> = None;
         for (corner, p) in all {
-            let v = value(p);
+            let v = finite(name, corner, value(p))?;
             let worse = match worst {
                 None => true,
                 Some((_, w)) => if high_is_bad { v > w } else { v < w },
@@ -772,9 +840,9 @@ pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, S
                 worst = Some((corner, v));
             }
         }
-        worst.map(|(corner, v)| (name, corner.clone(), v))
+        Ok(worst.map(|(corner, v)| (name, corner.clone(), v)))
     };
-    [
+    let picked: Vec<Option<_>> = [
         pick("bandwidth", &|p| p.dark_ss.bandwidth, false),
         pick("integrated_noise", &|p| p.noise, true),
         pick("conversion_gain", &|p| p.conversion_gain, false),
@@ -783,14 +851,14 @@ pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, S
         pick("supply_current", &|p| p.supply + 3.0 * p.supply_sigma, true),
     ]
     .into_iter()
-    .flatten()
-    .collect()
+    .collect::<Result<_, Error>>()?;
+    Ok(picked.into_iter().flatten().collect())
 }
 
 /// Predictions as JSON for the comparison with the deck: every corner's
 /// compared figures, the corners to compare at (tt_27 and each budget's
 /// worst) and the supply current's sigma at tt_27.
-pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> String {
+pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> Result<String, Error> {
     let mut text = String::from("{\n  \"corners\": {\n");
     let corners: Vec<String> = all
         .iter()
@@ -805,7 +873,7 @@ pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> String {
     text += &corners.join(",\n");
     text += "\n  },\n";
     let mut compare = vec!["tt_27".to_string()];
-    for (_, corner, _) in worst_corners(all) {
+    for (_, corner, _) in worst_corners(all)? {
         if !compare.contains(&corner) {
             compare.push(corner);
         }
@@ -814,18 +882,18 @@ pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> String {
     text += &format!("  \"compare_at\": [{}],\n", quoted.join(", "));
     let sigma = all.get("tt_27").map_or(f64::NAN, |p| p.supply_sigma);
     text += &format!("  \"idd_sigma_a\": {sigma:e}\n}}\n");
-    text
+    Ok(text)
 }
 
 /// A table of the predicted figures of every budget at every corner.
 pub fn table_text(all: &BTreeMap<String, Prediction>) -> String {
     let mut text = format!(
-        "{:<8} {:>7} {:>7} {:>7} {:>7} {:>8} {:>8} {:>7} {:>6} {:>7} {:>7} {:>7} {:>7} {:>7}\n",
-        "corner", "fd_rst", "barr", "col_dk", "col_fl", "bw_MHz", "bw_noM7", "noise", "cg", "r", "nl_%", "swing", "idd_uA", "shs_us"
+        "{:<8} {:>7} {:>7} {:>7} {:>7} {:>8} {:>8} {:>7} {:>6} {:>7} {:>6} {:>7} {:>7} {:>7} {:>7}\n",
+        "corner", "fd_rst", "barr", "col_dk", "col_fl", "bw_MHz", "bw_noM7", "noise", "cg", "r", "lag_e", "nl_%", "swing", "idd_uA", "shs_us"
     );
     for (name, p) in all {
         text += &format!(
-            "{:<8} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>8.2} {:>8} {:>7.1} {:>6.1} {:>7.3} {:>7.2} {:>7.3} {:>7.2} {:>7.2}\n",
+            "{:<8} {:>7.3} {:>7.3} {:>7.3} {:>7.3} {:>8.2} {:>8} {:>7.1} {:>6.1} {:>7.3} {:>6.0} {:>7.2} {:>7.3} {:>7.2} {:>7.2}\n",
             name,
             p.fd_reset,
             p.barrier,
@@ -836,6 +904,7 @@ pub fn table_text(all: &BTreeMap<String, Prediction>) -> String {
             p.noise * 1e6,
             p.conversion_gain * 1e6,
             p.slope_ratio,
+            p.transfer_lag,
             p.nonlinearity * 100.0,
             p.swing,
             (p.supply + 3.0 * p.supply_sigma) * 1e6,
@@ -883,19 +952,101 @@ pub fn margin(limit: f64, below: bool, figure: f64) -> f64 {
     }
 }
 
+/// A figure at one corner, refused where it is NaN or infinite. A NaN
+/// compares false with every limit and every other corner, so it would
+/// otherwise pass as met or be passed over as the worst corner.
+fn finite(row: &str, corner: &str, figure: f64) -> Result<f64, Error> {
+    if figure.is_finite() {
+        Ok(figure)
+    } else {
+        Err(Error::Kit(format!("{row} at {corner} is predicted as {figure}, not a finite number")))
+    }
+}
+
 /// Worst corner and its margin for each row.
-pub fn row_margins(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, String, f64, f64)> {
-    ROWS.iter()
-        .filter_map(|&(row, limit, below)| {
-            all.iter()
-                .map(|(corner, p)| {
-                    let figure = row_figure(row, p);
-                    (corner.clone(), figure, margin(limit, below, figure))
-                })
-                .min_by(|a, b| a.2.total_cmp(&b.2))
-                .map(|(corner, figure, m)| (row, corner, figure, m))
-        })
-        .collect()
+pub fn row_margins(all: &BTreeMap<String, Prediction>) -> Result<Vec<(&'static str, String, f64, f64)>, Error> {
+    let mut margins = Vec::new();
+    for &(row, limit, below) in &ROWS {
+        let mut worst: Option<(&String, f64, f64)> = None;
+        for (corner, p) in all {
+            let figure = finite(row, corner, row_figure(row, p))?;
+            let m = margin(limit, below, figure);
+            if worst.map_or(true, |(_, _, w)| m < w) {
+                worst = Some((corner, figure, m));
+            }
+        }
+        margins.extend(worst.map(|(corner, figure, m)| (row, corner.clone(), figure, m)));
+    }
+    Ok(margins)
+}
+
+#[cfg(test)]
+mod non_finite {
+    use super::*;
+
+    /// The tt_27 prediction of the committed sizing at every corner.
+    fn every_corner() -> BTreeMap<String, Prediction> {
+        let tables = Path::new(env!("CARGO_MANIFEST_DIR")).join("data/gmid");
+        let corner = Corner::open(&tables, "tt_27").unwrap();
+        let p = predict(&corner, &chosen()).unwrap();
+        CORNERS
+            .iter()
+            .map(|name| (name.to_string(), Prediction { corner: name.to_string(), ..p.clone() }))
+            .collect()
+    }
+
+    fn spoil(p: &mut Prediction, row: &str, value: f64) {
+        match row {
+            "integrated_noise" => p.noise = value,
+            "bandwidth" => p.dark_ss.bandwidth = value,
+            "conversion_gain" => p.conversion_gain = value,
+            "output_swing" => p.swing = value,
+            "nonlinearity" => p.nonlinearity = value,
+            "supply_current" => p.supply = value,
+            _ => panic!("no row {row}"),
+        }
+        assert!(!row_figure(row, p).is_finite(), "{row}");
+    }
+
+    fn assert_refused(all: &BTreeMap<String, Prediction>, row: &str, corner: &str) {
+        let err = row_margins(all).unwrap_err().to_string();
+        assert!(err.contains(row) && err.contains(corner), "row_margins: {err}");
+        let err = worst_corners(all).unwrap_err().to_string();
+        assert!(err.contains(row) && err.contains(corner), "worst_corners: {err}");
+    }
+
+    #[test]
+    fn finite_figures_are_judged() {
+        let all = every_corner();
+        assert_eq!(row_margins(&all).unwrap().len(), ROWS.len());
+        assert_eq!(worst_corners(&all).unwrap().len(), ROWS.len());
+    }
+
+    #[test]
+    fn nan_is_refused_first_or_last() {
+        let all = every_corner();
+        let first = all.keys().next().unwrap().clone();
+        let last = all.keys().next_back().unwrap().clone();
+        for (row, _, _) in ROWS {
+            for corner in [&first, &last] {
+                let mut spoilt = all.clone();
+                spoil(spoilt.get_mut(corner).unwrap(), row, f64::NAN);
+                assert_refused(&spoilt, row, corner);
+            }
+        }
+    }
+
+    #[test]
+    fn infinity_is_refused() {
+        let all = every_corner();
+        for (row, _, _) in ROWS {
+            for value in [f64::INFINITY, f64::NEG_INFINITY] {
+                let mut spoilt = all.clone();
+                spoil(spoilt.get_mut("ss_85").unwrap(), row, value);
+                assert_refused(&spoilt, row, "ss_85");
+            }
+        }
+    }
 }
 
 /// One point of the M7 share sweep: M7 and M6 as given, its share of the
@@ -904,34 +1055,70 @@ pub fn row_margins(all: &BTreeMap<String, Prediction>) -> Vec<(&'static str, Str
 #[derive(Clone, Debug)]
 pub struct SharePoint {
     pub m7: Option<Device>,
+    pub m7_flavour: Flavour,
     pub m6: Device,
     pub share: f64,
     pub margins: Vec<(&'static str, String, f64, f64)>,
+    /// Least dark bandwidth without M7 over the corners, in Hz.
+    pub bandwidth_no_m7: Option<f64>,
     pub bandwidth_loss: f64,
 }
 
-/// Candidates of the sweep: M7 from none to one that carries most of the
-/// current, with M6 set so the dark current at tt_27 stays near the
-/// chosen sizing's.
+/// Candidates of the sweep: M7 from none to the strongest that the supply
+/// current allows, in both flavours, each with one to eight units of the
+/// bias mirror as M6.
 pub fn share_candidates(base: &ColumnSizing) -> Vec<ColumnSizing> {
-    let mut candidates = Vec::new();
+    let unit = |l: f64| Some(Device { fingers: 1, finger_um: 1.0, l });
     let m7s = [
-        None,
-        Some(Device { fingers: 1, finger_um: 1.0, l: 4.0 }),
-        Some(Device { fingers: 1, finger_um: 1.0, l: 2.0 }),
-        Some(Device { fingers: 2, finger_um: 1.0, l: 2.0 }),
-        Some(Device { fingers: 3, finger_um: 1.0, l: 2.0 }),
+        (Flavour::LowVt, None),
+        (Flavour::Regular, unit(8.0)),
+        (Flavour::Regular, unit(4.0)),
+        (Flavour::Regular, unit(2.0)),
+        (Flavour::LowVt, unit(6.0)),
+        (Flavour::LowVt, unit(4.0)),
+        (Flavour::LowVt, unit(2.0)),
     ];
-    for m7 in m7s {
-        for m6_fingers in [2, 4, 6, 8, 10, 12, 14, 16, 20] {
+    let mut candidates = Vec::new();
+    for (m7_flavour, m7) in m7s {
+        for units in 1..=8 {
             candidates.push(ColumnSizing {
                 m7,
-                m6: Device { fingers: m6_fingers, finger_um: 1.0, l: base.m6.l },
+                m7_flavour,
+                m6: Device { fingers: units * base.reference.fingers, ..base.reference },
                 ..base.clone()
             });
         }
     }
     candidates
+}
+
+/// Margin that the share's choice keeps on each row's predicted worst
+/// corner, as a fraction of the limit: the largest error of the
+/// predictions against the schematic-level deck (7 % on the noise, 3 % on
+/// the bandwidth and the gain) plus the shift expected from extraction (the
+/// column's wiring on the bandwidth, the FD's wiring on the conversion gain
+/// and the swing). The supply current carries its three-sigma mismatch in
+/// the figure already. The nonlinearity is printed and not held: the
+/// photodiode's transfer lag keeps it above its limit at every share.
+pub const SHARE_MARGINS: [(&str, f64); 5] = [
+    ("integrated_noise", 0.10),
+    ("bandwidth", 0.10),
+    ("conversion_gain", 0.10),
+    ("output_swing", 0.10),
+    ("supply_current", 0.05),
+];
+
+/// Whether a share point holds every row of SHARE_MARGINS with its margin.
+pub fn share_holds(point: &SharePoint) -> bool {
+    SHARE_MARGINS.iter().all(|(row, needed)| {
+        point.margins.iter().any(|(name, _, _, margin)| name == row && *margin >= *needed)
+    })
+}
+
+/// The point of the sweep that the rule picks: the largest share of M7
+/// that holds SHARE_MARGINS.
+pub fn share_choice(points: &[SharePoint]) -> Option<&SharePoint> {
+    points.iter().filter(|p| share_holds(p)).max_by(|a, b| a.share.total_cmp(&b.share))
 }
 
 pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, Error> {
@@ -943,11 +1130,14 @@ pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, E
         .values()
         .filter_map(|p| p.bandwidth_no_m7.map(|b| 1.0 - b / p.dark_ss.bandwidth))
         .fold(f64::INFINITY, f64::min);
+    let bandwidth_no_m7 = all.values().filter_map(|p| p.bandwidth_no_m7).reduce(f64::min);
     Ok(SharePoint {
         m7: sizing.m7,
+        m7_flavour: sizing.m7_flavour,
         m6: sizing.m6,
         share,
-        margins: row_margins(&all),
+        margins: row_margins(&all)?,
+        bandwidth_no_m7,
         bandwidth_loss,
     })
 }
@@ -956,7 +1146,7 @@ pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, E
 pub fn summary_text(s: &ColumnSizing) -> String {
     let d = |name: &str, flavour: &str, d: Device| format!("{name:<4} {flavour:<14} {} x {} um / {} um\n", d.fingers, d.finger_um, d.l);
     let mut text = String::from("column sizing (src/sizing.rs, chosen)\n");
-    text += &d("SF", "nfet_01v8_lvt", s.sf);
+    text += &d("SF", sizing_model_name(s.sf_flavour), s.sf);
     text += &d("RS", "nfet_01v8_lvt", s.rs);
     text += &d("TX", "nfet_01v8", s.tx);
     text += &d("RST", "nfet_03v3_nvt", s.rst);
@@ -973,28 +1163,61 @@ pub fn summary_text(s: &ColumnSizing) -> String {
     text
 }
 
-/// The share sweep as a table: M7, M6, share at tt_27, each row's
-/// worst-corner margin in percent and the dark bandwidth lost without M7.
+/// The share sweep as a table: M7, M6's units, M7's share of the dark
+/// current at tt_27, each row's worst-corner figure (the supply current
+/// with its three-sigma mismatch), the least dark bandwidth without M7 and
+/// the least loss of it, and the point that share_choice picks.
 pub fn sweep_text(folder: &Path, base: &ColumnSizing) -> Result<String, Error> {
-    let mut text = format!("{:<10} {:>4} {:>6}", "m7", "m6", "share");
+    let mut text = format!("{:<14} {:>4} {:>6}", "m7", "m6", "share");
     for (row, _, _) in ROWS {
         text += &format!(" {:>9}", &row[..row.len().min(9)]);
     }
-    text += "   bw_loss\n";
+    text += &format!(" {:>9} {:>8}  holds\n", "bw_noM7", "bw_loss");
+    let mut points = Vec::new();
+    let mut unpredicted = 0;
     for candidate in share_candidates(base) {
-        let m7 = candidate.m7.map_or("none".to_string(), |d| format!("{}x{}", d.fingers, d.l));
+        let m7 = m7_label(&candidate);
+        let units = candidate.m6.fingers / base.reference.fingers;
         match share_point(folder, &candidate) {
             Ok(point) => {
-                text += &format!("{m7:<10} {:>4} {:>6.2}", point.m6.fingers, point.share);
-                for (_, _, _, m) in &point.margins {
-                    text += &format!(" {:>9.1}", m * 100.0);
+                text += &format!("{m7:<14} {units:>4} {:>6.2}", point.share);
+                for (_, _, figure, _) in &point.margins {
+                    text += &format!(" {figure:>9.2}");
                 }
-                text += &format!("   {:>7.1}\n", point.bandwidth_loss * 100.0);
+                let no_m7 = point.bandwidth_no_m7.map_or("-".to_string(), |b| format!("{:.2}", b / 1e6));
+                let loss = if point.bandwidth_loss.is_finite() { format!("{:.1}", point.bandwidth_loss * 100.0) } else { "-".to_string() };
+                text += &format!(" {no_m7:>9} {loss:>8}  {}\n", if share_holds(&point) { "yes" } else { "no" });
+                points.push(point);
             }
-            Err(err) => text += &format!("{m7:<10} {:>4} no prediction: {err}\n", candidate.m6.fingers),
+            Err(err) => {
+                unpredicted += 1;
+                text += &format!("{m7:<14} {units:>4} no prediction: {err}\n");
+            }
         }
     }
+    text += &format!("{} points predicted, {unpredicted} outside the tables\n", points.len());
+    match share_choice(&points) {
+        Some(point) => {
+            let sizing = ColumnSizing { m7: point.m7, m7_flavour: point.m7_flavour, m6: point.m6, ..base.clone() };
+            text += &format!(
+                "largest share holding every row's margin: m7 {} with {} units of M6, share {:.2}\n",
+                m7_label(&sizing),
+                point.m6.fingers / base.reference.fingers,
+                point.share
+            );
+        }
+        None => text += "no share holds every row's margin\n",
+    }
     Ok(text)
+}
+
+/// M7 as its flavour and size, or none.
+pub fn m7_label(sizing: &ColumnSizing) -> String {
+    let flavour = match sizing.m7_flavour {
+        Flavour::LowVt => "lvt",
+        _ => "reg",
+    };
+    sizing.m7.map_or("none".to_string(), |d| format!("{flavour} {}x{}/{}", d.fingers, d.finger_um, d.l))
 }
 
 fn sizing_model_name(flavour: Flavour) -> &'static str {

@@ -9,12 +9,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use common::{execute, ferry_command, kit_folder, scratch, Run};
-use ferry_readout::gmid::sweep::{self, grid, lengths, vgs_values};
+use ferry_readout::gmid::sweep::{self, grid, sizes, vgs_values};
 use ferry_readout::gmid::{flavour_name, table_path, Table, COLUMNS, CORNERS};
 use ferry_readout::models::Flavour;
 
 /// Largest size of the committed tables together, in bytes.
-const TABLES_LIMIT: u64 = 5_000_000;
+const TABLES_LIMIT: u64 = 20_000_000;
 
 fn crate_folder() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -56,9 +56,10 @@ fn every_committed_table_covers_its_grid() {
     for flavour in Flavour::ALL {
         for corner in CORNERS {
             let table = committed_table(flavour, corner);
-            let wanted: Vec<f64> = lengths(flavour).iter().map(|&nm| nm as f64 / 1000.0).collect();
+            let wanted: Vec<(f64, f64)> =
+                sizes(flavour).iter().map(|&(w, l)| (w as f64 / 1000.0, l as f64 / 1000.0)).collect();
             let name = format!("{} at {corner}", flavour_name(flavour));
-            assert_eq!(table.lengths(), wanted, "{name}");
+            assert_eq!(table.sizes(), wanted, "{name}");
             assert_eq!(table.vds_values(), volts(grid(flavour).vds), "{name}");
             assert_eq!(table.vsb_values(), volts(grid(flavour).vsb), "{name}");
             assert_eq!(table.vgs_values(), volts(&vgs_values(flavour)), "{name}");
@@ -82,13 +83,13 @@ fn committed_values_are_positive_where_the_model_allows() {
             let path = table_path(&committed(), flavour, corner);
             for row in rows(&path) {
                 for &i in &positive {
-                    assert!(row[i] > 0.0, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..4]);
+                    assert!(row[i] > 0.0, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..5]);
                 }
                 for &i in &noise {
                     if row[i] <= 0.0 {
                         negative_noise += 1;
-                        let linear_native = flavour == Flavour::Native && row[1] == 0.05;
-                        assert!(linear_native, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..4]);
+                        let linear_native = flavour == Flavour::Native && row[2] == 0.05;
+                        assert!(linear_native, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..5]);
                     }
                 }
             }
@@ -210,7 +211,7 @@ fn table_point_matches_a_plain_operating_point() {
     let values = point_values(&folder);
     let value = |name: &str| values.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no {name}")).1;
 
-    let point = committed_table(Flavour::LowVt, "tt_27").at(0.5, 1.1, 0.0, 0.9).unwrap();
+    let point = committed_table(Flavour::LowVt, "tt_27").at(1.0, 0.5, 1.1, 0.0, 0.9).unwrap();
     let id = value("id");
     let gm = (value("id_high") - value("id_low")) / 0.010;
     let checks = [
@@ -249,11 +250,14 @@ const FLOORS: [(&str, f64); 11] = [
     ("sid_1m_w", 3.2e-31),
 ];
 
+/// The narrow low-Vt finger of RS's length, 0.42 um by 0.15 um, at tt_27.
 #[test]
 fn regenerated_slice_matches_the_committed_table() {
     let folder = scratch("gmid_slice");
     let out = folder.join("tables");
-    let args = ["gmid", "--flavour", "nfet_01v8_lvt", "--corner", "tt_27", "--length", "0.5", "--out"];
+    let args = [
+        "gmid", "--flavour", "nfet_01v8_lvt", "--corner", "tt_27", "--width", "0.42", "--length", "0.15", "--out",
+    ];
     let mut command = ferry_in(&folder, &args);
     command.arg(&out);
     let run = execute(&mut command);
@@ -262,18 +266,46 @@ fn regenerated_slice_matches_the_committed_table() {
     let fresh = rows(&table_path(&out, Flavour::LowVt, "tt_27"));
     let committed: Vec<Vec<f64>> = rows(&table_path(&committed(), Flavour::LowVt, "tt_27"))
         .into_iter()
-        .filter(|row| row[0] == 0.5)
+        .filter(|row| row[0] == 0.42 && row[1] == 0.15)
         .collect();
-    assert_eq!(fresh.len(), 29 * 4 * 3);
+    assert_eq!(fresh.len(), 29 * 5 * 4);
     assert_eq!(fresh.len(), committed.len());
     for (new, old) in fresh.iter().zip(&committed) {
-        assert_eq!(new[..4], old[..4], "grid point");
-        for ((column, floor), (a, b)) in FLOORS.iter().zip(new[4..].iter().zip(&old[4..])) {
+        assert_eq!(new[..5], old[..5], "grid point");
+        for ((column, floor), (a, b)) in FLOORS.iter().zip(new[5..].iter().zip(&old[5..])) {
             let tolerance = (0.01 * b.abs()).max(*floor);
-            assert!((a - b).abs() <= tolerance, "{column} at {:?}: {a:e} regenerated, {b:e} committed", &old[..4]);
+            assert!((a - b).abs() <= tolerance, "{column} at {:?}: {a:e} regenerated, {b:e} committed", &old[..5]);
         }
     }
-    Table::load(&table_path(&out, Flavour::LowVt, "tt_27")).unwrap();
+    let table = Table::load(&table_path(&out, Flavour::LowVt, "tt_27")).unwrap();
+    assert_eq!(table.sizes(), &[(0.42, 0.15)]);
+}
+
+/// A width that the committed table does not hold is refused by name,
+/// with the file and the widths that it holds.
+#[test]
+fn committed_table_refuses_a_width_not_swept() {
+    let table = committed_table(Flavour::LowVt, "tt_27");
+    let text = table.at(0.5, 0.15, 0.6, 0.0, 0.8).unwrap_err().to_string();
+    for wanted in ["width 0.5 um", "nfet_01v8_lvt_tt_27.tsv", "(0.42, 0.55, 1 um)"] {
+        assert!(text.contains(wanted), "{wanted} missing from: {text}");
+    }
+    let text = table.vgs_for_id_w(0.55, 0.5, 0.6, 0.0, 1e-6).unwrap_err().to_string();
+    assert!(text.contains("length 0.5 um is not one of its lengths at width 0.55 um (0.15 um)"), "{text}");
+    assert!(table.at(0.42, 0.15, 0.6, 0.0, 0.8).is_ok());
+}
+
+/// The committed low-Vt table with the top VGS step of its 0.55 um finger
+/// taken out is ragged and refused.
+#[test]
+fn committed_table_with_a_ragged_width_is_refused() {
+    let path = table_path(&committed(), Flavour::LowVt, "tt_27");
+    let text = fs::read_to_string(&path).unwrap();
+    let top_of_narrow = |line: &&str| line.starts_with("0.55 ") && line.split_whitespace().nth(4) == Some("1.6");
+    let kept: Vec<&str> = text.lines().filter(|line| !top_of_narrow(line)).collect();
+    assert!(kept.len() < text.lines().count());
+    let error = Table::parse(&kept.join("\n"), "ragged").unwrap_err().to_string();
+    assert!(error.contains("the grid has no row at w 0.55 um, l 0.15 um, vds 0.05 V, vsb 0 V, vgs 1.6 V"), "{error}");
 }
 
 // ----------------------------------------------------------------------------
@@ -291,12 +323,19 @@ fn refused(args: &[&str], wanted: &[&str]) {
 }
 
 #[test]
-fn unknown_names_and_lengths_are_refused() {
+fn unknown_names_and_sizes_are_refused() {
     refused(&["gmid", "--flavour", "nfet_05v0"], &["unknown flavour nfet_05v0", "nfet_01v8_lvt"]);
     refused(&["gmid", "--corner", "tt_25"], &["unknown corner tt_25", "ss_m40"]);
     refused(&["gmid", "--flavour", "nfet_03v3_nvt", "--length", "0.15"], &["0.15 um is not swept for nfet_03v3_nvt"]);
     refused(&["gmid", "--flavour", "nfet_01v8", "--length", "0.3"], &["0.3 um is not swept for nfet_01v8"]);
     refused(&["gmid", "--length", "long"], &["length long is not a number"]);
+    refused(&["gmid", "--width", "0.5"], &["width 0.5 um is not swept for nfet_01v8 (0.42, 0.55, 1 um)"]);
+    refused(
+        &["gmid", "--flavour", "nfet_01v8", "--width", "0.42", "--length", "8"],
+        &["length 8 um is not swept at width 0.42 um for nfet_01v8 (0.5, 2, 4 um)"],
+    );
+    refused(&["gmid", "--width", "wide"], &["width wide is not a number"]);
+    refused(&["gmid", "--width", "1", "--width", "1"], &["--width is given twice"]);
     refused(&["gmid", "-j", "0"], &["-j of 0"]);
     refused(&["gmid", "--corner", "tt_27", "--corner", "ss_27"], &["--corner is given twice"]);
     refused(&["gmid", "--out"], &["--out needs a value"]);
@@ -315,7 +354,7 @@ fn run_with_ngspice(name: &str, script: Option<&str>) -> (Run, PathBuf) {
         Command::new("chmod").arg("+x").arg(&path).status().unwrap();
     }
     let out = folder.join("tables");
-    let args = ["gmid", "--flavour", "nfet_01v8_lvt", "--corner", "tt_27", "--length", "0.5", "--out"];
+    let args = ["gmid", "--flavour", "nfet_01v8_lvt", "--corner", "tt_27", "--width", "1", "--length", "0.5", "--out"];
     let mut command = ferry_in(&folder, &args);
     command.arg(&out).env("PATH", &bin);
     (execute(&mut command), out)
@@ -323,17 +362,19 @@ fn run_with_ngspice(name: &str, script: Option<&str>) -> (Run, PathBuf) {
 
 #[test]
 fn failed_runs_name_their_sweep_and_write_no_table() {
-    let row = "row 500 0.1 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14";
+    let row = "row 1000_500 0.1 0 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14";
     let unfinished = format!("echo '{row}' > rows.txt");
     let one_row = format!("echo '{row}' > rows.txt\necho end >> rows.txt");
+    let garbled_width = one_row.replace("row 1000_500", "row 1000x500");
     let cases = [
         ("gmid_no_ngspice", None, "ngspice could not be started"),
         ("gmid_exit", Some("exit 3"), "ngspice ended with exit status: 3"),
         ("gmid_error_line", Some("echo 'Error: no such vector gm'\necho end > rows.txt"), "Error: no such vector gm"),
         ("gmid_no_rows", Some("exit 0"), "rows.txt"),
         ("gmid_unfinished", Some(unfinished.as_str()), "end line"),
-        ("gmid_short_row", Some("echo 'row 500 0.1 0 0 1 2 3' > rows.txt\necho end >> rows.txt"), "garbled"),
-        ("gmid_missing_rows", Some(one_row.as_str()), "no row at l 0.5 um, vds 0.05 V, vsb 0 V, vgs 0.2 V"),
+        ("gmid_short_row", Some("echo 'row 1000_500 0.1 0 0 1 2 3' > rows.txt\necho end >> rows.txt"), "garbled"),
+        ("gmid_garbled_width", Some(garbled_width.as_str()), "garbled"),
+        ("gmid_missing_rows", Some(one_row.as_str()), "no row at w 1 um, l 0.5 um, vds 0.05 V, vsb 0 V, vgs 0.2 V"),
     ];
     for (name, script, wanted) in cases {
         let (run, out) = run_with_ngspice(name, script);

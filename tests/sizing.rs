@@ -10,9 +10,12 @@ use std::path::Path;
 
 use common::{ferry, scratch};
 use ferry_readout::gmid::CORNERS;
+use ferry_readout::gmid::Table;
+use ferry_readout::models::Flavour;
 use ferry_readout::sizing::{
-    chosen, filter_capacitance, filter_resistance, margin, predict, predict_all, predictions_json, row_margins,
-    Corner, Prediction, ROWS,
+    chosen, filter_capacitance, filter_resistance, margin, photodiode_capacitance, predict, predict_all,
+    predictions_json, row_margins, share_candidates, share_choice, share_holds, share_point, transfer_lag,
+    transfer_nonlinearity, Corner, Prediction, SharePoint, ROWS, SHARE_MARGINS, T_TRANSFER,
 };
 
 fn tables() -> &'static Path {
@@ -58,7 +61,7 @@ fn margin_is_signed_at_each_limit() {
 #[test]
 fn worst_corner_is_found_in_either_order() {
     let all = predictions();
-    for (row, corner, figure, m) in row_margins(&all) {
+    for (row, corner, figure, m) in row_margins(&all).unwrap() {
         let (_, limit, below) = ROWS.iter().find(|r| r.0 == row).copied().unwrap();
         for (name, p) in &all {
             let other = margin(limit, below, ferry_readout::sizing::row_figure(row, p));
@@ -67,7 +70,7 @@ fn worst_corner_is_found_in_either_order() {
     }
     // the same worst corner from the corners taken in reverse order
     let reversed: BTreeMap<String, Prediction> = all.clone().into_iter().rev().collect();
-    assert_eq!(row_margins(&all), row_margins(&reversed));
+    assert_eq!(row_margins(&all).unwrap(), row_margins(&reversed).unwrap());
 }
 
 // ----------------------------------------------------------------------------
@@ -173,9 +176,9 @@ fn size_prints_every_row_at_every_corner() {
         assert!(run.stdout.contains(row), "{row} missing:\n{}", run.stdout);
     }
     // the sizing misses some rows, which the command reports as a failure
-    let missed = row_margins(&predictions()).iter().any(|r| r.3 < 0.0);
+    let missed = row_margins(&predictions()).unwrap().iter().any(|r| r.3 < 0.0);
     assert_eq!(run.ok, !missed, "{}", run.stderr);
-    assert_eq!(fs::read_to_string(&json).unwrap(), predictions_json(&predictions()));
+    assert_eq!(fs::read_to_string(&json).unwrap(), predictions_json(&predictions()).unwrap());
     assert!(fs::read_to_string(&params).unwrap().contains(".param sf_nf = 3"));
 }
 
@@ -185,4 +188,133 @@ fn size_refuses_bad_options() {
     assert!(!run.ok && run.stderr.contains("--tables needs a value"), "{}", run.stderr);
     let run = ferry(&["size", "--fast"]);
     assert!(!run.ok && run.stderr.contains("unknown option --fast"), "{}", run.stderr);
+}
+
+// ----------------------------------------------------------------------------
+// Transfer curve
+// ----------------------------------------------------------------------------
+
+/// A straight transfer curve has no deviation.
+#[test]
+fn straight_transfer_has_no_deviation() {
+    let nl = transfer_nonlinearity(25e-6, 25e-6, 0.75, 0.0, 2500.0);
+    assert!(nl.abs() < 1e-12, "{nl}");
+}
+
+/// A lag of 3 % of twelve frames against the dark point, by a hand
+/// least-squares fit of the points 0, 1 - 0.36, ..., 12 - 0.36: 2.2431 %.
+#[test]
+fn lag_deviation_by_hand() {
+    let step = 2500.0;
+    let cg = 25e-6;
+    let swing = 12.0 * step * cg;
+    let nl = transfer_nonlinearity(cg, cg, swing, 0.36 * step, step);
+    assert!((nl * 100.0 - 2.2431).abs() < 1e-3, "{}", nl * 100.0);
+}
+
+/// A gain that rises by r over a finely sampled swing approaches the
+/// continuous fit's (r - 1) / (6 (r + 1)).
+#[test]
+fn rising_gain_approaches_the_continuous_fit() {
+    let r: f64 = 1.3;
+    let nl = transfer_nonlinearity(20e-6, 20e-6 * r, 0.6, 0.0, 10.0);
+    let continuous = (r - 1.0) / (6.0 * (r + 1.0));
+    assert!((nl - continuous).abs() < 0.02 * continuous, "{nl} against {continuous}");
+}
+
+/// A curve with no swing or a garbled gain gives no finite figure, which
+/// the row check then refuses.
+#[test]
+fn garbled_transfer_is_not_finite() {
+    assert!(!transfer_nonlinearity(25e-6, 25e-6, 0.0, 0.0, 2500.0).is_finite());
+    assert!(!transfer_nonlinearity(f64::NAN, 25e-6, 0.6, 0.0, 2500.0).is_finite());
+}
+
+/// The photodiode's lag at tt_27 against the closed form of weak
+/// inversion: each extra time t2 over t1 that TX conducts raises the
+/// photodiode by n Vt ln(t2 / t1), with n Vt = 1 / (gm / ID) of TX at the
+/// barrier. A lit frame follows two transfers and two resets, the dark
+/// point one transfer and two resets.
+#[test]
+fn transfer_lag_by_hand() {
+    let corner = Corner::open(tables(), "tt_27").unwrap();
+    let sizing = chosen();
+    let p = predict(&corner, &sizing).unwrap();
+    let table = Table::open(tables(), Flavour::Regular, "tt_27").unwrap();
+    let barrier = p.barrier;
+    let tx = table.at(sizing.tx.finger_um, sizing.tx.l, sizing.vrst - barrier, barrier, sizing.vtxh - barrier).unwrap();
+    let n_vt = 1.0 / tx.gm_id;
+    let (t, r) = (T_TRANSFER, sizing.t_pdr);
+    let hand = photodiode_capacitance(&sizing, barrier) * n_vt
+        * (((2.0 * t + 2.0 * r) / t).ln() + ((2.0 * t + 2.0 * r) / (t + 2.0 * r)).ln())
+        / 1.602_176_634e-19;
+    let lag = transfer_lag(&corner, &sizing).unwrap();
+    assert!((lag - hand).abs() < 0.15 * hand, "{lag} against {hand}");
+}
+
+// ----------------------------------------------------------------------------
+// Share of M7
+// ----------------------------------------------------------------------------
+
+fn share_point_with(share: f64, margin_of: impl Fn(&str) -> f64) -> SharePoint {
+    let sizing = chosen();
+    SharePoint {
+        m7: sizing.m7,
+        m7_flavour: sizing.m7_flavour,
+        m6: sizing.m6,
+        share,
+        margins: ROWS.iter().map(|(row, _, _)| (*row, "tt_27".to_string(), 0.0, margin_of(row))).collect(),
+        bandwidth_no_m7: None,
+        bandwidth_loss: 0.5,
+    }
+}
+
+/// A point holds at each row's margin and fails just under it.
+#[test]
+fn share_holds_at_each_margin() {
+    for (row, needed) in SHARE_MARGINS {
+        let at = share_point_with(0.5, |r| if r == row { needed } else { 1.0 });
+        let under = share_point_with(0.5, |r| if r == row { needed - 1e-3 } else { 1.0 });
+        assert!(share_holds(&at), "{row} at its margin");
+        assert!(!share_holds(&under), "{row} under its margin");
+    }
+    // the nonlinearity is not held
+    assert!(share_holds(&share_point_with(0.5, |r| if r == "nonlinearity" { -2.0 } else { 1.0 })));
+}
+
+/// The largest holding share is picked, whichever comes first, and a larger
+/// share that does not hold is passed over.
+#[test]
+fn share_choice_takes_the_largest_holding_share() {
+    let low = || share_point_with(0.4, |_| 1.0);
+    let high = || share_point_with(0.6, |_| 1.0);
+    let failing = || share_point_with(0.9, |r| if r == "supply_current" { -0.1 } else { 1.0 });
+    for points in [vec![low(), high(), failing()], vec![failing(), high(), low()]] {
+        assert_eq!(share_choice(&points).unwrap().share, 0.6);
+    }
+    assert!(share_choice(&[failing()]).is_none());
+}
+
+/// The committed M7 and M6 are the sweep's choice on the committed tables:
+/// the committed point holds, and no candidate of a larger share does.
+#[test]
+fn committed_share_is_the_sweeps_choice() {
+    let sizing = chosen();
+    let committed = share_point(tables(), &sizing).unwrap();
+    assert!(share_holds(&committed), "the committed point no longer holds its margins");
+    for candidate in share_candidates(&sizing) {
+        if candidate.m7 == sizing.m7 && candidate.m7_flavour == sizing.m7_flavour && candidate.m6 == sizing.m6 {
+            continue;
+        }
+        if let Ok(point) = share_point(tables(), &candidate) {
+            assert!(
+                !(share_holds(&point) && point.share > committed.share),
+                "a larger share holds: M7 {:?} {:?} with M6 {:?}, share {:.3}",
+                candidate.m7_flavour,
+                candidate.m7,
+                candidate.m6,
+                point.share
+            );
+        }
+    }
 }

@@ -6,13 +6,14 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use ferry_readout::gmid::sweep;
+use ferry_readout::models::Flavour;
 use ferry_readout::sizing;
 use ferry_readout::kit::Kit;
 use ferry_readout::{centroid, geometry, matrix, readout, write_views, Error, Primitive};
 
 const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry centroid [CELL ...]
-       ferry gmid [--out DIR] [--flavour F] [--corner C] [--length L] [-j N]
+       ferry gmid [--out DIR] [--flavour F] [--corner C] [--width W] [--length L] [-j N]
        ferry list
        ferry size [--tables DIR] [--params FILE] [--json FILE] [--sweep]
        ferry help";
@@ -28,11 +29,12 @@ centroid
        checks that the matched devices of the named cells, or of every
        cell of the matrix that has them, share one centroid in both axes
        within one grid step, and fails when one does not
-gmid   sweeps one 1 um finger of each flavour (nfet_01v8, nfet_01v8_lvt,
-       nfet_03v3_nvt) at each of the 15 corners in ngspice, and writes the
-       gm/ID tables into DIR, with DIR data/gmid unless --out names another.
-       --flavour, --corner and --length (in um) sweep a slice, and a table
-       written from a slice holds only its lengths. Each run has its own
+gmid   sweeps one finger of each width and length on the grid of each
+       flavour (nfet_01v8, nfet_01v8_lvt, nfet_03v3_nvt) at each of the 15
+       corners in ngspice, and writes the gm/ID tables into DIR, with DIR
+       data/gmid unless --out names another. --flavour, --corner, --width
+       and --length (in um) sweep a slice, and a table written from a slice
+       holds only its widths and lengths. Each run has its own
        folder under build/gmid, and N runs go at a time, the available
        cores unless -j gives N
 list   prints the kinds of cell with the range of each size, and the matrix
@@ -41,40 +43,62 @@ size   prints the column's sizing and the figures that it predicts from
        every corner, with each binding row's worst corner and margin.
        --params writes the sizing as the .param lines of tb/sizing, --json
        the predictions that checks/sizing_deck.py compares, and --sweep
-       prints the share of M7 against every row's worst-corner margin
+       prints the share of M7 against every row's worst-corner margin.
+       Every corner at which a row misses is listed last. The exit status
+       is 0 when every row is met, 1 when one is missed, and 2 when the
+       figures cannot be predicted, a file cannot be written or an option
+       is wrong
 help   prints this text
 
 The kit is $PDK (sky130A when unset) under $PDK_ROOT. GDS date stamps are
 SOURCE_DATE_EPOCH, or the Unix epoch when it is unset.";
 
+/// Exit statuses of ferry size beyond success. Every other command exits
+/// with 1 on any failure.
+const MISSED: u8 = 1;
+const UNPREDICTED: u8 = 2;
+
+/// A failed command, with its message and exit status.
+struct Failure {
+    status: u8,
+    message: String,
+}
+
+impl From<String> for Failure {
+    fn from(message: String) -> Failure {
+        Failure { status: 1, message }
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match run(&args) {
         Ok(()) => ExitCode::SUCCESS,
-        Err(message) => {
-            eprintln!("ferry: {message}");
-            ExitCode::FAILURE
+        Err(failure) => {
+            eprintln!("ferry: {}", failure.message);
+            ExitCode::from(failure.status)
         }
     }
 }
 
-fn run(args: &[String]) -> Result<(), String> {
+fn run(args: &[String]) -> Result<(), Failure> {
     let Some((command, rest)) = args.split_first() else {
-        return Err(USAGE.to_string());
+        return Err(Failure::from(USAGE.to_string()));
     };
-    match command.as_str() {
+    let outcome = match command.as_str() {
         "help" | "--help" | "-h" => {
             println!("{USAGE}\n{HELP}");
             Ok(())
         }
-        "list" if rest.is_empty() => list(&open_kit()?),
+        "list" if rest.is_empty() => open_kit().and_then(|kit| list(&kit)),
         "list" => Err(format!("list takes no arguments\n{USAGE}")),
         "build" => build(rest),
         "centroid" => check_centroids(rest),
         "gmid" => gmid(rest),
-        "size" => size(rest),
+        "size" => return size(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
-    }
+    };
+    outcome.map_err(Failure::from)
 }
 
 fn open_kit() -> Result<Kit, String> {
@@ -215,8 +239,14 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
 // ----------------------------------------------------------------------------
 
 fn gmid(args: &[String]) -> Result<(), String> {
-    let mut options: [(&str, Option<String>); 5] =
-        [("--out", None), ("--flavour", None), ("--corner", None), ("--length", None), ("-j", None)];
+    let mut options: [(&str, Option<String>); 6] = [
+        ("--out", None),
+        ("--flavour", None),
+        ("--corner", None),
+        ("--width", None),
+        ("--length", None),
+        ("-j", None),
+    ];
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let Some((name, value)) = options.iter_mut().find(|(name, _)| name == word) else {
@@ -228,7 +258,7 @@ fn gmid(args: &[String]) -> Result<(), String> {
             return Err(format!("{name} is given twice\n{USAGE}"));
         }
     }
-    let [(_, out), (_, flavour), (_, corner), (_, length), (_, workers)] = options;
+    let [(_, out), (_, flavour), (_, corner), (_, width), (_, length), (_, workers)] = options;
 
     let workers = match workers {
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
@@ -237,7 +267,8 @@ fn gmid(args: &[String]) -> Result<(), String> {
             _ => return Err(format!("-j of {text} is not a whole number of at least 1")),
         },
     };
-    let jobs = sweep::plan(flavour.as_deref(), corner.as_deref(), length.as_deref()).map_err(|e| e.to_string())?;
+    let jobs = sweep::plan(flavour.as_deref(), corner.as_deref(), width.as_deref(), length.as_deref())
+        .map_err(|e| e.to_string())?;
     let out = PathBuf::from(out.unwrap_or_else(|| "data/gmid".to_string()));
     let runs = PathBuf::from("build/gmid");
 
@@ -267,7 +298,10 @@ fn gmid(args: &[String]) -> Result<(), String> {
 // Size
 // ----------------------------------------------------------------------------
 
-fn size(args: &[String]) -> Result<(), String> {
+fn size(args: &[String]) -> Result<(), Failure> {
+    let unpredicted = |message: String| Failure { status: UNPREDICTED, message };
+
+    // options
     let mut tables = PathBuf::from("data/gmid");
     let mut params: Option<PathBuf> = None;
     let mut json: Option<PathBuf> = None;
@@ -279,44 +313,69 @@ fn size(args: &[String]) -> Result<(), String> {
                 .next()
                 .filter(|v| !v.is_empty())
                 .map(PathBuf::from)
-                .ok_or_else(|| format!("{name} needs a value\n{USAGE}"))
+                .ok_or_else(|| unpredicted(format!("{name} needs a value\n{USAGE}")))
         };
         match word.as_str() {
             "--tables" => tables = value("--tables")?,
             "--params" => params = Some(value("--params")?),
             "--json" => json = Some(value("--json")?),
             "--sweep" => sweep_share = true,
-            other => return Err(format!("unknown option {other}\n{USAGE}")),
+            other => return Err(unpredicted(format!("unknown option {other}\n{USAGE}"))),
         }
     }
 
+    // predictions and worst corners
     let chosen = sizing::chosen();
-    let all = sizing::predict_all(&tables, &chosen).map_err(|e| e.to_string())?;
+    let all = sizing::predict_all(&tables, &chosen).map_err(|e| unpredicted(e.to_string()))?;
     println!("{}", sizing::summary_text(&chosen));
     print!("{}", sizing::table_text(&all));
     println!();
+    let margins = sizing::row_margins(&all).map_err(|e| unpredicted(e.to_string()))?;
     println!("{:<18} {:<8} {:>10} {:>8} {:>9}", "row", "worst at", "figure", "limit", "margin %");
-    let mut failed = Vec::new();
-    for (row, corner, figure, margin) in sizing::row_margins(&all) {
-        let limit = sizing::ROWS.iter().find(|r| r.0 == row).map_or(f64::NAN, |r| r.1);
+    for (row, corner, figure, margin) in &margins {
+        let limit = sizing::ROWS.iter().find(|r| r.0 == *row).map_or(f64::NAN, |r| r.1);
         println!("{row:<18} {corner:<8} {figure:>10.3} {limit:>8} {:>9.1}", margin * 100.0);
-        if margin < 0.0 {
-            failed.push(row);
-        }
     }
+
+    // files and the share sweep
     if let Some(path) = params {
-        std::fs::write(&path, sizing::params_text(&chosen)).map_err(|e| format!("{}: {e}", path.display()))?;
+        // tb/sizing draws the SF and M7 as nfet_01v8_lvt
+        if chosen.sf_flavour != Flavour::LowVt || chosen.m7_flavour != Flavour::LowVt {
+            return Err(unpredicted("--params: the sizing deck holds a low-Vt SF and M7 only".to_string()));
+        }
+        std::fs::write(&path, sizing::params_text(&chosen))
+            .map_err(|e| unpredicted(format!("{}: {e}", path.display())))?;
     }
     if let Some(path) = json {
-        std::fs::write(&path, sizing::predictions_json(&all)).map_err(|e| format!("{}: {e}", path.display()))?;
+        let text = sizing::predictions_json(&all).map_err(|e| unpredicted(e.to_string()))?;
+        std::fs::write(&path, text).map_err(|e| unpredicted(format!("{}: {e}", path.display())))?;
     }
     if sweep_share {
         println!();
-        print!("{}", sizing::sweep_text(&tables, &chosen).map_err(|e| e.to_string())?);
+        print!("{}", sizing::sweep_text(&tables, &chosen).map_err(|e| unpredicted(e.to_string()))?);
     }
-    if failed.is_empty() {
+
+    // every corner of a missed row
+    let mut missed = Vec::new();
+    for &(row, limit, below) in &sizing::ROWS {
+        for (corner, p) in &all {
+            let figure = sizing::row_figure(row, p);
+            if sizing::margin(limit, below, figure) >= 0.0 {
+                continue;
+            }
+            if missed.is_empty() {
+                println!();
+            }
+            let bound = if below { "maximum" } else { "minimum" };
+            println!("{row:<18} misses at {corner:<8} {figure:>10.3} against its {bound} of {limit}");
+            if !missed.contains(&row) {
+                missed.push(row);
+            }
+        }
+    }
+    if missed.is_empty() {
         Ok(())
     } else {
-        Err(format!("predicted to miss {} at its worst corner", failed.join(", ")))
+        Err(Failure { status: MISSED, message: format!("predicted to miss {}", missed.join(", ")) })
     }
 }

@@ -12,7 +12,7 @@ use std::sync::Mutex;
 use std::thread;
 use std::time::{Duration, Instant};
 
-use super::{flavour_by_name, flavour_name, table_path, COLUMNS, CORNERS};
+use super::{flavour_by_name, flavour_name, table_path, COLUMNS, COORDINATES, CORNERS};
 use crate::geometry::um_text;
 use crate::kit::Kit;
 use crate::models::Flavour;
@@ -25,21 +25,18 @@ const SPICE_INIT: &str = include_str!("../../tb/gmid/.spiceinit");
 /// The library that loads fastest of the kit's SPICE models.
 pub const LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 
-/// One finger of the width that the column draws, in nm.
-pub const FINGER_WIDTH: i64 = 1000;
-
-/// Bias grid of one flavour, in mV (lengths in nm). Each axis spans the
-/// biases at which the column uses the flavour, because the reader never
+/// Bias grid of one flavour, in mV, and the fingers swept on it, each a
+/// width with its lengths in nm. Each voltage axis spans the biases at
+/// which the column uses the flavour, because the reader never
 /// extrapolates: the follower's source runs from about 0.25 V at full
-/// signal to 1.05 V in the dark at ff, its drain-source voltage to 1.55 V,
+/// signal to 1.35 V in the dark for a short finger, its drain-source
+/// voltage from 0.45 to 1.55 V,
 /// RS conducts at a few mV, and RST's source rises to VRST at the end of a
 /// reset. M6's drain is swept closely where it leaves saturation, since
 /// its output conductance changes by decades there. The native device is
-/// also taken deep off, where its gate
-/// capacitance is its overlap alone. The grids keep the 45 tables under
-/// 5 MB.
+/// also taken deep off, where its gate capacitance is its overlap alone.
 pub struct Grid {
-    pub lengths: &'static [i64],
+    pub fingers: &'static [(i64, &'static [i64])],
     pub vds: &'static [i64],
     pub vsb: &'static [i64],
     pub vgs_first: i64,
@@ -50,26 +47,46 @@ pub struct Grid {
 
 pub const VGS_STEP: i64 = 50;
 
+/// A finger's width and length in nm.
+pub type Size = (i64, i64);
+
+/// Fingers sit on the kit's discrete model bins. Fingers of 1 um are swept
+/// at every length, and the narrow ones only at the lengths at which the
+/// column draws a device of the flavour, which keeps the 45 tables under
+/// 20 MB.
 pub fn grid(flavour: Flavour) -> Grid {
     match flavour {
+        // 0.55 um stands in for 0.5 um, which has no bin. The narrow
+        // fingers are left out at 1 um, and the longest bin of 1 um width
+        // ends at 6 um.
         Flavour::LowVt => Grid {
-            lengths: &[150, 500, 2000, 4000],
-            vds: &[50, 600, 1100, 1600],
-            vsb: &[0, 600, 1200],
+            fingers: &[(420, &[150]), (550, &[150]), (1000, &[150, 250, 500, 1000, 2000, 4000, 6000])],
+            vds: &[50, 400, 600, 1100, 1600],
+            vsb: &[0, 600, 1200, 1500],
             vgs_first: 200,
             vgs_last: 1600,
             vgs_off: &[],
         },
+        // 0.55 um stands in for 0.5 um, which has no bin, and 16 um is left
+        // out, as its nearest bin (20 um) is at 0.42 um only. The narrow
+        // fingers are left out at 0.15, 1, 8 and 20 um.
         Flavour::Regular => Grid {
-            lengths: &[500, 2000],
+            fingers: &[
+                (420, &[500, 2000, 4000]),
+                (550, &[500, 2000, 4000]),
+                (1000, &[150, 500, 1000, 2000, 4000, 8000]),
+            ],
             vds: &[50, 200, 400, 600, 1100, 1600],
             vsb: &[0, 1000],
             vgs_first: 200,
             vgs_last: 1500,
             vgs_off: &[],
         },
+        // No discrete bin reaches 0.9 um, which the continuous models hold
+        // up to 0.908 um, so that length keeps its one finger of 1 um. At
+        // 0.5 um of length the binned width nearest 0.5 um is 0.42 um.
         Flavour::Native => Grid {
-            lengths: &[500, 900],
+            fingers: &[(420, &[500]), (1000, &[500, 900])],
             vds: &[50, 400, 1100],
             vsb: &[0, 900, 1800],
             vgs_first: 0,
@@ -85,9 +102,13 @@ const RUN_LIMIT: Duration = Duration::from_secs(600);
 /// Values that the deck writes on each row after its four coordinates.
 const RAW_VALUES: usize = 14;
 
-/// Lengths swept for each flavour, in nm. The native bins end at 0.9 um.
-pub fn lengths(flavour: Flavour) -> &'static [i64] {
-    grid(flavour).lengths
+/// Fingers swept for each flavour, by width and then length.
+pub fn sizes(flavour: Flavour) -> Vec<Size> {
+    grid(flavour)
+        .fingers
+        .iter()
+        .flat_map(|&(width, lengths)| lengths.iter().map(move |&length| (width, length)))
+        .collect()
 }
 
 pub fn vgs_values(flavour: Flavour) -> Vec<i64> {
@@ -130,12 +151,14 @@ pub fn corner(name: &str) -> Option<Corner> {
 // Plan
 // ----------------------------------------------------------------------------
 
-/// One flavour at one corner, at all of its lengths or at a slice of them.
+/// One flavour at one corner, with every finger or the slice of them at
+/// one width, one length or both, in nm.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Job {
     pub flavour: Flavour,
     pub corner: Corner,
-    pub lengths: Vec<i64>,
+    pub width: Option<i64>,
+    pub length: Option<i64>,
 }
 
 impl Job {
@@ -144,8 +167,11 @@ impl Job {
         format!("{}_{}", flavour_name(self.flavour), self.corner.name)
     }
 
-    pub fn sliced(&self) -> bool {
-        self.lengths != lengths(self.flavour)
+    pub fn sizes(&self) -> Vec<Size> {
+        sizes(self.flavour)
+            .into_iter()
+            .filter(|&(w, l)| self.width.is_none_or(|width| width == w) && self.length.is_none_or(|length| length == l))
+            .collect()
     }
 
     /// The command that writes exactly this table.
@@ -155,18 +181,41 @@ impl Job {
             flavour_name(self.flavour),
             self.corner.name
         );
-        if self.sliced() {
-            for length in &self.lengths {
-                let _ = write!(command, " --length {}", um_text((*length).into()));
-            }
+        if let Some(width) = self.width {
+            let _ = write!(command, " --width {}", um_text(width.into()));
+        }
+        if let Some(length) = self.length {
+            let _ = write!(command, " --length {}", um_text(length.into()));
         }
         command
     }
 }
 
+/// The one of `swept` (nm) that a number of um from the command line names.
+fn swept_nm(text: &str, what: &str, swept: &[i64]) -> Result<Option<i64>, Error> {
+    let value = text
+        .parse::<f64>()
+        .ok()
+        .filter(|value| value.is_finite())
+        .ok_or_else(|| Error::Simulation(format!("{what} {text} is not a number of um")))?;
+    Ok(swept.iter().copied().find(|&nm| (value * 1000.0 - nm as f64).abs() <= 1e-6))
+}
+
+fn um_list(values: &[i64]) -> String {
+    let mut values = values.to_vec();
+    values.sort();
+    values.dedup();
+    values.iter().map(|&nm| um_text(nm.into())).collect::<Vec<_>>().join(", ")
+}
+
 /// Jobs of every flavour and corner, or of the one named of each, with
-/// every length or the one named in um.
-pub fn plan(flavour: Option<&str>, corner_name: Option<&str>, length: Option<&str>) -> Result<Vec<Job>, Error> {
+/// every finger or the slice at the width and length named in um.
+pub fn plan(
+    flavour: Option<&str>,
+    corner_name: Option<&str>,
+    width: Option<&str>,
+    length: Option<&str>,
+) -> Result<Vec<Job>, Error> {
     let flavours = match flavour {
         None => Flavour::ALL.to_vec(),
         Some(name) => vec![flavour_by_name(name).ok_or_else(|| {
@@ -180,36 +229,41 @@ pub fn plan(flavour: Option<&str>, corner_name: Option<&str>, length: Option<&st
             Error::Simulation(format!("unknown corner {name}: the corners are {}", CORNERS.join(", ")))
         })?],
     };
-    let length_um = match length {
-        None => None,
-        Some(text) => Some(
-            text.parse::<f64>()
-                .ok()
-                .filter(|value| value.is_finite())
-                .ok_or_else(|| Error::Simulation(format!("length {text} is not a number of um")))?,
-        ),
-    };
 
     let mut jobs = Vec::new();
     for &flavour in &flavours {
-        let swept = lengths(flavour);
-        let chosen = match length_um {
-            None => swept.to_vec(),
-            Some(value) => {
-                let found = swept.iter().find(|&&nm| (value * 1000.0 - nm as f64).abs() <= 1e-6);
-                let Some(&nm) = found else {
-                    let listed: Vec<String> = swept.iter().map(|&nm| um_text(nm.into())).collect();
+        let name = flavour_name(flavour);
+        let mut swept = sizes(flavour);
+        let width_nm = match width {
+            None => None,
+            Some(text) => {
+                let widths: Vec<i64> = swept.iter().map(|&(w, _)| w).collect();
+                let Some(nm) = swept_nm(text, "width", &widths)? else {
                     return Err(Error::Simulation(format!(
-                        "length {value} um is not swept for {} ({} um)",
-                        flavour_name(flavour),
-                        listed.join(", ")
+                        "width {text} um is not swept for {name} ({} um)",
+                        um_list(&widths)
                     )));
                 };
-                vec![nm]
+                swept.retain(|&(w, _)| w == nm);
+                Some(nm)
+            }
+        };
+        let length_nm = match length {
+            None => None,
+            Some(text) => {
+                let lengths: Vec<i64> = swept.iter().map(|&(_, l)| l).collect();
+                let Some(nm) = swept_nm(text, "length", &lengths)? else {
+                    let at = width_nm.map(|w| format!(" at width {} um", um_text(w.into()))).unwrap_or_default();
+                    return Err(Error::Simulation(format!(
+                        "length {text} um is not swept{at} for {name} ({} um)",
+                        um_list(&lengths)
+                    )));
+                };
+                Some(nm)
             }
         };
         for &corner in &corners {
-            jobs.push(Job { flavour, corner, lengths: chosen.clone() });
+            jobs.push(Job { flavour, corner, width: width_nm, length: length_nm });
         }
     }
     Ok(jobs)
@@ -225,11 +279,17 @@ struct Cell {
     spice: String,
 }
 
+/// Name of a finger in the deck and on its rows, its width and length in
+/// nm, such as 420_150.
+fn finger_key((width, length): Size) -> String {
+    format!("{width}_{length}")
+}
+
 fn cells(kit: &Kit, job: &Job) -> Result<Vec<Cell>, Error> {
-    job.lengths
-        .iter()
-        .map(|&length| {
-            let device = FingerDevice::new(kit, job.flavour, FINGER_WIDTH, length, 1)?;
+    job.sizes()
+        .into_iter()
+        .map(|(width, length)| {
+            let device = FingerDevice::new(kit, job.flavour, width, length, 1)?;
             Ok(Cell {
                 file: format!("{}.spice", device.cell_name()),
                 spice: device.circuit().to_spice(device.kind(), &device.description()),
@@ -263,15 +323,15 @@ fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
     }
 
     let includes: Vec<String> = cells.iter().map(|cell| format!(".include {}", cell.file)).collect();
+    let keys: Vec<String> = job.sizes().into_iter().map(finger_key).collect();
     let mut devices = String::new();
-    for (length, cell) in job.lengths.iter().zip(cells) {
+    for (key, cell) in keys.iter().zip(cells) {
         let subcircuit = cell.file.trim_end_matches(".spice");
-        let _ = writeln!(devices, "VL{length:<6} drain        drain{length:<6} 0");
-        let _ = writeln!(devices, "XL{length:<6} drain{length:<6}  gate   source  0  {subcircuit}");
-        let _ = writeln!(devices, "HL{length:<6} sense{length:<6}  0      VL{length}  1");
+        let _ = writeln!(devices, "VF{key:<10} drain            drain{key:<10} 0");
+        let _ = writeln!(devices, "XF{key:<10} drain{key:<10}  gate   source  0  {subcircuit}");
+        let _ = writeln!(devices, "HF{key:<10} sense{key:<10}  0      VF{key}  1");
     }
     let list = |values: &[i64]| values.iter().map(|&v| volts(v)).collect::<Vec<_>>().join(" ");
-    let length_list: Vec<String> = job.lengths.iter().map(|l| l.to_string()).collect();
 
     fill(
         DECK,
@@ -285,7 +345,7 @@ fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
             ("vds", list(grid(job.flavour).vds)),
             ("vsb", list(grid(job.flavour).vsb)),
             ("vgs", list(&vgs_values(job.flavour))),
-            ("lengths", length_list.join(" ")),
+            ("fingers", keys.join(" ")),
             ("model", job.flavour.model().to_string()),
         ],
     )
@@ -459,8 +519,8 @@ fn wait(mut child: Child, log: &Path) -> Result<(), Error> {
 // Rows
 // ----------------------------------------------------------------------------
 
-/// Grid position in nm and mV.
-type Key = (i64, i64, i64, i64);
+/// Grid position: width and length in nm, then VDS, VSB and VGS in mV.
+type Key = (i64, i64, i64, i64, i64);
 
 /// Rows as the deck writes them, one for every grid point, then a line
 /// reading end.
@@ -485,7 +545,9 @@ fn parse_rows(text: &str, job: &Job) -> Result<Vec<(Key, [f64; RAW_VALUES])>, Er
         if words.len() != 5 + RAW_VALUES || words[0] != "row" {
             return Err(garbled());
         }
-        let length: i64 = words[1].parse().map_err(|_| garbled())?;
+        let (width, length) = words[1].split_once('_').ok_or_else(garbled)?;
+        let width: i64 = width.parse().map_err(|_| garbled())?;
+        let length: i64 = length.parse().map_err(|_| garbled())?;
         let mut coordinates = [0; 3];
         for (value, word) in coordinates.iter_mut().zip(&words[2..5]) {
             let volts: f64 = word.parse().map_err(|_| garbled())?;
@@ -499,7 +561,7 @@ fn parse_rows(text: &str, job: &Job) -> Result<Vec<(Key, [f64; RAW_VALUES])>, Er
         for (value, word) in values.iter_mut().zip(&words[5..]) {
             *value = word.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(garbled)?;
         }
-        let key = (length, coordinates[0], coordinates[1], coordinates[2]);
+        let key = (width, length, coordinates[0], coordinates[1], coordinates[2]);
         if rows.insert(key, values).is_some() {
             return Err(Error::Simulation(format!("line {number} repeats a grid point: {line}")));
         }
@@ -509,14 +571,15 @@ fn parse_rows(text: &str, job: &Job) -> Result<Vec<(Key, [f64; RAW_VALUES])>, Er
     }
 
     let mut sorted = Vec::new();
-    for &length in &job.lengths {
+    for (width, length) in job.sizes() {
         for &vds in grid(job.flavour).vds {
             for &vsb in grid(job.flavour).vsb {
                 for vgs in vgs_values(job.flavour) {
-                    let key = (length, vds, vsb, vgs);
+                    let key = (width, length, vds, vsb, vgs);
                     let values = rows.remove(&key).ok_or_else(|| {
                         Error::Simulation(format!(
-                            "no row at l {} um, vds {} V, vsb {} V, vgs {} V",
+                            "no row at w {} um, l {} um, vds {} V, vsb {} V, vgs {} V",
+                            um_text(width.into()),
                             um_text(length.into()),
                             volts(vds),
                             volts(vsb),
@@ -534,12 +597,13 @@ fn parse_rows(text: &str, job: &Job) -> Result<Vec<(Key, [f64; RAW_VALUES])>, Er
     Ok(sorted)
 }
 
-/// Table columns from the raw operating point and noise, per um of width.
-/// ngspice's cgg, cgs and cgd are intrinsic, with cgs and cgd as dQg/dVs
-/// and dQg/dVd, so the overlaps are added and the two signs turned.
-fn figures(raw: &[f64; RAW_VALUES]) -> [f64; COLUMNS.len() - 4] {
+/// Table columns from the raw operating point and noise of a finger
+/// `width_nm` wide, per um of width. ngspice's cgg, cgs and cgd are
+/// intrinsic, with cgs and cgd as dQg/dVs and dQg/dVd, so the overlaps are
+/// added and the two signs turned.
+fn figures(raw: &[f64; RAW_VALUES], width_nm: i64) -> [f64; COLUMNS.len() - COORDINATES] {
     let [id, gm, gds, gmbs, cgg, cgs, cgd, cgso, cgdo, cgbo, vth, vdsat, sid_1k, sid_1m] = *raw;
-    let width = FINGER_WIDTH as f64 / 1000.0;
+    let width = width_nm as f64 / 1000.0;
     [
         id / width,
         gm / id,
@@ -586,28 +650,29 @@ fn table_text(job: &Job, rows: &[(Key, [f64; RAW_VALUES])], path: &Path) -> Resu
     let _ = writeln!(text, "{rule}");
     let _ = writeln!(
         text,
-        "# Generated by {} from {} at {} (section {}, {} C) with one finger {} um wide",
+        "# Generated by {} from {} at {} (section {}, {} C), one finger of each width and length",
         job.command(),
         job.flavour.model(),
         job.corner.name,
         job.corner.section,
-        job.corner.temperature,
-        um_text(FINGER_WIDTH.into())
+        job.corner.temperature
     );
     let _ = writeln!(text, "{}", COLUMNS.join(" "));
 
-    for ((length, vds, vsb, vgs), raw) in rows {
-        let values = figures(raw);
-        if let Some(column) = values.iter().zip(&COLUMNS[4..]).find(|(v, _)| !v.is_finite()).map(|(_, c)| c) {
+    for ((width, length, vds, vsb, vgs), raw) in rows {
+        let values = figures(raw, *width);
+        let bad = values.iter().zip(&COLUMNS[COORDINATES..]).find(|(v, _)| !v.is_finite());
+        if let Some((_, column)) = bad {
             return Err(Error::Simulation(format!(
-                "{column} is not finite at l {} um, vds {} V, vsb {} V, vgs {} V, so no table is written",
+                "{column} is not finite at w {} um, l {} um, vds {} V, vsb {} V, vgs {} V, so no table is written",
+                um_text((*width).into()),
                 um_text((*length).into()),
                 volts(*vds),
                 volts(*vsb),
                 volts(*vgs)
             )));
         }
-        let mut words = vec![um_text((*length).into()), volts(*vds), volts(*vsb), volts(*vgs)];
+        let mut words = vec![um_text((*width).into()), um_text((*length).into()), volts(*vds), volts(*vsb), volts(*vgs)];
         words.extend(values.iter().map(|&v| significant(v)));
         let _ = writeln!(text, "{}", words.join(" "));
     }
@@ -622,8 +687,8 @@ fn table_text(job: &Job, rows: &[(Key, [f64; RAW_VALUES])], path: &Path) -> Resu
 mod tests {
     use super::*;
 
-    fn job(flavour: Flavour, corner_name: &str, lengths: &[i64]) -> Job {
-        Job { flavour, corner: corner(corner_name).unwrap(), lengths: lengths.to_vec() }
+    fn job(flavour: Flavour, corner_name: &str, width: Option<i64>, length: Option<i64>) -> Job {
+        Job { flavour, corner: corner(corner_name).unwrap(), width, length }
     }
 
     fn raw_row() -> [f64; RAW_VALUES] {
@@ -639,9 +704,10 @@ mod tests {
         for &vds in grid(job.flavour).vds {
             for &vsb in grid(job.flavour).vsb {
                 for vgs in vgs_values(job.flavour) {
-                    for length in &job.lengths {
+                    for size in job.sizes() {
                         let values: Vec<String> = raw_row().iter().map(|v| format!("{v:E}")).collect();
-                        let coordinates = format!("{length} {} {} {}", volts(vds), volts(vsb), volts(vgs));
+                        let key = finger_key(size);
+                        let coordinates = format!("{key} {} {} {}", volts(vds), volts(vsb), volts(vgs));
                         lines.push(format!("row {coordinates} {}", values.join(" ")));
                     }
                 }
@@ -665,67 +731,105 @@ mod tests {
 
     #[test]
     fn plan_names_and_slices() {
-        assert_eq!(plan(None, None, None).unwrap().len(), 45);
-        let jobs = plan(Some("nfet_01v8_lvt"), Some("tt_27"), Some("0.5")).unwrap();
-        assert_eq!(jobs, vec![job(Flavour::LowVt, "tt_27", &[500])]);
+        assert_eq!(plan(None, None, None, None).unwrap().len(), 45);
+        let jobs = plan(Some("nfet_01v8_lvt"), Some("tt_27"), None, Some("0.5")).unwrap();
+        assert_eq!(jobs, vec![job(Flavour::LowVt, "tt_27", None, Some(500))]);
+        assert_eq!(jobs[0].sizes(), vec![(1000, 500)]);
         assert_eq!(jobs[0].command(), "ferry gmid --flavour nfet_01v8_lvt --corner tt_27 --length 0.5");
-        assert_eq!(plan(None, Some("ss_85"), Some("0.50")).unwrap().len(), 3);
-        let whole = plan(Some("nfet_03v3_nvt"), Some("ff_m40"), None).unwrap();
+        assert_eq!(plan(None, Some("ss_85"), None, Some("0.50")).unwrap().len(), 3);
+        let whole = plan(Some("nfet_03v3_nvt"), Some("ff_m40"), None, None).unwrap();
         assert_eq!(whole[0].command(), "ferry gmid --flavour nfet_03v3_nvt --corner ff_m40");
+        assert_eq!(whole[0].sizes(), vec![(420, 500), (1000, 500), (1000, 900)]);
 
-        let text = plan(Some("nfet_05v0"), None, None).unwrap_err().to_string();
+        let text = plan(Some("nfet_05v0"), None, None, None).unwrap_err().to_string();
         assert!(text.contains("unknown flavour nfet_05v0"), "{text}");
-        let text = plan(None, Some("tt_25"), None).unwrap_err().to_string();
+        let text = plan(None, Some("tt_25"), None, None).unwrap_err().to_string();
         assert!(text.contains("unknown corner tt_25"), "{text}");
-        let text = plan(Some("nfet_03v3_nvt"), None, Some("0.15")).unwrap_err().to_string();
+        let text = plan(Some("nfet_03v3_nvt"), None, None, Some("0.15")).unwrap_err().to_string();
         assert!(text.contains("not swept for nfet_03v3_nvt") && text.contains("0.5, 0.9"), "{text}");
-        assert!(plan(None, None, Some("0.15")).is_err());
-        assert!(plan(None, None, Some("half")).is_err());
-        assert!(plan(Some("nfet_01v8"), None, Some("0.5000001")).is_err());
+        assert!(plan(None, None, None, Some("0.15")).is_err());
+        assert!(plan(None, None, None, Some("half")).is_err());
+        assert!(plan(Some("nfet_01v8"), None, None, Some("0.5000001")).is_err());
+    }
+
+    #[test]
+    fn plan_slices_by_width() {
+        let jobs = plan(Some("nfet_01v8"), Some("tt_27"), Some("0.42"), None).unwrap();
+        assert_eq!(jobs[0].sizes(), vec![(420, 500), (420, 2000), (420, 4000)]);
+        assert_eq!(jobs[0].command(), "ferry gmid --flavour nfet_01v8 --corner tt_27 --width 0.42");
+        let jobs = plan(Some("nfet_01v8_lvt"), Some("tt_27"), Some("0.55"), Some("0.15")).unwrap();
+        assert_eq!(jobs, vec![job(Flavour::LowVt, "tt_27", Some(550), Some(150))]);
+        assert_eq!(jobs[0].sizes(), vec![(550, 150)]);
+        assert_eq!(
+            jobs[0].command(),
+            "ferry gmid --flavour nfet_01v8_lvt --corner tt_27 --width 0.55 --length 0.15"
+        );
+        assert_eq!(plan(None, None, Some("1"), None).unwrap().len(), 45);
+        let text = plan(None, Some("ss_85"), Some("0.42"), Some("0.5")).unwrap_err().to_string();
+        assert!(text.contains("not swept at width 0.42 um for nfet_01v8_lvt"), "{text}");
+
+        let text = plan(Some("nfet_01v8_lvt"), None, Some("0.5"), None).unwrap_err().to_string();
+        assert!(text.contains("width 0.5 um is not swept for nfet_01v8_lvt (0.42, 0.55, 1 um)"), "{text}");
+        let text = plan(Some("nfet_01v8_lvt"), None, Some("0.42"), Some("0.5")).unwrap_err().to_string();
+        assert!(text.contains("length 0.5 um is not swept at width 0.42 um for nfet_01v8_lvt (0.15 um)"), "{text}");
+        let text = plan(None, None, Some("narrow"), None).unwrap_err().to_string();
+        assert!(text.contains("width narrow is not a number of um"), "{text}");
+        assert!(plan(None, None, Some("0.4200001"), None).is_err());
     }
 
     #[test]
     fn rows_in_any_order_come_out_sorted() {
-        let job = job(Flavour::Regular, "tt_27", &[500, 2000]);
+        let job = job(Flavour::Regular, "tt_27", None, None);
         let mut lines = rows_text(&job);
-        assert_eq!(parse(&lines, &job).unwrap(), 2 * 6 * 2 * 27);
+        assert_eq!(parse(&lines, &job).unwrap(), 12 * 6 * 2 * 27);
         lines.reverse();
         let text = format!("{}\nend\n", lines.join("\n"));
         let rows = parse_rows(&text, &job).unwrap();
-        assert_eq!(rows[0].0, (500, 50, 0, 200));
-        assert_eq!(rows[1].0, (500, 50, 0, 250));
-        assert_eq!(rows[rows.len() - 1].0, (2000, 1600, 1000, 1500));
+        assert_eq!(rows[0].0, (420, 500, 50, 0, 200));
+        assert_eq!(rows[1].0, (420, 500, 50, 0, 250));
+        assert_eq!(rows[6 * 2 * 27].0, (420, 2000, 50, 0, 200));
+        assert_eq!(rows[rows.len() - 1].0, (1000, 8000, 1600, 1000, 1500));
     }
 
     #[test]
     fn garbled_or_missing_rows_fail() {
-        let job = job(Flavour::Native, "tt_27", &[500]);
+        let job = job(Flavour::Native, "tt_27", None, Some(500));
         let lines = rows_text(&job);
 
         let mut short = lines.clone();
-        short.remove(40);
+        short.remove(80);
         let text = parse(&short, &job).unwrap_err().to_string();
-        assert!(text.contains("no row at l 0.5 um, vds 0.05 V, vsb 0.9 V, vgs 0.35 V"), "{text}");
+        assert!(text.contains("no row at w 0.42 um, l 0.5 um, vds 0.05 V, vsb 0.9 V, vgs 0.35 V"), "{text}");
 
         let mut repeated = lines.clone();
         repeated.push(lines[3].clone());
         assert!(parse(&repeated, &job).unwrap_err().to_string().contains("repeats"));
 
-        let mut extra = lines.clone();
-        extra.push(lines[3].replace("row 500", "row 700"));
-        assert!(parse(&extra, &job).unwrap_err().to_string().contains("outside the grid"));
+        for (from, to) in [("row 1000_500", "row 1000_700"), ("row 420_500", "row 550_500")] {
+            let mut extra = lines.clone();
+            let index = lines.iter().position(|line| line.starts_with(from)).unwrap();
+            extra.push(lines[index].replace(from, to));
+            assert!(parse(&extra, &job).unwrap_err().to_string().contains("outside the grid"), "{to}");
+        }
 
+        // rows alternate between the two fingers, 0.42 um first
         let edits = [
             (7, "E-5", "E-5 1"),
             (8, "row", "raw"),
-            (9, " 0.4 ", " 0.4x "),
+            (19, " 0.4 ", " 0.4x "),
             (10, "3.4E-5", "nan"),
-            (11, "0.5", "0.5004"),
-            (12, "row 500 0.05", "row 500 nan"),
+            (23, " 0.5 ", " 0.5004 "),
+            (12, "_500 0.05", "_500 nan"),
+            (13, "row 1000_500", "row 1000x500"),
+            (14, "row 420_500", "row 420_"),
+            (15, "row 1000_500", "row _500"),
+            (17, "row 1000_500", "row 1e3_500"),
+            (18, "row 420_500", "row 500"),
         ];
         for (index, from, to) in edits {
             let mut garbled = lines.clone();
             garbled[index] = garbled[index].replacen(from, to, 1);
+            assert_ne!(garbled[index], lines[index], "{from} is not on row {index}");
             let text = parse(&garbled, &job).unwrap_err().to_string();
             assert!(text.contains("garbled"), "{from} to {to}: {text}");
         }
@@ -738,21 +842,30 @@ mod tests {
 
     #[test]
     fn figures_turn_signs_and_add_overlaps() {
-        let values = figures(&raw_row());
+        let values = figures(&raw_row(), 1000);
         assert!((values[1] - 1.7e-4 / 3.4e-5).abs() < 1e-12);
         assert!((values[4] - (2.6e-15 + 2.5e-16 + 2.4e-16 + 5e-21)).abs() < 1e-27);
         assert!((values[5] - (2.4e-15 + 2.5e-16)).abs() < 1e-27);
         assert!((values[6] - (2.3e-18 + 2.4e-16)).abs() < 1e-27);
+
+        // per um of a narrow finger, ratios and voltages unchanged
+        let narrow = figures(&raw_row(), 420);
+        for i in [0, 4, 5, 6, 9, 10] {
+            assert!((narrow[i] * 0.42 - values[i]).abs() <= 1e-12 * values[i].abs(), "column {i}");
+        }
+        for i in [1, 2, 3, 7, 8] {
+            assert_eq!(narrow[i], values[i], "column {i}");
+        }
     }
 
     #[test]
     fn zero_current_writes_no_table() {
-        let job = job(Flavour::LowVt, "tt_27", &[500]);
+        let job = job(Flavour::LowVt, "tt_27", None, Some(500));
         let mut raw = raw_row();
         raw[0] = 0.0;
-        let rows = vec![((500, 100, 0, 0), raw)];
+        let rows = vec![((1000, 500, 100, 0, 0), raw)];
         let text = table_text(&job, &rows, Path::new("x.tsv")).unwrap_err().to_string();
-        assert!(text.contains("gm_id is not finite at l 0.5 um, vds 0.1 V, vsb 0 V, vgs 0 V"), "{text}");
+        assert!(text.contains("gm_id is not finite at w 1 um, l 0.5 um, vds 0.1 V, vsb 0 V, vgs 0 V"), "{text}");
     }
 
     #[test]

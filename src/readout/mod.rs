@@ -102,6 +102,7 @@ pub fn bench_params(sizing: &ColumnSizing) -> String {
         ("vrst", sizing.vrst, "reset drain"),
         ("vtxh", sizing.vtxh, "high level of TX"),
         ("t_reset", sizing.t_reset, "reset pulse"),
+        ("t_pdr", sizing.t_pdr, "photodiode reset, RST and TX"),
         ("t_shr", sizing.t_shr, "reset-level sampling window"),
         ("t_shs", sizing.t_shs, "signal-level sampling window"),
         ("fd_margin", sizing.fd_margin, "full-signal FD above the barrier"),

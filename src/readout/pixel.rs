@@ -20,7 +20,7 @@ pub const MAX_SIDE: i64 = 3_000;
 /// Ports of the pixel, as the architecture's section 1.1 lists them.
 pub const PORTS: [&str; 7] = ["VDD", "VRST", "TX", "RST", "RS", "COL", "VSS"];
 
-/// The pixel: photodiode, TX, native RST, low-Vt SF and RS. The added FD
+/// The pixel: photodiode, TX, native RST, the SF and low-Vt RS. The added FD
 /// capacitance is a square of n+ diffusion joined to TX's drain strip on
 /// the FD, counted in that drain's area and perimeter, so the FD has no
 /// junction but those of its devices. Inner nets fd, pd and source.
@@ -29,7 +29,7 @@ pub fn schematic(kit: &Kit, sizing: &ColumnSizing) -> Result<Schematic, Error> {
     let photodiode = Photodiode::new(nm(pd_w), nm(pd_h))?;
     let tx = finger(kit, Flavour::Regular, sizing.tx, "TX")?;
     let rst = finger(kit, Flavour::Native, sizing.rst, "RST")?;
-    let sf = finger(kit, Flavour::LowVt, sizing.sf, "SF")?;
+    let sf = finger(kit, sizing.sf_flavour, sizing.sf, "SF")?;
     let rs = finger(kit, Flavour::LowVt, sizing.rs, "RS")?;
 
     let mut circuit = Circuit::new("pixel", &PORTS);

@@ -17,7 +17,6 @@
 * transfer and sample signal level.
 .param t_edge     = 1n
 .param t_gap      = 20n
-.param t_pdr      = 300n
 .param t_exp      = 1u
 .param t_select   = 100n
 .param t_transfer = 300n

@@ -9,7 +9,7 @@
 .lib {{library}} {{section}}
 .temp {{temperature}}
 
-* one finger of each length, as ferry build writes it
+* one finger of each width and length, as ferry build writes it
 {{cells}}
 
 * ----------------------------------------------------------------------------
@@ -38,7 +38,7 @@ VSOURCE  source  0  dc 0
 * rather than as the NaN of a square root.
 set sqrnoise
 set table = rows.txt
-echo "# length_nm vds_v vsb_v vgs_v id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth vdsat sid_1k sid_1m" > $table
+echo "# width_length_nm vds_v vsb_v vgs_v id gm gds gmbs cgg cgs cgd cgso cgdo cgbo vth vdsat sid_1k sid_1m" > $table
 
 foreach vds {{vds}}
   foreach vsb {{vsb}}
@@ -51,24 +51,24 @@ foreach vds {{vds}}
 
       * The noise analysis solves the operating point first, and the device
       * parameters are read from that point.
-      foreach length {{lengths}}
-        noise v(sense{$length}) VGATE lin 2 1k 1meg
+      foreach finger {{fingers}}
+        noise v(sense{$finger}) VGATE lin 2 1k 1meg
         setplot noise1
         let sid_1k = onoise_spectrum[0]
         let sid_1m = onoise_spectrum[1]
-        let id = @m.xl{$length}.xm0.m{{model}}[id]
-        let gm = @m.xl{$length}.xm0.m{{model}}[gm]
-        let gds = @m.xl{$length}.xm0.m{{model}}[gds]
-        let gmbs = @m.xl{$length}.xm0.m{{model}}[gmbs]
-        let cgg = @m.xl{$length}.xm0.m{{model}}[cgg]
-        let cgs = @m.xl{$length}.xm0.m{{model}}[cgs]
-        let cgd = @m.xl{$length}.xm0.m{{model}}[cgd]
-        let cgso = @m.xl{$length}.xm0.m{{model}}[cgso]
-        let cgdo = @m.xl{$length}.xm0.m{{model}}[cgdo]
-        let cgbo = @m.xl{$length}.xm0.m{{model}}[cgbo]
-        let vth = @m.xl{$length}.xm0.m{{model}}[vth]
-        let vdsat = @m.xl{$length}.xm0.m{{model}}[vdsat]
-        echo "row $length $vds $vsb $vgs $&id $&gm $&gds $&gmbs $&cgg $&cgs $&cgd $&cgso $&cgdo $&cgbo $&vth $&vdsat $&sid_1k $&sid_1m" >> $table
+        let id = @m.xf{$finger}.xm0.m{{model}}[id]
+        let gm = @m.xf{$finger}.xm0.m{{model}}[gm]
+        let gds = @m.xf{$finger}.xm0.m{{model}}[gds]
+        let gmbs = @m.xf{$finger}.xm0.m{{model}}[gmbs]
+        let cgg = @m.xf{$finger}.xm0.m{{model}}[cgg]
+        let cgs = @m.xf{$finger}.xm0.m{{model}}[cgs]
+        let cgd = @m.xf{$finger}.xm0.m{{model}}[cgd]
+        let cgso = @m.xf{$finger}.xm0.m{{model}}[cgso]
+        let cgdo = @m.xf{$finger}.xm0.m{{model}}[cgdo]
+        let cgbo = @m.xf{$finger}.xm0.m{{model}}[cgbo]
+        let vth = @m.xf{$finger}.xm0.m{{model}}[vth]
+        let vdsat = @m.xf{$finger}.xm0.m{{model}}[vdsat]
+        echo "row $finger $vds $vsb $vgs $&id $&gm $&gds $&gmbs $&cgg $&cgs $&cgd $&cgso $&cgdo $&cgbo $&vth $&vdsat $&sid_1k $&sid_1m" >> $table
         destroy all
       end
     end

@@ -26,6 +26,15 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 `ferry gmid` sweeps the three nfet flavours at the 15 corners in ngspice and writes the gm/ID tables in data/gmid (`make gmid`, not part of CI), and `ferry size` prints the column's sizing with the figures that it predicts from those tables at every corner (`make size`). `make sizing-deck` runs the schematic-level deck of the sized pixel and column load at every corner and compares the predictions with it.
 
+After the sizing and its table of figures, `ferry size` prints each binding row's worst corner with its margin, and then every corner at which a row misses, with the figure and its limit. Its last line names the missed rows (`ferry: predicted to miss integrated_noise, nonlinearity`).
+The exit status tells a missed row from a failed prediction, as listed below. Every other command exits with 1 when it fails.
+
+| Exit status of `ferry size` | Meaning |
+|---|---|
+| 0 | every binding row is predicted met at every corner |
+| 1 | at least one row is predicted to miss |
+| 2 | the figures cannot be predicted (a table missing or refused, a model error, a NaN or infinite figure at some corner), or an option is wrong or an output file cannot be written |
+
 The column's benches are in tb/column. `make characterise` runs the variant without M7 and the long forms of the benches at every corner on the schematic (not part of CI), and `make column-record RUN=NAME` keeps that and the last sign-off run in runs/NAME for doc/column.rst.
 
 `ferry centroid [CELL ...]` checks that the matched devices of the pairs and mirrors share one centroid within one grid step, and `make test` runs it on the matrix.
