@@ -121,7 +121,7 @@ passives: cells probe-kit
 GMID_JOBS        ?= 2
 SIZING_JOBS      ?= 2
 
-.PHONY: gmid size sizing-deck
+.PHONY: gmid size sizing-deck sizing-record
 
 # Regenerates every table in data/gmid. Not part of CI.
 gmid: ferry
@@ -138,6 +138,12 @@ sizing-deck: ferry
 	$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json || test $$? -eq 1
 	$(PYTHON) checks/sizing_deck.py run --params build/sizing/sizing.param -j $(SIZING_JOBS)
 	$(PYTHON) checks/sizing_deck.py compare --measured build/sizing/measured.json --predicted build/sizing/predicted.json
+
+# Keeps the last sizing-deck run, ferry size --sweep and the search in
+# runs/$(RUN), on a clean working tree. Not part of CI.
+sizing-record: ferry
+	@test -n "$(RUN)" || { echo "error: name the record, make sizing-record RUN=DATE-sizing-COMMIT"; exit 1; }
+	$(PYTHON) doc/sizing_tables.py collect runs/$(RUN)
 
 # ----------------------------------------------------------------------------
 # Column characterisation
