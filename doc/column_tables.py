@@ -29,7 +29,7 @@ from rst_tables import CORNERS, table
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-RUN = "runs/2026-12-24-column-82a2298"
+RUN = "runs/2026-12-24-column-af08b9d"
 OUT = os.path.join(HERE, "column_tables.rst")
 
 SIGNOFF = "build/signoff/readout"

@@ -36,7 +36,7 @@ OUT = os.path.join(HERE, "sizing_tables.rst")
 # ----------------------------------------------------------------------------
 
 ATTEMPT_1 = "runs/2026-12-24-sizing-428d2c4"
-ATTEMPT_2 = "runs/2026-12-24-sizing-af08b9d"
+ATTEMPT_2 = "runs/2026-12-24-sizing-19bdad6"
 COLUMN_2  = "runs/2026-12-24-column-af08b9d"
 
 DECK      = "build/sizing"
@@ -51,6 +51,9 @@ ROWS = (("integrated_noise", "µVrms", "max", 60.0),
         ("output_swing", "V", "min", 0.5),
         ("nonlinearity", "%", "max", 2.0),
         ("supply_current", "µA", "max", 12.0))
+
+DIGITS = {"integrated_noise": "%.1f", "bandwidth": "%.2f", "conversion_gain": "%.1f",
+          "output_swing": "%.3f", "nonlinearity": "%.2f", "supply_current": "%.2f"}
 
 # row, bench and figure of the column's sign-off record
 SIGNED = {"integrated_noise": ("noise", "out_uvrms"),
@@ -301,7 +304,7 @@ def side_by_side(size_text, measured, column):
         for source in (predicted, deck, signed):
             if row in source:
                 corner, value = source[row]
-                cells.append("%.3g at %s" % (value, corner))
+                cells.append("%s at %s" % (DIGITS[row] % value, corner))
             else:
                 cells.append("not measured")
         rows.append(cells)
