@@ -121,7 +121,7 @@ passives: cells probe-kit
 GMID_JOBS        ?= 2
 SIZING_JOBS      ?= 2
 
-.PHONY: gmid size sizing-deck sizing-record
+.PHONY: gmid size sizing-deck sizing-record check-sizing
 
 # Regenerates every table in data/gmid. Not part of CI.
 gmid: ferry
@@ -132,12 +132,24 @@ size: ferry
 	$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json --sweep
 
 # The schematic-level deck of the sized column at every corner, and the
-# sizing's predictions against it. Not part of CI.
+# sizing's predictions against it. Not part of CI. ferry size exits 1 for a
+# predicted miss, which the deck still runs for, and 2 when it cannot predict.
+# The last outputs are removed first, so that a failed step never leaves an
+# older file behind to be compared.
 sizing-deck: ferry
 	@mkdir -p build/sizing
+	rm -f build/sizing/sizing.param build/sizing/predicted.json build/sizing/measured.json build/sizing/measured.txt
 	$(FERRY) size --params build/sizing/sizing.param --json build/sizing/predicted.json || test $$? -eq 1
 	$(PYTHON) checks/sizing_deck.py run --params build/sizing/sizing.param -j $(SIZING_JOBS)
 	$(PYTHON) checks/sizing_deck.py compare --measured build/sizing/measured.json --predicted build/sizing/predicted.json
+
+# The predictions of the committed sizing against the committed deck figures,
+# without ngspice.
+check-sizing: ferry
+	@mkdir -p build/sizing
+	rm -f build/sizing/gate.json
+	$(FERRY) size --json build/sizing/gate.json > build/sizing/gate.txt || test $$? -eq 1
+	$(PYTHON) checks/sizing_deck.py gate --predicted build/sizing/gate.json
 
 # Keeps the last sizing-deck run, ferry size --sweep and the search in
 # runs/$(RUN), on a clean working tree. Not part of CI.
@@ -191,7 +203,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet mirror-ratio passives
+test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet check-sizing mirror-ratio passives
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory check-cg
 	@$(MAKE) --no-print-directory pending

@@ -85,8 +85,14 @@ SIGMA_FIGURE     = "idd_sigma_a"
 SIGMA_TOLERANCE  = 0.30
 PREDICTED_KEYS   = ("corners", "compare_at", SIGMA_FIGURE)
 
+RECORD           = os.path.join(ROOT, "tests", "cases", "sizing", "record")
+GATE_TOLERANCE   = 0.10
+RECORD_KEYS      = ("figures", "miss")
+MISS_KEYS        = ("corner", "figure", "reason")
+
 Corner = collections.namedtuple("Corner", "name process vdd temp cload")
 Row = collections.namedtuple("Row", "corner figure predicted measured error tolerance")
+Miss = collections.namedtuple("Miss", "corner figure reason")
 
 
 # ----------------------------------------------------------------------------
@@ -408,8 +414,22 @@ def unsaturated(measured):
 # Comparison
 # ----------------------------------------------------------------------------
 
+class Repeated(ValueError):
+    pass
+
+
 def refuse_constant(text):
     raise ValueError("%s is not a number" % text)
+
+
+def refuse_repeats(pairs):
+    # json keeps the last copy of a repeated name, which would hide the first
+    table = collections.OrderedDict()
+    for name, value in pairs:
+        if name in table:
+            raise Repeated("%s is given twice" % name)
+        table[name] = value
+    return table
 
 
 def read_json(path, what):
@@ -417,7 +437,9 @@ def read_json(path, what):
         raise Fatal("no such %s file: %s" % (what, path))
     try:
         with open(path, encoding="utf-8") as handle:
-            return json.load(handle, parse_constant=refuse_constant)
+            return json.load(handle, parse_constant=refuse_constant, object_pairs_hook=refuse_repeats)
+    except Repeated as error:
+        raise Fatal("%s file %s: %s" % (what, path, error))
     except (ValueError, UnicodeDecodeError) as error:
         raise Fatal("%s file %s is garbled: %s" % (what, path, error))
 
@@ -502,16 +524,21 @@ def compare(measured, predicted, path="measured"):
                 continue
             if figure not in want:
                 raise Fatal("prediction at %s lacks %s" % (corner, figure))
-            rows.append(Row(corner, figure, want[figure], have[figure],
-                            relative_error(want[figure], have[figure]), tolerance))
+            rows.append(row_of(corner, figure, want[figure], have[figure], tolerance))
 
     # mismatch
     sigma = measured.get(MISMATCH_CORNER, {}).get(SIGMA_FIGURE)
     if sigma is None:
         raise Fatal("%s: no %s at %s" % (path, SIGMA_FIGURE, MISMATCH_CORNER))
-    rows.append(Row(MISMATCH_CORNER, SIGMA_FIGURE, predicted[SIGMA_FIGURE], sigma,
-                    relative_error(predicted[SIGMA_FIGURE], sigma), SIGMA_TOLERANCE))
+    rows.append(row_of(MISMATCH_CORNER, SIGMA_FIGURE, predicted[SIGMA_FIGURE], sigma, SIGMA_TOLERANCE))
     return rows, without_m7
+
+
+def row_of(corner, figure, predicted, measured, tolerance):
+    # Zero against zero would count as no error at all.
+    if predicted == 0 and measured == 0:
+        raise Fatal("%s is zero at %s in both files, a dead circuit" % (figure, corner))
+    return Row(corner, figure, predicted, measured, relative_error(predicted, measured), tolerance)
 
 
 def past(row):
@@ -523,19 +550,76 @@ def worst_of(rows):
     return max(rows, key=lambda row: abs(row.error) / row.tolerance)
 
 
-def print_comparison(rows, without_m7):
+def mark_of(row, listed):
+    if (row.corner, row.figure) in listed:
+        return "  past, listed miss" if past(row) else "  listed miss, within"
+    return "  past" if past(row) else ""
+
+
+def print_comparison(rows, without_m7, listed=()):
     print("%-8s %-12s %6s %12s %12s %10s %9s" % ("corner", "figure", "unit", "predicted", "measured",
                                                 "error (%)", "limit (%)"))
     for row in rows:
         unit, _, _ = unit_of(row.figure)
         print("%-8s %-12s %6s %12s %12s %+10.2f %9g%s"
               % (row.corner, row.figure, unit, shown(row.figure, row.predicted), shown(row.figure, row.measured),
-                 row.error * 100, row.tolerance * 100, "  past" if past(row) else ""))
+                 row.error * 100, row.tolerance * 100, mark_of(row, listed)))
     for corner in without_m7:
         print("M7 is absent at %s in both files, so its figures are not compared" % corner)
     worst = worst_of(rows)
     print("worst: %s at %s, error %+.2f %% against %g %%"
           % (worst.figure, worst.corner, worst.error * 100, worst.tolerance * 100))
+
+
+# ----------------------------------------------------------------------------
+# Committed record
+# ----------------------------------------------------------------------------
+
+def read_record(path):
+    """Count of compared figures recorded with the deck figures, and the
+    figures listed as misses."""
+    if not os.path.isfile(path):
+        raise Fatal("no such record file: %s" % path)
+    try:
+        with open(path, "rb") as handle:
+            record = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise Fatal("record file %s is garbled: %s" % (path, error))
+
+    unknown = sorted(set(record) - set(RECORD_KEYS))
+    if unknown:
+        raise Fatal("%s: unknown key %s" % (path, ", ".join(unknown)))
+    count = record.get("figures")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise Fatal("%s: figures is not a count of compared figures: %r" % (path, count))
+
+    # listed misses
+    entries = record.get("miss", [])
+    if not isinstance(entries, list):
+        raise Fatal("%s: miss is not a list of [[miss]] tables" % path)
+    misses = []
+    for index, entry in enumerate(entries, 1):
+        if (not isinstance(entry, dict) or sorted(entry) != sorted(MISS_KEYS)
+                or not all(isinstance(entry[key], str) and entry[key].strip() for key in MISS_KEYS)):
+            raise Fatal("%s: miss %d does not give just a corner, a figure and a reason" % (path, index))
+        miss = Miss(entry["corner"], entry["figure"], entry["reason"].strip())
+        if any((other.corner, other.figure) == (miss.corner, miss.figure) for other in misses):
+            raise Fatal("%s: %s at %s is listed twice" % (path, miss.figure, miss.corner))
+        misses.append(miss)
+    return count, misses
+
+
+def gate(measured, predicted, count, misses, path="measured"):
+    """Rows of every compared figure, each held to the one gate tolerance."""
+    rows, without_m7 = compare(measured, predicted, path)
+    rows = [row._replace(tolerance=GATE_TOLERANCE) for row in rows]
+    if len(rows) != count:
+        raise Fatal("%d figures compared, not the %d recorded with the deck figures" % (len(rows), count))
+    compared = {(row.corner, row.figure) for row in rows}
+    for miss in misses:
+        if (miss.corner, miss.figure) not in compared:
+            raise Fatal("listed miss %s at %s is not a compared figure" % (miss.figure, miss.corner))
+    return rows, without_m7
 
 
 # ----------------------------------------------------------------------------
@@ -619,6 +703,43 @@ def command_compare(args):
     return 0
 
 
+def command_gate(args):
+    try:
+        measured = read_measured(args.measured)
+        count, misses = read_record(args.record)
+        predicted = read_predicted(args.predicted)
+        rows, without_m7 = gate(measured, predicted, count, misses, args.measured)
+    except Fatal as error:
+        print("error: %s" % error)
+        print("sizing_deck gate: FAIL")
+        return 1
+
+    listed = {(miss.corner, miss.figure): miss for miss in misses}
+    print_comparison(rows, without_m7, listed)
+    failed = [row for row in rows if past(row) and (row.corner, row.figure) not in listed]
+    within = [row for row in rows if not past(row) and (row.corner, row.figure) in listed]
+    for miss in misses:
+        print("listed miss: %s at %s, %s" % (miss.figure, miss.corner, miss.reason))
+
+    # A listed miss that has come within the tolerance fails, so that the
+    # list never hides a figure that now gates.
+    for row in within:
+        print("error: %s at %s is listed as a miss but is within %g %%, so it must leave the list"
+              % (row.figure, row.corner, GATE_TOLERANCE * 100))
+    corners = len(predicted["compare_at"])
+    if failed or within:
+        print("sizing_deck gate: FAIL, %d of %d figures past %g %%, %s within it"
+              % (len(failed), len(rows), GATE_TOLERANCE * 100, listed_misses(len(within))))
+        return 1
+    print("sizing_deck gate: PASS, %d figures at %d corners, %d within %g %%, %s"
+          % (len(rows), corners, len(rows) - len(misses), GATE_TOLERANCE * 100, listed_misses(len(misses))))
+    return 0
+
+
+def listed_misses(count):
+    return "%d listed miss%s" % (count, "" if count == 1 else "es")
+
+
 def positive_integer(text):
     value = int(text)
     if value < 1:
@@ -628,8 +749,8 @@ def positive_integer(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Run the schematic-level sizing deck at the corners, or compare the sizing's "
-                    "predictions with its measurement.")
+        description="Run the schematic-level sizing deck at the corners, compare the sizing's "
+                    "predictions with its measurement, or hold them to the committed deck figures.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("run", help="run the deck at each corner")
@@ -643,10 +764,18 @@ def main(argv=None):
     check.add_argument("--measured", default=os.path.join(OUT, "measured.json"))
     check.add_argument("--predicted", required=True)
 
+    gating = commands.add_parser("gate", help="hold the predictions to the committed deck figures")
+    gating.add_argument("--predicted", required=True)
+    gating.add_argument("--measured", default=os.path.join(RECORD, "measured.json"))
+    gating.add_argument("--record", default=os.path.join(RECORD, "record.toml"),
+                        help="count of compared figures and the listed misses")
+
     args = parser.parse_args(argv)
     if args.command == "run":
         args.out = os.path.abspath(args.out)
         return command_run(args)
+    if args.command == "gate":
+        return command_gate(args)
     return command_compare(args)
 
 

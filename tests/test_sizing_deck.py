@@ -91,6 +91,11 @@ class ParamsTest(unittest.TestCase):
             with self.subTest(case=name):
                 self.assert_fatal(reason, sizing_deck.read_params, case(name))
 
+    def test_fingers_at_the_crate_limit(self):
+        self.assertEqual(sizing_deck.read_params(case("params_64_fingers.param"))["sf_nf"], 64)
+        self.assert_fatal("sf_nf = 65 is not a whole number of fingers from 1 to 64",
+                          sizing_deck.read_params, case("params_65_fingers.param"))
+
     def test_supply_against_corner(self):
         corner = sizing_deck.read_corners()[0]
         sizing_deck.check_against_corner(sizing_deck.read_params(case("params.param")), corner)
@@ -262,6 +267,33 @@ class CompareTest(unittest.TestCase):
     def test_incomplete_prediction_fails(self):
         self.assert_fatal("prediction at ss_85 lacks bw_hz", compared, "measured.json", "predicted_no_bw.json")
 
+    def test_repeated_names_refused(self):
+        # Read the plain way, the last copy wins and the case would pass.
+        for name in ("measured_twice_corner.json", "measured_twice_figure.json"):
+            with self.subTest(case=name):
+                with open(case(name), encoding="utf-8") as handle:
+                    last_copy = json.load(handle)
+                rows, _ = sizing_deck.compare(last_copy, sizing_deck.read_predicted(case("predicted_exact.json")))
+                self.assertEqual(failures_of(rows), [])
+
+        cases = (("measured_twice_corner.json", "tt_27 is given twice"),
+                 ("measured_twice_figure.json", "sf_id_a is given twice"))
+        for name, reason in cases:
+            with self.subTest(case=name):
+                self.assert_fatal(reason, sizing_deck.read_measured, case(name))
+        self.assert_fatal("ss_85 is given twice", sizing_deck.read_predicted, case("predicted_twice_corner.json"))
+
+    def test_zero_in_both_files_is_a_dead_circuit(self):
+        for figure in ("a_dark", "sf_id_a", "bw_hz"):
+            with self.subTest(figure=figure):
+                self.assert_fatal("%s is zero at ss_85 in both files, a dead circuit" % figure, compared,
+                                  "measured_dead_%s.json" % figure, "predicted_dead_%s.json" % figure)
+
+                # zero on one side only is a figure past its tolerance
+                rows, _ = compared("measured.json", "predicted_dead_%s.json" % figure)
+                self.assertEqual([(row.corner, row.figure, row.error) for row in failures_of(rows)],
+                                 [("ss_85", figure, -1.0)])
+
 
 # ----------------------------------------------------------------------------
 # Commands
@@ -284,6 +316,12 @@ class CommandTest(unittest.TestCase):
         code, output = command("compare", "--measured", case("measured_garbled.json"),
                                "--predicted", case("predicted_exact.json"))
         self.assertEqual(code, 1, output)
+        self.assertIn("sizing_deck compare: FAIL", output)
+
+        code, output = command("compare", "--measured", case("measured_twice_corner.json"),
+                               "--predicted", case("predicted_exact.json"))
+        self.assertEqual(code, 1, output)
+        self.assertIn("tt_27 is given twice", output)
         self.assertIn("sizing_deck compare: FAIL", output)
 
     def test_run_refuses_bad_inputs(self):

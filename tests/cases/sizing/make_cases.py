@@ -166,6 +166,62 @@ table["worst"] = "tt_27"
 write_json("predicted_extra_key.json", table)
 
 # ----------------------------------------------------------------------------
+# Repeated names and dead figures
+# ----------------------------------------------------------------------------
+
+# The first copy carries five times the SF current. json keeps the last copy,
+# which matches the prediction.
+corners = measured()
+first = dict(corners["tt_27"], sf_id_a=5 * TT_27["sf_id_a"])
+write_text("measured_twice_corner.json", '{"tt_27": %s, "tt_27": %s, "ss_85": %s}\n'
+           % (json.dumps(first), json.dumps(corners["tt_27"]), json.dumps(corners["ss_85"])))
+write_text("measured_twice_figure.json", '{"tt_27": {"sf_id_a": %r, %s, "ss_85": %s}\n'
+           % (5 * TT_27["sf_id_a"], json.dumps(corners["tt_27"])[1:], json.dumps(corners["ss_85"])))
+table = predicted()
+write_text("predicted_twice_corner.json", '{"corners": {"ss_85": %s, %s, "compare_at": %s, "idd_sigma_a": %r}\n'
+           % (json.dumps(dict(table["corners"]["ss_85"], sf_id_a=5 * SS_85["sf_id_a"])),
+              json.dumps(table["corners"])[1:], json.dumps(table["compare_at"]), table["idd_sigma_a"]))
+
+for figure in ("a_dark", "sf_id_a", "bw_hz"):
+    write_json("measured_dead_%s.json" % figure, measured(ss_85={figure: 0}))
+    table = predicted()
+    table["corners"]["ss_85"][figure] = 0
+    write_json("predicted_dead_%s.json" % figure, table)
+
+# ----------------------------------------------------------------------------
+# Gate at 10 % on every figure
+# ----------------------------------------------------------------------------
+
+# The bandwidth is a whole number of hertz, so 10 % of it is exact.
+GATE_BANDWIDTH = SS_85["bw_hz"]
+for side, sign in (("high", 1), ("low", -1)):
+    for where, offset in (("exact", 0), ("past", 1)):
+        table = predicted()
+        table["corners"]["ss_85"]["bw_hz"] = GATE_BANDWIDTH + sign * (GATE_BANDWIDTH / 10 + offset)
+        write_json("predicted_gate_%s_%s.json" % (where, side), table)
+
+
+def record(name, title, text):
+    write_text(name, "# %s\n# %s : %s\n# %s\n\n# written by make_cases.py\n\n%s"
+               % (RULE, name, title, RULE, text))
+
+
+SIGMA_MISS = '[[miss]]\ncorner = "tt_27"\nfigure = "idd_sigma_a"\nreason = "the prediction is low"\n'
+record("record_70.toml", "one figure fewer than compared", "figures = 70\n\n" + SIGMA_MISS)
+record("record_72.toml", "one figure more than compared", "figures = 72\n\n" + SIGMA_MISS)
+record("record_garbled.toml", "a table header left open", "figures = 71\n\n[[miss]\ncorner = \"tt_27\"\n")
+record("record_text_count.toml", "the count written as text", 'figures = "71"\n')
+record("record_no_count.toml", "no count", SIGMA_MISS)
+record("record_unknown_key.toml", "a key the gate does not take", "figures = 71\ntolerance = 0.2\n")
+record("record_miss_no_reason.toml", "a listed miss without its reason",
+       'figures = 71\n\n[[miss]]\ncorner = "tt_27"\nfigure = "idd_sigma_a"\n')
+record("record_miss_twice.toml", "one miss listed twice", "figures = 71\n\n" + SIGMA_MISS + "\n" + SIGMA_MISS)
+record("record_miss_unknown.toml", "a listed miss of a figure never compared",
+       "figures = 71\n\n" + SIGMA_MISS.replace("idd_sigma_a", "idd_a"))
+record("record_miss_within.toml", "a listed miss that is within 10 %",
+       "figures = 71\n\n" + SIGMA_MISS + "\n" + SIGMA_MISS.replace("idd_sigma_a", "sf_id_a"))
+
+# ----------------------------------------------------------------------------
 # Deck logs
 # ----------------------------------------------------------------------------
 
@@ -233,3 +289,5 @@ params("params_negative.param", "with a negative bias current", changes={"ibias"
 params("params_vdd.param", "with a supply other than the corners'", changes={"vdd": "1.62"})
 params("params_narrow.param", "with an SF finger narrower than the kit's 0.42 um", changes={"sf_fw": "0.4"})
 params("params_outside_bins.param", "with a native RST longer than its bins", changes={"rst_l": "5"})
+params("params_64_fingers.param", "with 64 SF fingers, the crate's most", changes={"sf_nf": "64"})
+params("params_65_fingers.param", "with 65 SF fingers, one past the crate's most", changes={"sf_nf": "65"})

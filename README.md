@@ -17,14 +17,14 @@ Two commands do all the work on a fresh machine, from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds the `ferry` command, writes every layout and netlist of the size matrix and the readout schematics into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off with the column's benches, the conversion-gain check on that run, and prints signoff/pending |
+| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the sizing's predictions against the committed deck figures, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off with the column's benches, the conversion-gain check on that run, and prints signoff/pending |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
 
 `ferry build [--out DIR] [CELL ...]` writes the named cells, or the whole matrix and the readout cells, as DIR/spice, DIR/gds and DIR/lef. The readout cells (pixel, column_load, column_load_nom7, cds, column, column_nom7) are SPICE only for now, and naming one of them writes all six (`make schematics`). A cell name encodes every parameter (nfet_lvt_w1000_l500_nf2 is a low-Vt device of two 1 µm fingers of 0.5 µm length), and an unknown name or a size off the grid stops the build with a message that names it.
 
-`ferry gmid` sweeps the three nfet flavours at the 15 corners in ngspice and writes the gm/ID tables in data/gmid (`make gmid`, not part of CI), and `ferry size` prints the column's sizing with the figures that it predicts from those tables at every corner (`make size`). `make sizing-deck` runs the schematic-level deck of the sized pixel and column load at every corner and compares the predictions with it. `make sizing-record RUN=NAME` keeps that run, `ferry size --sweep` and the sizing search in runs/NAME for doc/sizing.rst.
+`ferry gmid` sweeps the three nfet flavours at the 15 corners in ngspice and writes the gm/ID tables in data/gmid (`make gmid`, not part of CI), and `ferry size` prints the column's sizing with the figures that it predicts from those tables at every corner (`make size`). `make sizing-deck` runs the schematic-level deck of the sized pixel and column load at every corner and compares the predictions with it. `make check-sizing`, part of `make test`, needs no ngspice. It holds every compared figure of the committed sizing within 10 % of the deck figures kept in tests/cases/sizing/record, and fails when the number of compared figures differs from the count recorded there or when a figure listed there as a miss comes within 10 %. `make sizing-record RUN=NAME` keeps that run, `ferry size --sweep` and the sizing search in runs/NAME for doc/sizing.rst.
 
 After the sizing and its table of figures, `ferry size` prints each binding row's worst corner with its margin, and then every corner at which a row misses, with the figure and its limit. Its last line names the missed rows (`ferry: predicted to miss integrated_noise, nonlinearity`).
 The exit status tells a missed row from a failed prediction, as listed below. Every other command exits with 1 when it fails.
