@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import collections
 import json
 import os
 import re
@@ -11,6 +12,10 @@ import sys
 
 SECTION = "Size matrix and sign-off"
 CELL_CHECKS = ("drc", "lvs", "pex", "lef")
+CELL_FIGURES = ("area_um2", "wiring_fF")
+
+# outlines to 1 nm, areas to 0.001 um2, wiring to 1 aF
+DECIMALS = 3
 
 RUN = re.compile(r"runs/([A-Za-z0-9_-]+)")
 NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
@@ -30,8 +35,11 @@ class Fatal(Exception):
 def read(path):
     if not os.path.isfile(path):
         raise Fatal("no such file: %s" % path)
-    with open(path, encoding="utf-8") as handle:
-        return handle.read()
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Fatal("cannot read %s: %s" % (path, error))
 
 
 def section_of(text):
@@ -81,6 +89,14 @@ def load_report(root, name):
     return figures, checks
 
 
+def run_cells(figures, checks):
+    cells = {name.rsplit(".", 1)[0] for name in figures
+             if name.rsplit(".", 1)[-1] in CELL_FIGURES}
+    for check in CELL_CHECKS:
+        cells.update(str(item[0]).split("/")[0] for item in checks.get(check, []))
+    return cells
+
+
 def lef_outline(lef_dir, cell):
     sizes = LEF_SIZE.findall(read(os.path.join(lef_dir, cell + ".lef")))
     if len(sizes) != 1:
@@ -92,9 +108,19 @@ def lef_outline(lef_dir, cell):
 # Figures
 # ----------------------------------------------------------------------------
 
+def decimals_of(text):
+    return len(text.split(".")[1]) if "." in text else 0
+
+
 def printed_as(text, value):
-    decimals = len(text.split(".")[1]) if "." in text else 0
-    return "%.*f" % (decimals, value)
+    return "%.*f" % (decimals_of(text), value)
+
+
+def precision_failure(what, text, value):
+    if decimals_of(text) == DECIMALS:
+        return []
+    return ["%s printed as %s, where figures are given to %d decimals (%.*f)"
+            % (what, text, DECIMALS, DECIMALS, value)]
 
 
 def parse_statuses(text):
@@ -151,13 +177,18 @@ def check_row(row, figures, checks, lef_dir):
                                 printed_as(outline_match.group(2), height))
         if outline != lef_text:
             failures.append("%s outline %s, LEF %s" % (cell, outline, lef_text))
+        for text, value, side in ((outline_match.group(1), width, "width"),
+                                  (outline_match.group(2), height, "height")):
+            failures += precision_failure("%s outline %s" % (cell, side), text, value)
 
     # sign-off figures
-    for text, key in ((area, "area_um2"), (wiring, "wiring_fF")):
+    for text, key in zip((area, wiring), CELL_FIGURES):
         name = "%s.%s" % (cell, key)
         if name not in figures:
             failures.append("%s is not in the run" % name)
-        elif printed_as(text, figures[name]) != text:
+            continue
+        failures += precision_failure(name, text, figures[name])
+        if printed_as(text, figures[name]) != text:
             failures.append("%s %s, run %s" % (name, text, printed_as(text, figures[name])))
 
     # sign-off column
@@ -180,11 +211,22 @@ def check(doc, root, lef_dir):
     if len(names) != 1:
         raise Fatal("section %s names %d runs (runs/NAME), not one" % (SECTION, len(names)))
     figures, checks = load_report(root, names[0])
+    cells = run_cells(figures, checks)
+    if not cells:
+        raise Fatal("runs/%s holds no cell" % names[0])
 
     failures = []
     rows = table_rows(lines)
     for row in rows:
         failures += check_row(row, figures, checks, lef_dir)
+
+    # every cell of the run exactly once
+    counts = collections.Counter(row[0] for row in rows)
+    for cell in sorted(cells - set(counts)):
+        failures.append("%s of runs/%s is not in the table" % (cell, names[0]))
+    for cell, count in sorted(counts.items()):
+        if count > 1:
+            failures.append("%s is in the table %d times" % (cell, count))
     return failures, "%d cells against runs/%s" % (len(rows), names[0])
 
 

@@ -23,10 +23,15 @@ class Fatal(Exception):
 
 def properties_path():
     for variable in ("PDK_ROOT", "PDK"):
-        if not os.environ.get(variable):
+        if variable not in os.environ:
             raise Fatal("%s is not set" % variable)
+        if not os.environ[variable]:
+            raise Fatal("%s is empty" % variable)
+    root = os.environ["PDK_ROOT"]
+    if os.path.exists(root) and not os.path.isdir(root):
+        raise Fatal("PDK_ROOT %s is a file, not a folder" % root)
     kit = os.environ["PDK"]
-    return os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout", "tech", kit + ".lyp")
+    return os.path.join(root, kit, "libs.tech", "klayout", "tech", kit + ".lyp")
 
 
 def kit_layers(entries, path=None):

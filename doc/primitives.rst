@@ -406,7 +406,8 @@ The outline is the SIZE of the cell's LEF as ``make cells`` writes it.
 The area, the wiring capacitance and the sign-off column are from the run
 recorded in runs/2026-12-24-f377349 (.ci/run, which calls ``make test``,
 on commit f377349, 2026-12-24), and ``make check-datasheet`` holds the table
-to that run.
+to that run, with one row for each of its cells and every figure to three
+decimals.
 
 .. list-table::
    :header-rows: 1
@@ -485,12 +486,12 @@ to that run.
    * - ptap_ring_w1000_h1000_r290
      - 1.830 x 1.830
      - 3.349
-     - 0
+     - 0.000
      - drc, pex, lef pass, lvs open
    * - ptap_ring_w10000_h4000_r410
      - 11.070 x 5.070
      - 56.125
-     - 0
+     - 0.000
      - drc, pex, lef pass, lvs open
    * - mim_u2000_r1_c1_d0
      - 3.000 x 3.000

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use std::collections::HashMap;
+use std::env::VarError;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -168,6 +169,41 @@ impl Bin {
             wmax: a.wmax.max(b.wmax),
         })
     }
+
+    /// The sizes from (`wmin`, `lmin`) up to the span of `bins` that no bin
+    /// holds, as the smallest bin around them, or None when the bins tile
+    /// that range. Each cell of the grid that the bin edges draw is tried
+    /// at its centre, so a hole of any area is found.
+    pub fn uncovered(bins: &[Bin], wmin: i64, lmin: i64) -> Option<Bin> {
+        let span = Bin::span(bins)?;
+        if span.wmax < wmin || span.lmax < lmin {
+            return Some(Bin { lmin, lmax: lmin, wmin, wmax: wmin });
+        }
+        let edges = |low: i64, high: i64, ends: &dyn Fn(&Bin) -> [i64; 2]| {
+            let mut edges: Vec<i64> = bins.iter().flat_map(ends).chain([low, high]).collect();
+            edges.retain(|edge| (low..=high).contains(edge));
+            edges.sort_unstable();
+            edges.dedup();
+            edges
+        };
+        let widths = edges(wmin, span.wmax, &|bin| [bin.wmin, bin.wmax]);
+        let lengths = edges(lmin, span.lmax, &|bin| [bin.lmin, bin.lmax]);
+
+        // doubled sizes, so that each centre is a whole number
+        let mut holes = Vec::new();
+        for w in widths.windows(2) {
+            for l in lengths.windows(2) {
+                let (w2, l2) = (w[0] + w[1], l[0] + l[1]);
+                let held = bins.iter().any(|bin| {
+                    (2 * bin.wmin..=2 * bin.wmax).contains(&w2) && (2 * bin.lmin..=2 * bin.lmax).contains(&l2)
+                });
+                if !held {
+                    holes.push(Bin { lmin: l[0], lmax: l[1], wmin: w[0], wmax: w[1] });
+                }
+            }
+        }
+        Bin::span(&holes)
+    }
 }
 
 /// Sane bin edges, in nanometres. A card outside them holds a unit slip, and
@@ -196,20 +232,38 @@ pub const FET_MODELS: &str = "libs.tech/combined/continuous/models_fet.spice";
 impl Kit {
     /// The kit named by $PDK (default sky130A) under $PDK_ROOT.
     pub fn from_env() -> Result<Kit, Error> {
-        let root = std::env::var("PDK_ROOT").map_err(|_| {
-            Error::Kit("PDK_ROOT is not set, so no process kit can be found".to_string())
-        })?;
-        let name = std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string());
-        Kit::open(Path::new(&root), &name)
+        let root = match std::env::var_os("PDK_ROOT") {
+            None => return Err(Error::Kit("PDK_ROOT is not set, so no process kit can be found".to_string())),
+            Some(root) if root.is_empty() => {
+                return Err(Error::Kit("PDK_ROOT is empty, so no process kit can be found".to_string()))
+            }
+            Some(root) => PathBuf::from(root),
+        };
+        let name = match std::env::var("PDK") {
+            Err(VarError::NotPresent) => "sky130A".to_string(),
+            Err(VarError::NotUnicode(name)) => {
+                return Err(Error::Kit(format!("PDK {} is not UTF-8, so it names no kit", name.to_string_lossy())))
+            }
+            Ok(name) if name.is_empty() => {
+                return Err(Error::Kit("PDK is empty, so no process kit can be found (leave it unset for sky130A)".to_string()))
+            }
+            Ok(name) => name,
+        };
+        Kit::open(&root, &name)
     }
 
     pub fn open(pdk_root: &Path, name: &str) -> Result<Kit, Error> {
+        if name.is_empty() {
+            return Err(Error::Kit("the kit name is empty".to_string()));
+        }
         let root = pdk_root.join(name);
         if !root.is_dir() {
-            return Err(Error::Kit(format!(
-                "kit {name} not found: {} is not a folder",
-                root.display()
-            )));
+            let missing = match (is_file(pdk_root), is_file(&root)) {
+                (true, _) => format!("PDK_ROOT {} is a file, not a folder", pdk_root.display()),
+                (_, true) => format!("{} is a file, not a folder", root.display()),
+                _ => format!("{} is not a folder", root.display()),
+            };
+            return Err(Error::Kit(format!("kit {name} not found: {missing}")));
         }
         let properties = root.join(LAYER_PROPERTIES).join(format!("{name}.lyp"));
         let text = fs::read_to_string(&properties).map_err(|err| {
@@ -253,8 +307,24 @@ impl Kit {
         self.bins
             .get(model)
             .map(|bins| bins.as_slice())
-            .ok_or_else(|| Error::Kit(format!("kit {}: no bins for model {model}", self.name)))
+            .ok_or_else(|| {
+                Error::Kit(format!(
+                    "kit {}: its transistor models {} hold no bins of {model}",
+                    self.name,
+                    self.models_file().display()
+                ))
+            })
     }
+
+    /// The file whose model cards give the bins.
+    pub fn models_file(&self) -> PathBuf {
+        self.root.join(FET_MODELS)
+    }
+}
+
+/// A path that exists and is not a folder, following links.
+fn is_file(path: &Path) -> bool {
+    fs::metadata(path).is_ok_and(|metadata| !metadata.is_dir())
 }
 
 /// Entries such as `<name>diff.drawing - 65/20</name>`. An entry that the
@@ -430,6 +500,69 @@ mod tests {
         assert_eq!(Bin::span(&[low, high]), Some(whole));
         assert_eq!(Bin::span(&[high, low]), Some(whole));
         assert_eq!(Bin::span(&[]), None);
+    }
+
+    // ------------------------------------------------------------------------
+    // Holes among the bins
+    // ------------------------------------------------------------------------
+
+    /// Four bins that tile w 420 to 3000 nm and l 150 to 500 nm, meeting
+    /// at w 1000 nm and l 180 nm.
+    fn quarters() -> [Bin; 4] {
+        [
+            Bin { lmin: 150, lmax: 180, wmin: 420, wmax: 1000 },
+            Bin { lmin: 180, lmax: 500, wmin: 420, wmax: 1000 },
+            Bin { lmin: 150, lmax: 180, wmin: 1000, wmax: 3000 },
+            Bin { lmin: 180, lmax: 500, wmin: 1000, wmax: 3000 },
+        ]
+    }
+
+    #[test]
+    fn tiled_bins_leave_no_hole() {
+        assert_eq!(Bin::uncovered(&quarters(), 420, 150), None);
+        let mut reversed = quarters();
+        reversed.reverse();
+        assert_eq!(Bin::uncovered(&reversed, 420, 150), None);
+
+        // bins that reach below the minimums
+        assert_eq!(Bin::uncovered(&quarters(), 1000, 180), None);
+        assert_eq!(Bin::uncovered(&[], 420, 150), None);
+    }
+
+    #[test]
+    fn each_missing_bin_is_the_hole() {
+        for missing in 0..4 {
+            let mut bins = quarters().to_vec();
+            bins.remove(missing);
+            assert_eq!(Bin::uncovered(&bins, 420, 150), Some(quarters()[missing]), "bin {missing} left out");
+        }
+    }
+
+    #[test]
+    fn bins_short_of_the_minimums_leave_a_hole() {
+        let narrow_gone = &quarters()[2..];
+        assert_eq!(
+            Bin::uncovered(narrow_gone, 420, 150),
+            Some(Bin { lmin: 150, lmax: 500, wmin: 420, wmax: 1000 })
+        );
+        assert_eq!(Bin::uncovered(narrow_gone, 1000, 150), None);
+        assert_eq!(Bin::uncovered(narrow_gone, 995, 150), Some(Bin { lmin: 150, lmax: 500, wmin: 995, wmax: 1000 }));
+
+        let short_gone = [quarters()[1], quarters()[3]];
+        assert_eq!(Bin::uncovered(&short_gone, 420, 180), None);
+        assert_eq!(Bin::uncovered(&short_gone, 420, 175), Some(Bin { lmin: 175, lmax: 180, wmin: 420, wmax: 3000 }));
+    }
+
+    #[test]
+    fn holes_far_apart_are_spanned() {
+        let bins = [quarters()[1], quarters()[2]];
+        assert_eq!(Bin::uncovered(&bins, 420, 150), Some(Bin { lmin: 150, lmax: 500, wmin: 420, wmax: 3000 }));
+    }
+
+    #[test]
+    fn bins_below_the_minimums_leave_nothing_covered() {
+        let bins = [Bin { lmin: 150, lmax: 180, wmin: 100, wmax: 400 }];
+        assert_eq!(Bin::uncovered(&bins, 420, 150), Some(Bin { lmin: 150, lmax: 150, wmin: 420, wmax: 420 }));
     }
 
     #[test]

@@ -57,6 +57,8 @@ pub mod readout;
 pub use primitives::{write_views, Primitive};
 
 use std::fmt;
+use std::fs;
+use std::path::Path;
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -124,3 +126,23 @@ impl fmt::Display for Error {
 }
 
 impl std::error::Error for Error {}
+
+// ----------------------------------------------------------------------------
+// Output folders
+// ----------------------------------------------------------------------------
+
+/// Create a folder and its parents. A file in the way is named as a file,
+/// because the system's own words for it (File exists, Not a directory)
+/// do not say which part of the path is wrong.
+pub fn create_folder(folder: &Path) -> Result<(), Error> {
+    fs::create_dir_all(folder).map_err(|err| {
+        let file = folder.ancestors().find(|path| {
+            !path.as_os_str().is_empty() && fs::metadata(path).is_ok_and(|metadata| !metadata.is_dir())
+        });
+        match file {
+            Some(file) if file == folder => Error::Io(format!("{} is a file, not a folder", file.display())),
+            Some(file) => Error::Io(format!("{}: {} is a file, not a folder", folder.display(), file.display())),
+            None => Error::Io(format!("{}: {err}", folder.display())),
+        }
+    })
+}

@@ -8,8 +8,8 @@ use crate::kit::{Bin, Kit};
 use crate::models::Flavour;
 use crate::primitives::finger::{FingerDevice, MAX_FINGERS};
 use crate::primitives::mim::{self, MimArray, MAX_UNITS_SIDE};
-use crate::primitives::mirror::{Mirror, MAX_OUTPUTS, MAX_RATIO};
-use crate::primitives::pair::{MatchedPair, Pattern, MAX_PAIR_FINGERS};
+use crate::primitives::mirror::{self, Mirror, MAX_OUTPUTS, MAX_RATIO};
+use crate::primitives::pair::{self, MatchedPair, Pattern, MAX_PAIR_FINGERS};
 use crate::primitives::photodiode::{self, Photodiode};
 use crate::primitives::resistor::{self, PolyResistor, ResistorBin, MAX_SEGMENTS};
 use crate::primitives::ring::{GuardRing, MAX_INNER, MAX_RING_WIDTH, MIN_INNER, MIN_RING_WIDTH};
@@ -260,12 +260,16 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
         }
         let count = |text: &str, key: &str, what: &str| -> Result<u32, Error> {
             let value = number(text, key)?;
-            u32::try_from(value).map_err(|_| Error::Pattern(format!("{name}: {what} of {value}")))
+            u32::try_from(value).map_err(|_| mim::count_error(what, value))
         };
-        let dummies = match count(parts[3], "d", "dummy rings")? {
+        let dummies = match number(parts[3], "d")? {
             0 => false,
             1 => true,
-            rings => return Err(Error::Pattern(format!("{name}: {rings} dummy rings, where 0 or 1 are drawn"))),
+            rings => {
+                return Err(Error::Pattern(format!(
+                    "dummy rings of {rings} is outside 0 to 1 for the unit-cap array"
+                )))
+            }
         };
         return Ok(Box::new(MimArray::new(
             number(parts[0], "u")?,
@@ -281,7 +285,7 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
             return Err(unknown());
         }
         let segments = number(parts[2], "s")?;
-        let segments = u32::try_from(segments).map_err(|_| Error::Pattern(format!("{name}: {segments} segments")))?;
+        let segments = u32::try_from(segments).map_err(|_| resistor::segments_error(segments))?;
         return Ok(Box::new(PolyResistor::new(number(parts[0], "w")?, number(parts[1], "l")?, segments)?));
     }
 
@@ -301,7 +305,7 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
         }
         let pattern = Pattern::from_key(parts[0]).ok_or_else(unknown)?;
         let fingers = number(parts[3], "nf")?;
-        let fingers = u32::try_from(fingers).map_err(|_| Error::Pattern(format!("{name}: {fingers} fingers")))?;
+        let fingers = u32::try_from(fingers).map_err(|_| pair::fingers_error(fingers, pattern))?;
         return Ok(Box::new(MatchedPair::new(
             kit,
             flavour,
@@ -323,7 +327,7 @@ fn parse_name(kit: &Kit, name: &str) -> Result<Box<dyn Primitive>, Error> {
             .split('x')
             .map(|r| {
                 let ratio = number(r, "")?;
-                u32::try_from(ratio).map_err(|_| Error::Pattern(format!("{name}: ratio {ratio}")))
+                u32::try_from(ratio).map_err(|_| mirror::ratio_error(ratio))
             })
             .collect::<Result<Vec<u32>, Error>>()?;
         return Ok(Box::new(Mirror::new(

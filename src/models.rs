@@ -62,9 +62,27 @@ impl Flavour {
         }
     }
 
-    /// The kit's bins for this flavour.
+    /// The kit's bins for this flavour, which must hold every size from
+    /// the flavour's minimums up. A model file cut short loses its last
+    /// bins, and without this check a legal size would be refused as
+    /// lying outside them.
     pub fn bins(self, kit: &Kit) -> Result<&[Bin], Error> {
-        kit.bins(self.bin_model())
+        let bins = kit.bins(self.bin_model())?;
+        if let Some(hole) = Bin::uncovered(bins, self.min_width(), self.min_length()) {
+            return Err(Error::Kit(format!(
+                "kit {}: its transistor models {} are missing the bins of {} for finger widths {} to {} nm \
+                 at lengths {} to {} nm ({} bins read)",
+                kit.name,
+                kit.models_file().display(),
+                self.bin_model(),
+                hole.wmin,
+                hole.wmax,
+                hole.lmin,
+                hole.lmax,
+                bins.len()
+            )));
+        }
+        Ok(bins)
     }
 
     pub fn from_prefix(prefix: &str) -> Option<Flavour> {

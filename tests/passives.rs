@@ -91,7 +91,7 @@ fn names_round_trip_and_refuse() {
         assert_eq!(matrix::by_name(&kit, name).unwrap().cell_name(), name);
     }
     for (name, expected) in [
-        ("mim_u2000_r2_c2_d2", "2 dummy rings"),
+        ("mim_u2000_r2_c2_d2", "dummy rings of 2 is outside 0 to 1"),
         ("mim_u2000_r2_c2", "unknown cell"),
         ("mim_u2000_r2_c2_d1_x", "unknown cell"),
         ("mim_u2000_r0_c2_d0", "outside 1 to 16"),
@@ -99,7 +99,7 @@ fn names_round_trip_and_refuse() {
         ("mim_u2000_r4294967297_c2_d0", "rows of 4294967297"),
         ("res_hpo_w355_l2000_s1", "not a bin"),
         ("res_hpo_w350_l2000", "unknown cell"),
-        ("res_hpo_w350_l2000_s4294967297", "4294967297 segments"),
+        ("res_hpo_w350_l2000_s4294967297", "segments of 4294967297 is outside 1 to 32"),
         ("photodiode_w1000", "unknown cell"),
         ("photodiode_w1000_h1000_h1000", "unknown cell"),
         ("mim_u02000_r2_c2_d1", "canonical form, which is mim_u2000_r2_c2_d1"),

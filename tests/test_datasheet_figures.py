@@ -2,6 +2,7 @@
 # test_datasheet_figures.py : datasheet figure check on edited cases
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -20,6 +21,11 @@ RING = "ptap_ring_w1000_h1000_r290"
 UNRUN = "nfet_w420_l150_nf1"
 DOC = "primitives.rst"
 REPORT = os.path.join("runs", "case", "report.json")
+
+NFET_ROW = ("   * - nfet_w1000_l500_nf2\n     - 3.855 x 3.800\n     - 14.649\n     - 1.703\n"
+            "     - drc, lvs, pex, lef pass\n")
+UNRUN_ROW = ("   * - %s\n     - 2.715 x 3.220\n     - %s\n     - 0.758\n"
+             "     - drc, lvs, pex, lef pass\n")
 
 
 # ----------------------------------------------------------------------------
@@ -52,6 +58,20 @@ class DatasheetFiguresTest(unittest.TestCase):
         self.assertEqual(text.count(old), 1, "%r is not once in %s" % (old, name))
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(text.replace(old, new))
+
+    def add_to_run(self, cell, area, wiring):
+        path = os.path.join(self.root, REPORT)
+        with open(path, encoding="utf-8") as handle:
+            report = json.load(handle)
+        report["figures"]["%s.area_um2" % cell] = area
+        report["figures"]["%s.wiring_fF" % cell] = wiring
+        for check in ("drc", "lvs", "pex"):
+            report["checks"][check]["items"].append({"name": cell, "status": "pass", "text": ""})
+        for part in ("cover", "pins", "size"):
+            report["checks"]["lef"]["items"].append(
+                {"name": "%s/%s" % (cell, part), "status": "pass", "text": ""})
+        with open(path, "w", encoding="utf-8") as handle:
+            json.dump(report, handle, indent=2)
 
     def run_check(self):
         return subprocess.run([sys.executable, CHECK, os.path.join(self.root, DOC),
@@ -121,7 +141,75 @@ class DatasheetFiguresTest(unittest.TestCase):
         self.assert_fail("%s sign-off drc, pex, lef pass, lvs open, run drc pass, lef pass, "
                          "lvs fail, pex pass" % RING)
 
+    def test_figure_at_the_run_precision_passes(self):
+        self.add_to_run(UNRUN, 8.7423, 0.75787)
+        self.edit(DOC, NFET_ROW, NFET_ROW + UNRUN_ROW % (UNRUN, "8.742"))
+        self.assert_pass()
+
+    def test_figure_with_fewer_digits_fails(self):
+        for printed in ("8.74", "8.7", "9"):
+            with self.subTest(printed=printed):
+                self.setUp()
+                self.add_to_run(UNRUN, 8.7423, 0.75787)
+                self.edit(DOC, NFET_ROW, NFET_ROW + UNRUN_ROW % (UNRUN, printed))
+                self.assert_fail("%s.area_um2 printed as %s, where figures are given to 3 decimals "
+                                 "(8.742)" % (UNRUN, printed))
+
+    def test_figure_with_more_digits_fails(self):
+        self.edit(DOC, "     - 14.649\n", "     - 14.6490\n")
+        self.assert_fail("%s.area_um2 printed as 14.6490" % NFET)
+
+    def test_wiring_and_outline_with_fewer_digits_fail(self):
+        edits = (
+            ("     - 1.703\n", "     - 1.70\n", "%s.wiring_fF printed as 1.70" % NFET),
+            ("     - 0.000\n", "     - 0\n", "%s.wiring_fF printed as 0," % RING),
+            ("3.855 x 3.800", "3.855 x 3.8", "%s outline height printed as 3.8," % NFET),
+            ("3.855 x 3.800", "3.86 x 3.800", "%s outline width printed as 3.86," % NFET),
+        )
+        for old, new, reason in edits:
+            with self.subTest(new=new):
+                self.setUp()
+                self.edit(DOC, old, new)
+                self.assert_fail(reason)
+
+    # every cell of the run exactly once
+
+    def test_row_missing_fails(self):
+        self.edit(DOC, NFET_ROW, "")
+        self.assert_fail("%s of runs/case is not in the table" % NFET)
+
+    def test_row_repeated_fails(self):
+        self.edit(DOC, NFET_ROW, NFET_ROW + NFET_ROW)
+        self.assert_fail("%s is in the table 2 times" % NFET)
+
+    def test_row_repeated_apart_fails(self):
+        self.edit(DOC, "drc, pex, lef pass, lvs open\n", "drc, pex, lef pass, lvs open\n" + NFET_ROW)
+        self.assert_fail("%s is in the table 2 times" % NFET)
+
+    def test_run_without_cells_fails(self):
+        path = os.path.join(self.root, REPORT)
+        with open(path, encoding="utf-8") as handle:
+            report = json.load(handle)
+        report["figures"] = {}
+        for check in report["checks"].values():
+            check["items"] = []
+        with open(path, "w", encoding="utf-8") as handle:
+            json.dump(report, handle)
+        self.assert_fail("runs/case holds no cell")
+
     # missing and unusable input
+
+    def test_garbled_doc_fails(self):
+        path = os.path.join(self.root, DOC)
+        with open(path, "rb") as handle:
+            data = handle.read()
+        with open(path, "wb") as handle:
+            handle.write(data.replace(b"14.649", b"14.\xff49"))
+        self.assert_fail("cannot read %s" % path)
+
+    def test_garbled_figure_in_run_fails(self):
+        self.edit(REPORT, '"nfet_w1000_l500_nf2.area_um2": 14.649,', '"nfet_w1000_l500_nf2.area_um2": "14.649 um2",')
+        self.assert_fail("cannot read")
 
     def test_cell_missing_from_run_fails(self):
         self.edit(DOC, "drc, pex, lef pass, lvs open\n", "drc, pex, lef pass, lvs open\n"

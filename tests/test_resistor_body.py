@@ -660,6 +660,14 @@ class ResistorBodyTest(unittest.TestCase):
         self.assert_configuration_fails(CONFIG, "", ["PDK_ROOT is not set"],
                                         environment=environment)
 
+    def test_kit_empty_fails(self):
+        for variable in ("PDK_ROOT", "PDK"):
+            with self.subTest(variable=variable):
+                environment = dict(os.environ)
+                environment[variable] = ""
+                self.assert_fail(self.gds(NARROW), self.spice(NARROW), NARROW, "%s is empty" % variable,
+                                 environment=environment)
+
     # sign-off configuration, read against build/ of make cells
 
     def test_configuration_resistors_pass(self):

@@ -472,6 +472,21 @@ class RingContinuityTest(unittest.TestCase):
         self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "PDK is not set",
                          environment=environment)
 
+    def test_kit_empty_fails(self):
+        for variable in ("PDK_ROOT", "PDK"):
+            with self.subTest(variable=variable):
+                environment = dict(os.environ)
+                environment[variable] = ""
+                self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "%s is empty" % variable,
+                                 environment=environment)
+
+    def test_kit_root_that_is_a_file_fails(self):
+        root = os.path.join(self.work, "pdk")
+        with open(root, "w"):
+            pass
+        self.assert_fail(self.gds(SMALL_RING), SMALL_RING, "PDK_ROOT %s is a file, not a folder" % root,
+                         environment=self.kit_environment(root))
+
     # sign-off configuration, read against build/gds of make cells
 
     def test_configuration_rings_pass(self):

@@ -17,7 +17,7 @@ use crate::geometry::um_text;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
-use crate::{Error, Primitive};
+use crate::{create_folder, Error, Primitive};
 
 const DECK: &str = include_str!("../../tb/gmid/sweep.sp");
 const SPICE_INIT: &str = include_str!("../../tb/gmid/.spiceinit");
@@ -390,7 +390,7 @@ pub fn run(
         let deck = deck(kit, job, &cells).map_err(failed)?;
         prepared.push(Prepared { folder: runs.join(job.name()), job: job.clone(), cells, deck });
     }
-    fs::create_dir_all(out).map_err(|err| Error::Io(format!("{}: {err}", out.display())))?;
+    create_folder(out)?;
 
     // worker pool
     let next = AtomicUsize::new(0);
@@ -443,7 +443,7 @@ fn run_one(item: &Prepared, out: &Path) -> Result<Written, Error> {
     if folder.exists() {
         fs::remove_dir_all(folder).map_err(io(folder))?;
     }
-    fs::create_dir_all(folder).map_err(io(folder))?;
+    create_folder(folder)?;
     let mut files = vec![
         (".spiceinit".to_string(), SPICE_INIT.to_string()),
         ("sweep.sp".to_string(), item.deck.clone()),

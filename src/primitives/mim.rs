@@ -40,14 +40,19 @@ pub struct MimArray {
     dummies: bool,
 }
 
+/// Refusal of a count of rows or columns, also for one that does not fit a u32.
+pub(crate) fn count_error(parameter: &str, count: i64) -> Error {
+    Error::Pattern(format!(
+        "{parameter} of {count} is outside 1 to {MAX_UNITS_SIDE} for the unit-cap array"
+    ))
+}
+
 impl MimArray {
     pub fn new(unit: i64, rows: u32, columns: u32, dummies: bool) -> Result<MimArray, Error> {
         let unit = Nm::sized(unit, "unit side", MIN_UNIT, MAX_UNIT, "sky130_fd_pr__cap_mim_m3_1")?;
         for (name, count) in [("rows", rows), ("columns", columns)] {
             if count == 0 || count > MAX_UNITS_SIDE {
-                return Err(Error::Pattern(format!(
-                    "{name} of {count} is outside 1 to {MAX_UNITS_SIDE} for the unit-cap array"
-                )));
+                return Err(count_error(name, count.into()));
             }
         }
         Ok(MimArray {

@@ -27,6 +27,11 @@ pub struct Mirror {
     ratios: Vec<u32>,
 }
 
+/// Refusal of an output's ratio, also for one that does not fit a u32.
+pub(crate) fn ratio_error(ratio: i64) -> Error {
+    Error::Pattern(format!("a mirror's ratio is 1 to {MAX_RATIO}, not {ratio}"))
+}
+
 impl Mirror {
     pub fn new(kit: &Kit, flavour: Flavour, finger_width: i64, length: i64, ratios: &[u32]) -> Result<Mirror, Error> {
         let (finger_width, length) = finger_size(kit, flavour, finger_width, length)?;
@@ -36,10 +41,8 @@ impl Mirror {
                 ratios.len()
             )));
         }
-        if let Some(ratio) = ratios.iter().find(|&&r| r == 0 || r > MAX_RATIO) {
-            return Err(Error::Pattern(format!(
-                "a mirror's ratio is 1 to {MAX_RATIO}, not {ratio}"
-            )));
+        if let Some(&ratio) = ratios.iter().find(|&&r| r == 0 || r > MAX_RATIO) {
+            return Err(ratio_error(ratio.into()));
         }
         let mirror = Mirror {
             flavour,

@@ -17,7 +17,7 @@ use std::path::Path;
 use crate::circuit::Circuit;
 use crate::kit::Kit;
 use crate::layout::Layout;
-use crate::{lef, Error};
+use crate::{create_folder, lef, Error};
 
 // ----------------------------------------------------------------------------
 // Primitive cells
@@ -51,7 +51,7 @@ pub fn write_views(cell: &dyn Primitive, kit: &Kit, out: &Path) -> Result<(), Er
     let paths = views.each_ref().map(|(folder, _)| out.join(folder).join(format!("{name}.{folder}")));
     let written = views.iter().zip(&paths).try_for_each(|((_, bytes), path)| {
         let folder = path.parent().unwrap_or(out);
-        fs::create_dir_all(folder).map_err(|err| Error::Io(format!("{}: {err}", folder.display())))?;
+        create_folder(folder)?;
         fs::write(path, bytes).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
     });
     if written.is_err() {

@@ -63,6 +63,16 @@ pub struct MatchedPair {
 /// Most fingers of each device of a pair.
 pub const MAX_PAIR_FINGERS: u32 = MAX_UNITS as u32;
 
+/// Refusal of a count of fingers per device, also for one that does not
+/// fit a u32.
+pub(crate) fn fingers_error(fingers: i64, pattern: Pattern) -> Error {
+    Error::Pattern(format!(
+        "a matched pair takes 4 to {MAX_PAIR_FINGERS} fingers per device in steps of 4, not {fingers}: \
+         each unit is two fingers and the {} pattern needs an even count of units",
+        pattern.key()
+    ))
+}
+
 impl MatchedPair {
     /// `fingers` is each device's count. Units are two fingers and each
     /// pattern needs an even count of units, so it is a multiple of 4.
@@ -76,11 +86,7 @@ impl MatchedPair {
     ) -> Result<MatchedPair, Error> {
         let (finger_width, length) = finger_size(kit, flavour, finger_width, length)?;
         if fingers == 0 || fingers % 4 != 0 || fingers > MAX_PAIR_FINGERS {
-            return Err(Error::Pattern(format!(
-                "a matched pair takes 4 to {MAX_PAIR_FINGERS} fingers per device in steps of 4, not {fingers}: \
-                 each unit is two fingers and the {} pattern needs an even count of units",
-                pattern.key()
-            )));
+            return Err(fingers_error(fingers.into(), pattern));
         }
         Ok(MatchedPair {
             flavour,

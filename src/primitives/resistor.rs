@@ -64,6 +64,13 @@ pub struct PolyResistor {
     segments: u32,
 }
 
+/// Refusal of a count of segments, also for one that does not fit a u32.
+pub(crate) fn segments_error(segments: i64) -> Error {
+    Error::Pattern(format!(
+        "segments of {segments} is outside 1 to {MAX_SEGMENTS} for the resistor"
+    ))
+}
+
 impl PolyResistor {
     pub fn new(width: i64, length: i64, segments: u32) -> Result<PolyResistor, Error> {
         let width = Nm::on_grid(width, "width")?;
@@ -77,9 +84,7 @@ impl PolyResistor {
         })?;
         let length = Nm::sized(length, "length", MIN_LENGTH, MAX_LENGTH, bin.model())?;
         if segments == 0 || segments > MAX_SEGMENTS {
-            return Err(Error::Pattern(format!(
-                "segments of {segments} is outside 1 to {MAX_SEGMENTS} for the resistor"
-            )));
+            return Err(segments_error(segments.into()));
         }
         Ok(PolyResistor { bin, length, segments })
     }

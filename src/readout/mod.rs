@@ -20,7 +20,7 @@ use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
 use crate::sizing::{self, ColumnSizing};
-use crate::Error;
+use crate::{create_folder, Error};
 
 // ----------------------------------------------------------------------------
 // Constants of the readout
@@ -82,7 +82,7 @@ pub fn schematics(kit: &Kit, sizing: &ColumnSizing) -> Result<Vec<Schematic>, Er
 pub fn write_schematics(kit: &Kit, sizing: &ColumnSizing, out: &Path) -> Result<Vec<String>, Error> {
     let cells = schematics(kit, sizing)?;
     let folder = out.join("spice");
-    fs::create_dir_all(&folder).map_err(|err| Error::Io(format!("{}: {err}", folder.display())))?;
+    create_folder(&folder)?;
     let mut written = Vec::new();
     for cell in &cells {
         let path = folder.join(format!("{}.spice", cell.name()));
