@@ -463,62 +463,85 @@ fn split_noise(at_1k: f64, at_1m: f64) -> (f64, f64) {
 
 /// Integrated output noise at the column in V rms, the FD floating.
 pub fn integrated_noise(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> Result<f64, Error> {
-    Ok(noise_terms(corner, sizing, op, ss)?.iter().map(|(_, v)| v).sum::<f64>().sqrt())
+    Ok(noise_terms(corner, sizing, op, ss)?.total().sqrt())
 }
 
-/// Each source's share of the integrated output noise, in V^2: the SF, RS,
-/// M6 and M7 channels, and the mirror (its reference and the filter
-/// resistor, through the filter on M6's gate).
-pub fn noise_terms(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> Result<Vec<(&'static str, f64)>, Error> {
+/// Each source's share of the integrated output noise at the column, in V^2.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NoiseTerms {
+    pub sf_thermal: f64,
+    pub sf_flicker: f64,
+    pub rs: f64,
+    pub m6: f64,
+    /// Zero without M7.
+    pub m7: f64,
+    /// The reference and the filter resistor, through the filter on M6's gate.
+    pub mirror: f64,
+}
+
+impl NoiseTerms {
+    pub fn total(&self) -> f64 {
+        self.sf_thermal + self.sf_flicker + self.rs + self.m6 + self.m7 + self.mirror
+    }
+}
+
+/// Trapezoidal integral of a density over NOISE_BAND on a log scale.
+fn integrate(density: impl Fn(f64) -> f64) -> f64 {
+    let steps = 4000;
+    let (f_lo, f_hi) = NOISE_BAND;
+    let ratio = (f_hi / f_lo).ln() / steps as f64;
+    let mut total = 0.0;
+    let mut previous: Option<(f64, f64)> = None;
+    for i in 0..=steps {
+        let f = f_lo * (ratio * i as f64).exp();
+        let value = density(f);
+        if let Some((f0, v0)) = previous {
+            total += 0.5 * (value + v0) * (f - f0);
+        }
+        previous = Some((f, value));
+    }
+    total
+}
+
+pub fn noise_terms(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> Result<NoiseTerms, Error> {
     let grs = op.rs_conductance;
     let g4 = op.sf.gm * (1.0 - ss.k) + op.sf.gmb + op.sf.gds;
     let g_total = ss.g_load + g4 * (grs + op.rs_gate) / (g4 + grs);
     let kt4 = 4.0 * K * corner.kelvin;
+    let z2 = |f: f64| 1.0 / (g_total * g_total + (2.0 * PI * f * ss.c_column).powi(2));
 
-    // each source as (name, density at 1 kHz, at 1 MHz, gain to the column)
-    let mut sources = vec![
-        ("sf", op.sf.noise_1k, op.sf.noise_1m, grs / (g4 + grs)),
-        ("rs", kt4 * grs, kt4 * grs, g4 / (g4 + grs)),
-        ("m6", op.m6.noise_1k, op.m6.noise_1m, 1.0),
-    ];
-    if let Some(m7) = op.m7 {
-        sources.push(("m7", m7.noise_1k, m7.noise_1m, 1.0));
-    }
+    // thermal and flicker parts of a channel at the column
+    let thermal = |at_1k: f64, at_1m: f64, gain: f64| {
+        let density = split_noise(at_1k, at_1m).0 * gain * gain;
+        integrate(|f| density * z2(f))
+    };
+    let flicker = |at_1k: f64, at_1m: f64, gain: f64| {
+        let density = split_noise(at_1k, at_1m).1 * gain * gain;
+        integrate(|f| density * NOISE_KNEE.0 / f * z2(f))
+    };
+    let channel = |bias: &Bias| thermal(bias.noise_1k, bias.noise_1m, 1.0) + flicker(bias.noise_1k, bias.noise_1m, 1.0);
 
+    // mirror
     let reference = bias(corner, Flavour::Regular, sizing.reference, op.reference_vgs, 0.0, op.reference_vgs)?;
     let mirror = op.m6.gm / reference.gm;
     let resistance = filter_resistance(sizing.filter_l_um);
     let filter_pole = 1.0 / (2.0 * PI * (resistance + 1.0 / reference.gm) * filter_capacitance(sizing.filter_c_um));
     let resistor_noise = kt4 * resistance * op.m6.gm * op.m6.gm;
-
-    let steps = 4000;
-    let (f_lo, f_hi) = NOISE_BAND;
-    let ratio = (f_hi / f_lo).ln() / steps as f64;
-    let mut totals = vec![0.0; sources.len() + 1];
-    let mut previous: Option<(f64, Vec<f64>)> = None;
-    for i in 0..=steps {
-        let f = f_lo * (ratio * i as f64).exp();
-        let z2 = 1.0 / (g_total * g_total + (2.0 * PI * f * ss.c_column).powi(2));
-        let mut values: Vec<f64> = sources
-            .iter()
-            .map(|&(_, at_1k, at_1m, share)| {
-                let (thermal, flicker) = split_noise(at_1k, at_1m);
-                (thermal + flicker * NOISE_KNEE.0 / f) * share * share * z2
-            })
-            .collect();
-        let (thermal, flicker) = split_noise(reference.noise_1k, reference.noise_1m);
+    let (reference_thermal, reference_flicker) = split_noise(reference.noise_1k, reference.noise_1m);
+    let mirror_density = |f: f64| {
         let filtered = 1.0 / (1.0 + (f / filter_pole).powi(2));
-        values.push(((thermal + flicker * NOISE_KNEE.0 / f) * mirror * mirror + resistor_noise) * filtered * z2);
-        if let Some((f0, v0)) = &previous {
-            for (total, (v, v0)) in totals.iter_mut().zip(values.iter().zip(v0)) {
-                *total += 0.5 * (v + v0) * (f - f0);
-            }
-        }
-        previous = Some((f, values));
-    }
-    let mut names: Vec<&'static str> = sources.iter().map(|s| s.0).collect();
-    names.push("mirror");
-    Ok(names.into_iter().zip(totals).collect())
+        ((reference_thermal + reference_flicker * NOISE_KNEE.0 / f) * mirror * mirror + resistor_noise) * filtered * z2(f)
+    };
+
+    let sf_gain = grs / (g4 + grs);
+    Ok(NoiseTerms {
+        sf_thermal: thermal(op.sf.noise_1k, op.sf.noise_1m, sf_gain),
+        sf_flicker: flicker(op.sf.noise_1k, op.sf.noise_1m, sf_gain),
+        rs: thermal(kt4 * grs, kt4 * grs, g4 / (g4 + grs)),
+        m6: channel(&op.m6),
+        m7: op.m7.as_ref().map_or(0.0, channel),
+        mirror: integrate(mirror_density),
+    })
 }
 
 /// res_high_po_0p35 of one segment, from the kit's model at tt.
@@ -681,7 +704,15 @@ pub struct Prediction {
     pub bandwidth_no_m7: Option<f64>,
 }
 
+/// Every figure at one corner. A NaN or infinite figure is refused with
+/// its name and the corner.
 pub fn predict(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Error> {
+    let prediction = unchecked_prediction(corner, sizing)?;
+    refuse_non_finite(&prediction)?;
+    Ok(prediction)
+}
+
+fn unchecked_prediction(corner: &Corner, sizing: &ColumnSizing) -> Result<Prediction, Error> {
     // the FD capacitance first at the plan's level, then at the predicted one
     let mut fd_reset = sizing.vrst - 0.1;
     let barrier = barrier(corner, sizing)?;
@@ -767,14 +798,103 @@ pub fn supply_sigma(sizing: &ColumnSizing, op: &Operating, ss: &SmallSignal) -> 
 
 /// Predictions at every corner, from the tables in `folder`.
 pub fn predict_all(folder: &Path, sizing: &ColumnSizing) -> Result<BTreeMap<String, Prediction>, Error> {
+    let all = unchecked_predictions(folder, sizing)?;
+    for prediction in all.values() {
+        refuse_non_finite(prediction)?;
+    }
+    Ok(all)
+}
+
+fn unchecked_predictions(folder: &Path, sizing: &ColumnSizing) -> Result<BTreeMap<String, Prediction>, Error> {
     let mut all = BTreeMap::new();
     for name in CORNERS {
         let corner = Corner::open(folder, name)?;
-        let prediction = predict(&corner, sizing)
+        let prediction = unchecked_prediction(&corner, sizing)
             .map_err(|err| Error::Kit(format!("sizing at {name}: {err}")))?;
         all.insert(name.to_string(), prediction);
     }
     Ok(all)
+}
+
+// ----------------------------------------------------------------------------
+// Finite figures
+// ----------------------------------------------------------------------------
+
+/// Every figure of a prediction by name, the binding rows first.
+fn named_figures(p: &Prediction) -> Vec<(String, f64)> {
+    let mut figures: Vec<(String, f64)> = ROWS.iter().map(|(row, _, _)| (row.to_string(), row_figure(row, p))).collect();
+    let mut add = |name: &str, value: f64| figures.push((name.to_string(), value));
+
+    // levels and rows' parts
+    add("fd_reset", p.fd_reset);
+    add("barrier", p.barrier);
+    add("noise", p.noise);
+    add("slope_ratio", p.slope_ratio);
+    add("transfer_lag", p.transfer_lag);
+    add("supply", p.supply);
+    add("supply_sigma", p.supply_sigma);
+    add("slew", p.slew);
+    add("shs_needed", p.shs_needed);
+    add("shr_needed", p.shr_needed);
+    add("gm_per_cfd", p.gm_per_cfd);
+    if let Some(bandwidth) = p.bandwidth_no_m7 {
+        add("bandwidth_no_m7", bandwidth);
+    }
+
+    // operating points and small signal
+    for (level, op, ss) in [("dark", &p.dark, &p.dark_ss), ("full", &p.full, &p.full_ss)] {
+        for (name, value) in [
+            ("fd", op.fd),
+            ("source", op.source),
+            ("column", op.column),
+            ("rs_conductance", op.rs_conductance),
+            ("rs_gate", op.rs_gate),
+            ("reference_vgs", op.reference_vgs),
+            ("g_load", ss.g_load),
+            ("g_source", ss.g_source),
+            ("c_column", ss.c_column),
+            ("gain", ss.gain),
+            ("source_gain", ss.source_gain),
+            ("cfd", ss.cfd),
+            ("k", ss.k),
+            ("cfd_edge", ss.cfd_edge),
+            ("bandwidth", ss.bandwidth),
+            ("bandwidth_charge", ss.bandwidth_charge),
+        ] {
+            add(&format!("{level} {name}"), value);
+        }
+        for (device, bias) in [("sf", Some(op.sf)), ("m6", Some(op.m6)), ("m7", op.m7)] {
+            let Some(b) = bias else { continue };
+            for (name, value) in [
+                ("id", b.id),
+                ("gm", b.gm),
+                ("gds", b.gds),
+                ("gmb", b.gmb),
+                ("cgg", b.cgg),
+                ("cgs", b.cgs),
+                ("cgd", b.cgd),
+                ("vdsat", b.vdsat),
+                ("noise_1k", b.noise_1k),
+                ("noise_1m", b.noise_1m),
+            ] {
+                add(&format!("{level} {device} {name}"), value);
+            }
+            // an M7 below the table is off and has no threshold
+            if b.id != 0.0 {
+                add(&format!("{level} {device} vth"), b.vth);
+            }
+        }
+    }
+    figures
+}
+
+/// Refuses a prediction that holds a NaN or infinite figure, naming the
+/// figure (a binding row where one is) and the corner.
+pub fn refuse_non_finite(p: &Prediction) -> Result<(), Error> {
+    for (name, value) in named_figures(p) {
+        finite(&name, &p.corner, value)?;
+    }
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -860,16 +980,14 @@ pub fn worst_corners(all: &BTreeMap<String, Prediction>) -> Result<Vec<(&'static
 /// worst) and the supply current's sigma at tt_27.
 pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> Result<String, Error> {
     let mut text = String::from("{\n  \"corners\": {\n");
-    let corners: Vec<String> = all
-        .iter()
-        .map(|(name, p)| {
-            let figures: Vec<String> = compared_figures(p)
-                .iter()
-                .map(|(key, value)| format!("\"{key}\": {value:e}"))
-                .collect();
-            format!("    \"{name}\": {{{}}}", figures.join(", "))
-        })
-        .collect();
+    let mut corners = Vec::new();
+    for (name, p) in all {
+        let mut figures = Vec::new();
+        for (key, value) in compared_figures(p) {
+            figures.push(format!("\"{key}\": {:e}", finite(key, name, value)?));
+        }
+        corners.push(format!("    \"{name}\": {{{}}}", figures.join(", ")));
+    }
     text += &corners.join(",\n");
     text += "\n  },\n";
     let mut compare = vec!["tt_27".to_string()];
@@ -880,7 +998,8 @@ pub fn predictions_json(all: &BTreeMap<String, Prediction>) -> Result<String, Er
     }
     let quoted: Vec<String> = compare.iter().map(|c| format!("\"{c}\"")).collect();
     text += &format!("  \"compare_at\": [{}],\n", quoted.join(", "));
-    let sigma = all.get("tt_27").map_or(f64::NAN, |p| p.supply_sigma);
+    let tt = all.get("tt_27").ok_or_else(|| Error::Kit("predictions hold no tt_27 for the supply current's sigma".to_string()))?;
+    let sigma = finite("supply_sigma", "tt_27", tt.supply_sigma)?;
     text += &format!("  \"idd_sigma_a\": {sigma:e}\n}}\n");
     Ok(text)
 }
@@ -1116,27 +1235,43 @@ pub fn share_holds(point: &SharePoint) -> bool {
 }
 
 /// The point of the sweep that the rule picks: the largest share of M7
-/// that holds SHARE_MARGINS.
-pub fn share_choice(points: &[SharePoint]) -> Option<&SharePoint> {
-    points.iter().filter(|p| share_holds(p)).max_by(|a, b| a.share.total_cmp(&b.share))
+/// that holds SHARE_MARGINS. A point with a NaN or infinite share or
+/// margin is refused, because it would otherwise be passed over or, as a
+/// NaN share, taken as the largest.
+pub fn share_choice(points: &[SharePoint]) -> Result<Option<&SharePoint>, Error> {
+    for point in points {
+        finite("share of M7", "tt_27", point.share)?;
+        for (row, corner, figure, margin) in &point.margins {
+            finite(row, corner, *figure)?;
+            finite(&format!("{row} margin"), corner, *margin)?;
+        }
+    }
+    Ok(points.iter().filter(|p| share_holds(p)).max_by(|a, b| a.share.total_cmp(&b.share)))
 }
 
 pub fn share_point(folder: &Path, sizing: &ColumnSizing) -> Result<SharePoint, Error> {
-    let all = predict_all(folder, sizing)?;
-    let tt = &all["tt_27"];
+    share_point_of(&predict_all(folder, sizing)?, sizing)
+}
+
+/// The share point of predictions at every corner, each already refused
+/// where it holds a NaN or infinite figure.
+fn share_point_of(all: &BTreeMap<String, Prediction>, sizing: &ColumnSizing) -> Result<SharePoint, Error> {
+    let tt = all.get("tt_27").ok_or_else(|| Error::Kit("predictions hold no tt_27 for the share of M7".to_string()))?;
     let m7 = tt.dark.m7.map_or(0.0, |b| b.id);
-    let share = m7 / (m7 + tt.dark.m6.id);
-    let bandwidth_loss = all
-        .values()
-        .filter_map(|p| p.bandwidth_no_m7.map(|b| 1.0 - b / p.dark_ss.bandwidth))
-        .fold(f64::INFINITY, f64::min);
+    let share = finite("share of M7", "tt_27", m7 / (m7 + tt.dark.m6.id))?;
+    let mut bandwidth_loss = f64::INFINITY;
+    for (corner, p) in all {
+        if let Some(b) = p.bandwidth_no_m7 {
+            bandwidth_loss = bandwidth_loss.min(finite("bandwidth loss without M7", corner, 1.0 - b / p.dark_ss.bandwidth)?);
+        }
+    }
     let bandwidth_no_m7 = all.values().filter_map(|p| p.bandwidth_no_m7).reduce(f64::min);
     Ok(SharePoint {
         m7: sizing.m7,
         m7_flavour: sizing.m7_flavour,
         m6: sizing.m6,
         share,
-        margins: row_margins(&all)?,
+        margins: row_margins(all)?,
         bandwidth_no_m7,
         bandwidth_loss,
     })
@@ -1178,25 +1313,31 @@ pub fn sweep_text(folder: &Path, base: &ColumnSizing) -> Result<String, Error> {
     for candidate in share_candidates(base) {
         let m7 = m7_label(&candidate);
         let units = candidate.m6.fingers / base.reference.fingers;
-        match share_point(folder, &candidate) {
-            Ok(point) => {
-                text += &format!("{m7:<14} {units:>4} {:>6.2}", point.share);
-                for (_, _, figure, _) in &point.margins {
-                    text += &format!(" {figure:>9.2}");
-                }
-                let no_m7 = point.bandwidth_no_m7.map_or("-".to_string(), |b| format!("{:.2}", b / 1e6));
-                let loss = if point.bandwidth_loss.is_finite() { format!("{:.1}", point.bandwidth_loss * 100.0) } else { "-".to_string() };
-                text += &format!(" {no_m7:>9} {loss:>8}  {}\n", if share_holds(&point) { "yes" } else { "no" });
-                points.push(point);
-            }
+        // a candidate outside the tables is listed, a NaN figure stops the sweep
+        let all = match unchecked_predictions(folder, &candidate) {
+            Ok(all) => all,
             Err(err) => {
                 unpredicted += 1;
                 text += &format!("{m7:<14} {units:>4} no prediction: {err}\n");
+                continue;
             }
+        };
+        for p in all.values() {
+            refuse_non_finite(p)?;
         }
+        let point = share_point_of(&all, &candidate)?;
+
+        text += &format!("{m7:<14} {units:>4} {:>6.2}", point.share);
+        for (_, _, figure, _) in &point.margins {
+            text += &format!(" {figure:>9.2}");
+        }
+        let no_m7 = point.bandwidth_no_m7.map_or("-".to_string(), |b| format!("{:.2}", b / 1e6));
+        let loss = if point.bandwidth_loss.is_finite() { format!("{:.1}", point.bandwidth_loss * 100.0) } else { "-".to_string() };
+        text += &format!(" {no_m7:>9} {loss:>8}  {}\n", if share_holds(&point) { "yes" } else { "no" });
+        points.push(point);
     }
     text += &format!("{} points predicted, {unpredicted} outside the tables\n", points.len());
-    match share_choice(&points) {
+    match share_choice(&points)? {
         Some(point) => {
             let sizing = ColumnSizing { m7: point.m7, m7_flavour: point.m7_flavour, m6: point.m6, ..base.clone() };
             text += &format!(

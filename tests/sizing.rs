@@ -290,9 +290,9 @@ fn share_choice_takes_the_largest_holding_share() {
     let high = || share_point_with(0.6, |_| 1.0);
     let failing = || share_point_with(0.9, |r| if r == "supply_current" { -0.1 } else { 1.0 });
     for points in [vec![low(), high(), failing()], vec![failing(), high(), low()]] {
-        assert_eq!(share_choice(&points).unwrap().share, 0.6);
+        assert_eq!(share_choice(&points).unwrap().unwrap().share, 0.6);
     }
-    assert!(share_choice(&[failing()]).is_none());
+    assert!(share_choice(&[failing()]).unwrap().is_none());
 }
 
 /// The committed M7 and M6 are the sweep's choice on the committed tables:
