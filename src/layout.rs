@@ -3,7 +3,6 @@
 // ----------------------------------------------------------------------------
 
 use std::collections::BTreeSet;
-use std::fs;
 use std::path::Path;
 
 use chrono::{DateTime, NaiveDateTime};
@@ -14,7 +13,7 @@ use gds21::{
 
 use crate::geometry::Rect;
 use crate::kit::{Kit, Layer, Purpose};
-use crate::Error;
+use crate::{files, Error};
 
 /// One drawn rectangle, with the net it carries where that is known.
 #[derive(Clone, Debug, PartialEq)]
@@ -213,8 +212,7 @@ impl Layout {
     }
 
     pub fn write_gds(&self, kit: &Kit, path: &Path) -> Result<(), Error> {
-        let bytes = self.gds_bytes(kit)?;
-        fs::write(path, bytes).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
+        files::write_whole(path, &self.gds_bytes(kit)?)
     }
 }
 

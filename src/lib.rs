@@ -30,6 +30,7 @@
 // Imports run one way, from each group to the ones above it.
 
 // foundation
+pub mod files;
 pub mod geometry;
 pub mod kit;
 pub mod rules;

@@ -2,14 +2,19 @@
 // ferry.rs : command line of the readout crate
 // ----------------------------------------------------------------------------
 
-use std::path::PathBuf;
+use std::ffi::OsString;
+use std::io::{self, Write as _};
+use std::num::IntErrorKind;
+use std::path::{Component, Path, PathBuf};
 use std::process::ExitCode;
+use std::sync::atomic::{AtomicBool, Ordering};
+use std::sync::OnceLock;
 
 use ferry_readout::gmid::sweep;
 use ferry_readout::models::Flavour;
 use ferry_readout::sizing;
 use ferry_readout::kit::Kit;
-use ferry_readout::{centroid, geometry, matrix, readout, write_views, Error, Primitive};
+use ferry_readout::{centroid, files, geometry, matrix, readout, write_views, Error, Primitive};
 
 const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry centroid [CELL ...]
@@ -34,7 +39,9 @@ gmid   sweeps one finger of each width and length on the grid of each
        corners in ngspice, and writes the gm/ID tables into DIR, with DIR
        data/gmid unless --out names another. --flavour, --corner, --width
        and --length (in um) sweep a slice, and a table written from a slice
-       holds only its widths and lengths. Each run has its own
+       holds only its widths and lengths. A slice is refused when DIR is
+       data/gmid, so that the committed tables are only ever regenerated
+       as a whole. Each run has its own
        folder under build/gmid, and N runs go at a time, the available
        cores unless -j gives N
 list   prints the kinds of cell with the range of each size, and the matrix
@@ -47,8 +54,14 @@ size   prints the column's sizing and the figures that it predicts from
        Every corner at which a row misses is listed last. The exit status
        is 0 when every row is met, 1 when one is missed, and 2 when the
        figures cannot be predicted, a file cannot be written or an option
-       is wrong
-help   prints this text
+       is wrong. When the figures cannot be predicted or a file cannot be
+       written, the files named by --params and --json are removed, so
+       that no earlier sizing is left under their names
+help   prints this text, and list and help take no arguments
+
+Every file is written under a scratch name beside it (NAME.PID.partial)
+and renamed once it is complete. A build that stops on a failure says how
+many cells it wrote, and leaves no view of the failed cell.
 
 The kit is $PDK (sky130A when unset) under $PDK_ROOT. GDS date stamps are
 SOURCE_DATE_EPOCH, or the Unix epoch when it is unset.";
@@ -70,15 +83,80 @@ impl From<String> for Failure {
     }
 }
 
+// ----------------------------------------------------------------------------
+// Output
+// ----------------------------------------------------------------------------
+
+static OUTPUT_CLOSED: AtomicBool = AtomicBool::new(false);
+static OUTPUT_FAILED: OnceLock<String> = OnceLock::new();
+
+/// Prints `text` as it is. A write error ends the printing and never the
+/// work, so a build piped into `head` still writes every cell. A closed
+/// pipe is the reader's choice and passes silently, and any other error
+/// fails the command once its work is done.
+fn show(text: &str) {
+    if OUTPUT_CLOSED.load(Ordering::Relaxed) {
+        return;
+    }
+    let mut stdout = io::stdout().lock();
+    if let Err(err) = stdout.write_all(text.as_bytes()).and_then(|()| stdout.flush()) {
+        OUTPUT_CLOSED.store(true, Ordering::Relaxed);
+        if err.kind() != io::ErrorKind::BrokenPipe {
+            let _ = OUTPUT_FAILED.set(err.to_string());
+        }
+    }
+}
+
+/// println! through `show`.
+macro_rules! say {
+    () => {
+        show("\n")
+    };
+    ($($arg:tt)*) => {
+        show(&format!("{}\n", format_args!($($arg)*)))
+    };
+}
+
+// ----------------------------------------------------------------------------
+// Arguments and dispatch
+// ----------------------------------------------------------------------------
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match run(&args) {
+    let words: Vec<OsString> = std::env::args_os().skip(1).collect();
+
+    // ferry size gives status 2 to every failure but a predicted miss
+    let failed = if words.first().is_some_and(|word| word == "size") { UNPREDICTED } else { 1 };
+
+    let outcome = text_arguments(&words, failed).and_then(|args| run(&args));
+    let outcome = match (outcome, OUTPUT_FAILED.get()) {
+        (outcome, None) => outcome,
+        (Ok(()), Some(err)) => Err(Failure { status: failed, message: format!("standard output: {err}") }),
+        (Err(failure), Some(err)) => Err(Failure {
+            status: failure.status.max(failed),
+            message: format!("{}\nstandard output: {err}", failure.message),
+        }),
+    };
+    match outcome {
         Ok(()) => ExitCode::SUCCESS,
         Err(failure) => {
-            eprintln!("ferry: {}", failure.message);
+            let _ = writeln!(io::stderr(), "ferry: {}", failure.message);
             ExitCode::from(failure.status)
         }
     }
+}
+
+/// The arguments as text. One that is not UTF-8 is named in its lossy form,
+/// where each byte that cannot be read shows as U+FFFD.
+fn text_arguments(words: &[OsString], status: u8) -> Result<Vec<String>, Failure> {
+    words
+        .iter()
+        .map(|word| {
+            word.clone().into_string().map_err(|word| Failure {
+                status,
+                message: format!("argument {:?} is not UTF-8 text", word.to_string_lossy()),
+            })
+        })
+        .collect()
 }
 
 fn run(args: &[String]) -> Result<(), Failure> {
@@ -86,12 +164,14 @@ fn run(args: &[String]) -> Result<(), Failure> {
         return Err(Failure::from(USAGE.to_string()));
     };
     let outcome = match command.as_str() {
-        "help" | "--help" | "-h" => {
-            println!("{USAGE}\n{HELP}");
+        "help" | "--help" | "-h" if rest.is_empty() => {
+            say!("{USAGE}\n{HELP}");
             Ok(())
         }
         "list" if rest.is_empty() => open_kit().and_then(|kit| list(&kit)),
-        "list" => Err(format!("list takes no arguments\n{USAGE}")),
+        "help" | "--help" | "-h" | "list" => {
+            Err(format!("{command} takes no arguments but was given {}\n{USAGE}", rest.join(" ")))
+        }
         "build" => build(rest),
         "centroid" => check_centroids(rest),
         "gmid" => gmid(rest),
@@ -105,22 +185,32 @@ fn open_kit() -> Result<Kit, String> {
     Kit::from_env().map_err(|e| e.to_string())
 }
 
+/// The value after an option, or None when it is missing, empty or
+/// another option of the command.
+fn option_value<'a>(words: &mut std::slice::Iter<'a, String>, options: &[&str]) -> Option<&'a String> {
+    let word = words.as_slice().first()?;
+    if word.is_empty() || options.contains(&word.as_str()) {
+        return None;
+    }
+    words.next()
+}
+
 // ----------------------------------------------------------------------------
 // List
 // ----------------------------------------------------------------------------
 
 fn list(kit: &Kit) -> Result<(), String> {
-    println!("kinds of cell, lengths on the {} nm grid", geometry::GRID);
+    say!("kinds of cell, lengths on the {} nm grid", geometry::GRID);
     for kind in matrix::kinds(kit).map_err(|e| e.to_string())? {
-        println!("  {:<42} {}", kind.pattern, kind.description);
+        say!("  {:<42} {}", kind.pattern, kind.description);
         for range in &kind.ranges {
             let span = format!("{} to {} {}", range.minimum, range.maximum, range.unit);
-            println!("      {}  {:<14} {}", range.letter, range.parameter, span.trim_end());
+            say!("      {}  {:<14} {}", range.letter, range.parameter, span.trim_end());
         }
     }
-    println!("matrix");
+    say!("matrix");
     for cell in matrix::cells(kit).map_err(|e| e.to_string())? {
-        println!("  {}", cell.cell_name());
+        say!("  {}", cell.cell_name());
     }
     Ok(())
 }
@@ -135,7 +225,7 @@ fn build(args: &[String]) -> Result<(), String> {
     let mut words = args.iter();
     while let Some(word) = words.next() {
         if word == "--out" {
-            let folder = words.next().filter(|folder| !folder.is_empty());
+            let folder = option_value(&mut words, &["--out"]);
             let folder = folder.ok_or_else(|| format!("--out needs a folder\n{USAGE}"))?;
             if out.replace(PathBuf::from(folder)).is_some() {
                 return Err(format!("--out is given twice\n{USAGE}"));
@@ -152,22 +242,31 @@ fn build(args: &[String]) -> Result<(), String> {
     let readout_named = names.iter().any(|name| readout::CELLS.contains(&name.as_str()));
     names.retain(|name| !readout::CELLS.contains(&name.as_str()));
     let whole = names.is_empty() && !readout_named;
-    if whole || !names.is_empty() {
-        let cells = named_cells(&kit, &names)?;
-        for cell in &cells {
-            write_views(cell.as_ref(), &kit, &out)
-                .map_err(|e: Error| format!("cell {}: {e}", cell.cell_name()))?;
-            println!("built {}", cell.cell_name());
+    let cells = if whole || !names.is_empty() { named_cells(&kit, &names)? } else { Vec::new() };
+    let readout_cells = if whole || readout_named { readout::CELLS.len() } else { 0 };
+
+    // a build that stops says how far it came
+    let total = cells.len() + readout_cells;
+    let stopped = |written: usize, message: String| {
+        if total > 1 {
+            format!("{message}\n{written} of {total} cells were written before this failure and none after it")
+        } else {
+            message
         }
+    };
+    for (index, cell) in cells.iter().enumerate() {
+        write_views(cell.as_ref(), &kit, &out)
+            .map_err(|e: Error| stopped(index, format!("cell {}: {e}", cell.cell_name())))?;
+        say!("built {}", cell.cell_name());
     }
-    if whole || readout_named {
+    if readout_cells > 0 {
         let written = readout::write_schematics(&kit, &sizing::chosen(), &out)
-            .map_err(|e| format!("readout cells: {e}"))?;
+            .map_err(|e| stopped(cells.len(), format!("readout cells: {e}")))?;
         for name in written {
-            println!("built {name} (schematic)");
+            say!("built {name} (schematic)");
         }
     }
-    println!("views in {} (spice, gds, lef)", out.display());
+    say!("views in {} (spice, gds, lef)", out.display());
     Ok(())
 }
 
@@ -204,17 +303,22 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
         }
     }
 
+    // every verdict before the table, so that an error stands alone
+    let verdicts = cells
+        .iter()
+        .map(|cell| centroid::check(&cell.circuit()).map_err(|e| e.to_string()))
+        .collect::<Result<Vec<_>, String>>()?;
+
     let mut failed = Vec::new();
-    println!("{:<36} {:<8} {:>10} {:>10}", "cell", "device", "x nm", "y nm");
-    for cell in &cells {
-        let verdict = centroid::check(&cell.circuit()).map_err(|e| e.to_string())?;
+    say!("{:<36} {:<8} {:>10} {:>10}", "cell", "device", "x nm", "y nm");
+    for verdict in &verdicts {
         for (index, c) in verdict.centroids.iter().enumerate() {
             let name = if index == 0 { verdict.cell.as_str() } else { "" };
-            println!("{name:<36} {:<8} {:>10.1} {:>10.1}", c.device, c.x, c.y);
+            say!("{name:<36} {:<8} {:>10.1} {:>10.1}", c.device, c.x, c.y);
         }
         let worst = &verdict.worst;
         let judged = if verdict.passed() { "pass" } else { "FAIL" };
-        println!(
+        say!(
             "{:<36} {:<8} {} to {} {:+.1} nm in {}, {judged}",
             "", "worst", worst.first, worst.second, worst.nm, worst.axis
         );
@@ -223,7 +327,7 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
         }
     }
     if failed.is_empty() {
-        println!("centroids of {} cells within {} nm", cells.len(), centroid::TOLERANCE);
+        say!("centroids of {} cells within {} nm", verdicts.len(), centroid::TOLERANCE);
         Ok(())
     } else {
         Err(format!(
@@ -238,6 +342,9 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
 // gm/ID tables
 // ----------------------------------------------------------------------------
 
+/// Folder of the committed tables, from where ferry is run.
+const COMMITTED_TABLES: &str = "data/gmid";
+
 fn gmid(args: &[String]) -> Result<(), String> {
     let mut options: [(&str, Option<String>); 6] = [
         ("--out", None),
@@ -247,36 +354,55 @@ fn gmid(args: &[String]) -> Result<(), String> {
         ("--length", None),
         ("-j", None),
     ];
+    let names = options.each_ref().map(|(name, _)| *name);
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let Some((name, value)) = options.iter_mut().find(|(name, _)| name == word) else {
             return Err(format!("unknown option {word}\n{USAGE}"));
         };
-        let given = words.next().filter(|v| !v.is_empty() && !v.starts_with('-'));
-        let given = given.ok_or_else(|| format!("{name} needs a value\n{USAGE}"))?;
+        let given = option_value(&mut words, &names).ok_or_else(|| format!("{name} needs a value\n{USAGE}"))?;
         if value.replace(given.clone()).is_some() {
             return Err(format!("{name} is given twice\n{USAGE}"));
         }
     }
     let [(_, out), (_, flavour), (_, corner), (_, width), (_, length), (_, workers)] = options;
 
+    // values
     let workers = match workers {
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         Some(text) => match text.parse::<usize>() {
             Ok(n) if n >= 1 => n,
+            Err(err) if *err.kind() == IntErrorKind::PosOverflow => {
+                return Err(format!("-j of {text} is too large a number of sweeps at a time"))
+            }
             _ => return Err(format!("-j of {text} is not a whole number of at least 1")),
         },
     };
+    for (what, text) in [("width", &width), ("length", &length)] {
+        if let Some(text) = text.as_deref().filter(|text| text.parse::<f64>().is_ok_and(|um| um <= 0.0)) {
+            return Err(format!("{what} {text} um is refused, because a {what} must be above zero"));
+        }
+    }
     let jobs = sweep::plan(flavour.as_deref(), corner.as_deref(), width.as_deref(), length.as_deref())
         .map_err(|e| e.to_string())?;
-    let out = PathBuf::from(out.unwrap_or_else(|| "data/gmid".to_string()));
+
+    // a slice never replaces the committed tables
+    let slice = flavour.is_some() || corner.is_some() || width.is_some() || length.is_some();
+    let out = PathBuf::from(out.unwrap_or_else(|| COMMITTED_TABLES.to_string()));
+    if slice && holds_committed_tables(&out)? {
+        return Err(format!(
+            "{} holds the committed tables, and a slice (--flavour, --corner, --width or --length) \
+             is written only to another folder, named with --out",
+            out.display()
+        ));
+    }
     let runs = PathBuf::from("build/gmid");
 
     let kit = open_kit()?;
     let started = std::time::Instant::now();
-    println!("{} sweeps, {} at a time, runs in {}", jobs.len(), workers.min(jobs.len()), runs.display());
+    say!("{} sweeps, {} at a time, runs in {}", jobs.len(), workers.min(jobs.len()), runs.display());
     let report = |written: &sweep::Written| {
-        println!(
+        say!(
             "{:<24} {:>5} rows {:>7.1} s  {}",
             written.name,
             written.rows,
@@ -285,13 +411,44 @@ fn gmid(args: &[String]) -> Result<(), String> {
         );
     };
     let written = sweep::run(&kit, &jobs, &runs, &out, workers, &report).map_err(|e| e.to_string())?;
-    println!(
+    say!(
         "{} tables in {} after {:.0} s",
         written.len(),
         out.display(),
         started.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+/// Whether `out` resolves to data/gmid under the working folder or under
+/// the crate that this ferry was built from.
+fn holds_committed_tables(out: &Path) -> Result<bool, String> {
+    let here = std::env::current_dir().map_err(|err| format!("working folder: {err}"))?;
+    let target = resolved(&here.join(out));
+    let committed = [here.join(COMMITTED_TABLES), Path::new(env!("CARGO_MANIFEST_DIR")).join(COMMITTED_TABLES)];
+    Ok(committed.iter().any(|folder| resolved(folder) == target))
+}
+
+/// An absolute path with its links followed as far as it exists, and with
+/// `.` and `..` taken out of the part that does not exist yet.
+fn resolved(path: &Path) -> PathBuf {
+    let parts: Vec<Component> = path.components().collect();
+    for existing in (1..=parts.len()).rev() {
+        let Ok(mut real) = parts[..existing].iter().collect::<PathBuf>().canonicalize() else {
+            continue;
+        };
+        for part in &parts[existing..] {
+            match part {
+                Component::ParentDir => {
+                    real.pop();
+                }
+                Component::Normal(name) => real.push(name),
+                _ => {}
+            }
+        }
+        return real;
+    }
+    path.to_path_buf()
 }
 
 // ----------------------------------------------------------------------------
@@ -302,16 +459,15 @@ fn size(args: &[String]) -> Result<(), Failure> {
     let unpredicted = |message: String| Failure { status: UNPREDICTED, message };
 
     // options
-    let mut tables = PathBuf::from("data/gmid");
+    const OPTIONS: [&str; 4] = ["--tables", "--params", "--json", "--sweep"];
+    let mut tables = PathBuf::from(COMMITTED_TABLES);
     let mut params: Option<PathBuf> = None;
     let mut json: Option<PathBuf> = None;
     let mut sweep_share = false;
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let mut value = |name: &str| {
-            words
-                .next()
-                .filter(|v| !v.is_empty())
+            option_value(&mut words, &OPTIONS)
                 .map(PathBuf::from)
                 .ok_or_else(|| unpredicted(format!("{name} needs a value\n{USAGE}")))
         };
@@ -324,17 +480,36 @@ fn size(args: &[String]) -> Result<(), Failure> {
         }
     }
 
+    // The --params and --json files are removed on status 2, because make
+    // sizing-deck would otherwise compare an earlier run's as this one's.
+    match predict(&tables, params.as_deref(), json.as_deref(), sweep_share) {
+        Err(mut failure) if failure.status == UNPREDICTED => {
+            let removed = files::remove_files(params.iter().chain(&json).map(PathBuf::as_path));
+            if !removed.is_empty() {
+                let removed: Vec<String> = removed.iter().map(|path| path.display().to_string()).collect();
+                failure.message +=
+                    &format!("\n{} removed, so that no earlier sizing is read as this run's", removed.join(" and "));
+            }
+            Err(failure)
+        }
+        outcome => outcome,
+    }
+}
+
+fn predict(tables: &Path, params: Option<&Path>, json: Option<&Path>, sweep_share: bool) -> Result<(), Failure> {
+    let unpredicted = |message: String| Failure { status: UNPREDICTED, message };
+
     // predictions and worst corners
     let chosen = sizing::chosen();
-    let all = sizing::predict_all(&tables, &chosen).map_err(|e| unpredicted(e.to_string()))?;
-    println!("{}", sizing::summary_text(&chosen));
-    print!("{}", sizing::table_text(&all));
-    println!();
+    let all = sizing::predict_all(tables, &chosen).map_err(|e| unpredicted(e.to_string()))?;
+    say!("{}", sizing::summary_text(&chosen));
+    show(&sizing::table_text(&all));
+    say!();
     let margins = sizing::row_margins(&all).map_err(|e| unpredicted(e.to_string()))?;
-    println!("{:<18} {:<8} {:>10} {:>8} {:>9}", "row", "worst at", "figure", "limit", "margin %");
+    say!("{:<18} {:<8} {:>10} {:>8} {:>9}", "row", "worst at", "figure", "limit", "margin %");
     for (row, corner, figure, margin) in &margins {
         let limit = sizing::ROWS.iter().find(|r| r.0 == *row).map_or(f64::NAN, |r| r.1);
-        println!("{row:<18} {corner:<8} {figure:>10.3} {limit:>8} {:>9.1}", margin * 100.0);
+        say!("{row:<18} {corner:<8} {figure:>10.3} {limit:>8} {:>9.1}", margin * 100.0);
     }
 
     // files and the share sweep
@@ -343,16 +518,15 @@ fn size(args: &[String]) -> Result<(), Failure> {
         if chosen.sf_flavour != Flavour::LowVt || chosen.m7_flavour != Flavour::LowVt {
             return Err(unpredicted("--params: the sizing deck holds a low-Vt SF and M7 only".to_string()));
         }
-        std::fs::write(&path, sizing::params_text(&chosen))
-            .map_err(|e| unpredicted(format!("{}: {e}", path.display())))?;
+        files::write_whole(path, sizing::params_text(&chosen).as_bytes()).map_err(|e| unpredicted(e.to_string()))?;
     }
     if let Some(path) = json {
         let text = sizing::predictions_json(&all).map_err(|e| unpredicted(e.to_string()))?;
-        std::fs::write(&path, text).map_err(|e| unpredicted(format!("{}: {e}", path.display())))?;
+        files::write_whole(path, text.as_bytes()).map_err(|e| unpredicted(e.to_string()))?;
     }
     if sweep_share {
-        println!();
-        print!("{}", sizing::sweep_text(&tables, &chosen).map_err(|e| unpredicted(e.to_string()))?);
+        say!();
+        show(&sizing::sweep_text(tables, &chosen).map_err(|e| unpredicted(e.to_string()))?);
     }
 
     // every corner of a missed row
@@ -364,10 +538,10 @@ fn size(args: &[String]) -> Result<(), Failure> {
                 continue;
             }
             if missed.is_empty() {
-                println!();
+                say!();
             }
             let bound = if below { "maximum" } else { "minimum" };
-            println!("{row:<18} misses at {corner:<8} {figure:>10.3} against its {bound} of {limit}");
+            say!("{row:<18} misses at {corner:<8} {figure:>10.3} against its {bound} of {limit}");
             if !missed.contains(&row) {
                 missed.push(row);
             }

@@ -17,7 +17,7 @@ use crate::geometry::um_text;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
-use crate::{create_folder, Error, Primitive};
+use crate::{create_folder, files, Error, Primitive};
 
 const DECK: &str = include_str!("../../tb/gmid/sweep.sp");
 const SPICE_INIT: &str = include_str!("../../tb/gmid/.spiceinit");
@@ -480,9 +480,7 @@ fn run_one(item: &Prepared, out: &Path) -> Result<Written, Error> {
     let rows = parse_rows(&text, &item.job).map_err(|e| Error::Simulation(format!("{}: {e}", rows_path.display())))?;
     let path = table_path(out, item.job.flavour, item.job.corner.name);
     let table = table_text(&item.job, &rows, &path)?;
-    let partial = path.with_extension("tsv.partial");
-    fs::write(&partial, table).map_err(io(&partial))?;
-    fs::rename(&partial, &path).map_err(io(&path))?;
+    files::write_whole(&path, table.as_bytes())?;
     Ok(Written {
         name: item.job.name(),
         path,

@@ -12,12 +12,12 @@ pub mod ring;
 mod row;
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::circuit::Circuit;
 use crate::kit::Kit;
 use crate::layout::Layout;
-use crate::{create_folder, lef, Error};
+use crate::{create_folder, files, lef, Error};
 
 // ----------------------------------------------------------------------------
 // Primitive cells
@@ -37,7 +37,8 @@ pub trait Primitive {
 }
 
 /// Write a cell's SPICE, GDS and LEF under `out` (spice/, gds/, lef/). The
-/// three are made in memory first and written all or none: when a write
+/// three are made in memory first and written all or none, each under a
+/// scratch name that is renamed once all three are written. When a step
 /// fails, every view of the cell under `out` is removed.
 pub fn write_views(cell: &dyn Primitive, kit: &Kit, out: &Path) -> Result<(), Error> {
     let name = cell.cell_name();
@@ -49,15 +50,14 @@ pub fn write_views(cell: &dyn Primitive, kit: &Kit, out: &Path) -> Result<(), Er
 
     let views = [("spice", spice), ("gds", gds), ("lef", lef)];
     let paths = views.each_ref().map(|(folder, _)| out.join(folder).join(format!("{name}.{folder}")));
-    let written = views.iter().zip(&paths).try_for_each(|((_, bytes), path)| {
+    let folders = paths.iter().try_for_each(|path| {
         let folder = path.parent().unwrap_or(out);
-        create_folder(folder)?;
-        fs::write(path, bytes).map_err(|err| Error::Io(format!("{}: {err}", path.display())))
+        create_folder(folder)
     });
-    if written.is_err() {
-        for path in paths.iter().filter(|path| path.is_file()) {
-            let _ = fs::remove_file(path);
-        }
+    if let Err(err) = folders {
+        files::remove_files(paths.iter().map(PathBuf::as_path));
+        return Err(err);
     }
-    written
+    let set: Vec<(PathBuf, Vec<u8>)> = paths.into_iter().zip(views).map(|(path, (_, bytes))| (path, bytes)).collect();
+    files::write_set(&set)
 }

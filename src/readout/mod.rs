@@ -13,14 +13,14 @@ pub mod column_load;
 pub mod pixel;
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::circuit::Circuit;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
 use crate::sizing::{self, ColumnSizing};
-use crate::{create_folder, Error};
+use crate::{create_folder, files, Error};
 
 // ----------------------------------------------------------------------------
 // Constants of the readout
@@ -77,21 +77,20 @@ pub fn schematics(kit: &Kit, sizing: &ColumnSizing) -> Result<Vec<Schematic>, Er
 }
 
 /// Write every readout cell as OUT/spice/NAME.spice, and the levels and
-/// windows that the benches read as OUT/spice/BENCH_PARAMS. Returns the
-/// names written.
+/// windows that the benches read as OUT/spice/BENCH_PARAMS. The seven files
+/// are written as one set, all or none, because the column instantiates
+/// the others and reads the levels. Returns the names written.
 pub fn write_schematics(kit: &Kit, sizing: &ColumnSizing, out: &Path) -> Result<Vec<String>, Error> {
     let cells = schematics(kit, sizing)?;
     let folder = out.join("spice");
     create_folder(&folder)?;
-    let mut written = Vec::new();
-    for cell in &cells {
-        let path = folder.join(format!("{}.spice", cell.name()));
-        fs::write(&path, cell.to_spice()).map_err(|err| Error::Io(format!("{}: {err}", path.display())))?;
-        written.push(cell.name().to_string());
-    }
-    let path = folder.join(BENCH_PARAMS);
-    fs::write(&path, bench_params(sizing)).map_err(|err| Error::Io(format!("{}: {err}", path.display())))?;
-    Ok(written)
+    let mut set: Vec<(PathBuf, Vec<u8>)> = cells
+        .iter()
+        .map(|cell| (folder.join(format!("{}.spice", cell.name())), cell.to_spice().into_bytes()))
+        .collect();
+    set.push((folder.join(BENCH_PARAMS), bench_params(sizing).into_bytes()));
+    files::write_set(&set)?;
+    Ok(cells.iter().map(|cell| cell.name().to_string()).collect())
 }
 
 /// The sizing's levels, bias and windows as .param lines for the benches.
