@@ -36,6 +36,56 @@ const QUANTITIES: usize = COLUMNS.len() - COORDINATES;
 const SIZE_TOLERANCE: f64 = 1e-9;
 const VOLTAGE_TOLERANCE: f64 = 1e-9;
 
+// ----------------------------------------------------------------------------
+// Physical bounds
+// ----------------------------------------------------------------------------
+
+/// Boltzmann's constant over the elementary charge, in V/K.
+const K_OVER_Q: f64 = 1.380649e-23 / 1.602176634e-19;
+
+/// Word that stands for a cell whose model value breaks its column's bound.
+pub const NOT_AVAILABLE: &str = "na";
+
+/// Columns that may read na. The kit's models give a slightly negative
+/// gmb/gm deep off at high VSB, and a negative channel thermal noise in the
+/// native device's linear region. Such a cell is kept out of every lookup
+/// instead of being rounded to a legal number.
+pub const MAY_BE_NOT_AVAILABLE: [&str; 3] = ["gmb_gm", "sid_1k_w", "sid_1m_w"];
+
+/// Highest gm/ID that a MOSFET reaches at a temperature, q/(kT), in /V.
+pub fn gm_id_limit(celsius: f64) -> f64 {
+    1.0 / (K_OVER_Q * (celsius + 273.15))
+}
+
+/// Temperature of the corner that a table's file name ends in, such as
+/// nfet_01v8_tt_m40.tsv.
+pub fn celsius_of(source: &str) -> Option<f64> {
+    let stem = Path::new(source).file_stem()?.to_str()?;
+    CORNERS
+        .iter()
+        .find(|&&corner| stem == corner || stem.ends_with(&format!("_{corner}")))
+        .and_then(|corner| sweep::corner(corner))
+        .map(|corner| corner.temperature.into())
+}
+
+/// Why `value` breaks the bound of column `column` (a name of COLUMNS) at
+/// `celsius`, if it does.
+pub fn unphysical(column: &str, value: f64, celsius: f64) -> Option<String> {
+    let limit = gm_id_limit(celsius);
+    let reason = match column {
+        "id_w" if value <= 0.0 => format!("id_w of {value:e} A/um is not positive"),
+        "gm_id" if value > limit => {
+            format!("gm_id of {value} /V is above q/kT, {limit:.3} /V at {celsius} C")
+        }
+        "gds_id" if value < 0.0 => format!("gds_id of {value:e} /V is negative"),
+        "gmb_gm" if value < 0.0 => format!("gmb_gm of {value:e} is negative"),
+        "cgg_w" | "cgs_w" | "cgd_w" if value < 0.0 => format!("{column} of {value:e} F/um is negative"),
+        "sid_1k_w" | "sid_1m_w" if value <= 0.0 => format!("{column} of {value:e} A^2/Hz/um is not positive"),
+        _ => return None,
+    };
+    Some(reason)
+}
+
 /// The flavour as tables name it, the model without the kit's prefix.
 pub fn flavour_name(flavour: Flavour) -> &'static str {
     match flavour {
@@ -135,6 +185,7 @@ fn mix(a: &[f64; QUANTITIES], b: &[f64; QUANTITIES], t: f64) -> [f64; QUANTITIES
 pub struct Table {
     source: String,
     sizes: Vec<(f64, f64)>,
+    lines: Vec<usize>,
     vds: Vec<f64>,
     vsb: Vec<f64>,
     vgs: Vec<f64>,
@@ -175,6 +226,12 @@ impl Table {
     /// A table from its text; `source` names it in errors.
     pub fn parse(text: &str, source: &str) -> Result<Table, Error> {
         let fail = |line: usize, message: String| Error::Table(format!("gm/ID table {source}: line {line}: {message}"));
+        let celsius = celsius_of(source).ok_or_else(|| {
+            Error::Table(format!(
+                "gm/ID table {source}: the name ends in no corner ({}), so its temperature is unknown",
+                CORNERS.join(", ")
+            ))
+        })?;
 
         // header
         let mut lines = text
@@ -205,11 +262,23 @@ impl Table {
             }
             let mut row = [0.0; COLUMNS.len()];
             for ((value, word), column) in row.iter_mut().zip(&words).zip(COLUMNS) {
+                // na is held as NaN, which the reader never accepts from a table
+                if *word == NOT_AVAILABLE {
+                    if !MAY_BE_NOT_AVAILABLE.contains(&column) {
+                        let columns = MAY_BE_NOT_AVAILABLE.join(", ");
+                        return Err(fail(number, format!("{column} reads na, which only {columns} may")));
+                    }
+                    *value = f64::NAN;
+                    continue;
+                }
                 *value = word
                     .parse::<f64>()
                     .ok()
                     .filter(|v| v.is_finite())
                     .ok_or_else(|| fail(number, format!("{column} of {word} is not a finite number")))?;
+                if let Some(reason) = unphysical(column, *value, celsius) {
+                    return Err(fail(number, reason));
+                }
             }
             if let Some((_, previous)) = rows.last() {
                 if previous[..COORDINATES] >= row[..COORDINATES] {
@@ -256,7 +325,8 @@ impl Table {
             .iter()
             .map(|(_, row)| std::array::from_fn(|i| row[COORDINATES + i]))
             .collect();
-        let table = Table { source: source.to_string(), sizes, vds, vsb, vgs, values };
+        let lines = rows.iter().map(|&(number, _)| number).collect();
+        let table = Table { source: source.to_string(), sizes, lines, vds, vsb, vgs, values };
 
         // drain current rising with VGS
         for size in 0..table.sizes.len() {
@@ -367,15 +437,56 @@ impl Table {
 
     /// The point of a finger of one of the table's widths and lengths,
     /// interpolated between grid points in VDS, VSB and VGS (see mix). A
-    /// bias outside the grid is refused.
+    /// bias outside the grid is refused, and so is one that needs a cell
+    /// reading na.
     pub fn at(&self, w: f64, l: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Point, Error> {
         let size = self.size_index(w, l)?;
-        let vds = self.bracket(&self.vds, vds, "vds")?;
-        let vsb = self.bracket(&self.vsb, vsb, "vsb")?;
-        let vgs = self.bracket(&self.vgs, vgs, "vgs")?;
-        let low = self.mixed(size, vds, vsb, vgs.low);
-        let high = self.mixed(size, vds, vsb, vgs.high);
-        Ok(Point::from_values(&mix(&low, &high, vgs.t)))
+        let vds_bracket = self.bracket(&self.vds, vds, "vds")?;
+        let vsb_bracket = self.bracket(&self.vsb, vsb, "vsb")?;
+        let vgs_bracket = self.bracket(&self.vgs, vgs, "vgs")?;
+
+        for index in self.used(size, [vds_bracket, vsb_bracket, vgs_bracket]) {
+            if let Some(quantity) = self.values[index].iter().position(|v| v.is_nan()) {
+                let [vds, vsb, vgs] = [vds, vsb, vgs].map(sweep::significant);
+                return Err(Error::Table(format!(
+                    "gm/ID table {}: line {}: {} reads na, and the point at w {w} um, l {l} um, \
+                     vds {vds} V, vsb {vsb} V, vgs {vgs} V needs it",
+                    self.source,
+                    self.lines[index],
+                    COLUMNS[COORDINATES + quantity]
+                )));
+            }
+        }
+
+        let low = self.mixed(size, vds_bracket, vsb_bracket, vgs_bracket.low);
+        let high = self.mixed(size, vds_bracket, vsb_bracket, vgs_bracket.high);
+        Ok(Point::from_values(&mix(&low, &high, vgs_bracket.t)))
+    }
+
+    /// Rows that carry weight in a point between grid points. An end of a
+    /// bracket whose weight is exactly zero does not count, as mix leaves it
+    /// out.
+    fn used(&self, size: usize, brackets: [Bracket; 3]) -> Vec<usize> {
+        let ends = |b: Bracket| {
+            let mut ends = Vec::new();
+            if b.t < 1.0 {
+                ends.push(b.low);
+            }
+            if b.t > 0.0 && b.high != b.low {
+                ends.push(b.high);
+            }
+            ends
+        };
+        let [vds, vsb, vgs] = brackets.map(ends);
+        let mut rows = Vec::new();
+        for &d in &vds {
+            for &s in &vsb {
+                for &g in &vgs {
+                    rows.push(self.index(size, d, s, g));
+                }
+            }
+        }
+        rows
     }
 
     /// The VGS at which the drain current per um reaches `id_w`, on the
@@ -473,16 +584,44 @@ mod tests {
 
     /// A table written to its own file and loaded from there. Tests run in
     /// parallel and several load the same name, so every file is numbered.
-    fn load(name: &str, text: &str) -> Result<Table, Error> {
+    /// The name ends in the corner, which sets the temperature.
+    fn load_at(name: &str, corner: &str, text: &str) -> Result<Table, Error> {
         static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
         let number = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
         let folder = std::env::temp_dir().join(format!("ferry_gmid_{}", std::process::id()));
         fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("{name}_{number}.tsv"));
+        let path = folder.join(format!("{name}_{number}_{corner}.tsv"));
         fs::write(&path, text).unwrap();
         let table = Table::load(&path);
         fs::remove_file(&path).unwrap();
         table
+    }
+
+    fn load(name: &str, text: &str) -> Result<Table, Error> {
+        load_at(name, "tt_27", text)
+    }
+
+    /// Grid rows with one value replaced, by row and column name.
+    fn rows_with(row: usize, column: &str, word: &str) -> Vec<String> {
+        let mut rows = grid_rows();
+        let mut words: Vec<String> = rows[row].split_whitespace().map(String::from).collect();
+        words[COLUMNS.iter().position(|&c| c == column).unwrap()] = word.to_string();
+        rows[row] = words.join(" ");
+        rows
+    }
+
+    /// The refusal of a table with one value replaced, which must name the
+    /// file and the line of the row.
+    fn refused_value(corner: &str, row: usize, column: &str, word: &str) -> String {
+        let text = message(load_at("value", corner, &table_text(&rows_with(row, column, word))));
+        let line = format!("_{corner}.tsv: line {}: {column} of ", row + 3);
+        assert!(text.contains("gm/ID table") && text.contains(&line), "{column} of {word}: {text}");
+        text
+    }
+
+    fn accepted_value(corner: &str, row: usize, column: &str, word: &str) -> Table {
+        load_at("value", corner, &table_text(&rows_with(row, column, word)))
+            .unwrap_or_else(|e| panic!("{column} of {word} at {corner}: {e}"))
     }
 
     fn table() -> Table {
@@ -764,6 +903,128 @@ mod tests {
                 let line = format!("line {}", first + refused + 3);
                 assert!(text.contains("does not rise") && text.contains(&line), "row {row}: {text}");
             }
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Physical bounds
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn gm_id_limit_follows_the_corner_temperature() {
+        assert!((gm_id_limit(27.0) - 38.66).abs() < 0.01, "{}", gm_id_limit(27.0));
+        assert!((gm_id_limit(-40.0) - 49.77).abs() < 0.01, "{}", gm_id_limit(-40.0));
+        assert!((gm_id_limit(85.0) - 32.40).abs() < 0.01, "{}", gm_id_limit(85.0));
+        for (source, celsius) in [
+            ("nfet_01v8_tt_27.tsv", Some(27.0)),
+            ("data/gmid/nfet_01v8_lvt_ss_m40.tsv", Some(-40.0)),
+            ("nfet_03v3_nvt_ff_85.tsv", Some(85.0)),
+            ("fs_85", Some(85.0)),
+            ("nfet_01v8_tt_25.tsv", None),
+            ("nfet_01v8_tt_m27.tsv", None),
+            ("nfet_01v8_xtt_27.tsv", None),
+            ("grid.tsv", None),
+            ("", None),
+        ] {
+            assert_eq!(celsius_of(source), celsius, "{source}");
+        }
+    }
+
+    #[test]
+    fn table_named_without_a_corner_is_refused() {
+        let text = table_text(&grid_rows());
+        let error = Table::parse(&text, "grid.tsv").unwrap_err().to_string();
+        assert!(error.contains("grid.tsv") && error.contains("temperature is unknown"), "{error}");
+        let error = Table::parse(&text, "nfet_01v8_tt_25.tsv").unwrap_err().to_string();
+        assert!(error.contains("temperature is unknown"), "{error}");
+        assert!(Table::parse(&text, "nfet_01v8_tt_27.tsv").is_ok());
+    }
+
+    /// gm/ID just above and just below q/kT at 27 C and -40 C, on a row
+    /// early in the table and on the last one.
+    #[test]
+    fn gm_id_above_q_over_kt_is_refused() {
+        let last = SIZES.len() * ROWS_PER_SIZE - 1;
+        for (corner, celsius) in [("tt_27", 27.0), ("ss_m40", -40.0)] {
+            let limit = gm_id_limit(celsius);
+            for row in [4, last] {
+                let above = format!("{:e}", limit * (1.0 + 1e-9));
+                let text = refused_value(corner, row, "gm_id", &above);
+                assert!(text.contains("above q/kT"), "{text}");
+                accepted_value(corner, row, "gm_id", &format!("{:e}", limit * (1.0 - 1e-9)));
+                accepted_value(corner, row, "gm_id", &format!("{limit:e}"));
+            }
+        }
+
+        // 45 /V passes at -40 C only
+        let text = refused_value("tt_27", 4, "gm_id", "45");
+        assert!(text.contains("38.66"), "{text}");
+        refused_value("ff_85", 4, "gm_id", "33");
+        accepted_value("ss_m40", 4, "gm_id", "45");
+    }
+
+    #[test]
+    fn negative_ratio_or_capacitance_is_refused() {
+        for column in ["gds_id", "gmb_gm", "cgg_w", "cgs_w", "cgd_w"] {
+            for row in [0, 17] {
+                for word in ["-1e-30", "-0.2"] {
+                    let text = refused_value("tt_27", row, column, word);
+                    assert!(text.contains("is negative"), "{text}");
+                }
+                accepted_value("tt_27", row, column, "0");
+            }
+        }
+    }
+
+    /// Row 0 is the lowest VGS step, so a tiny current there still rises.
+    #[test]
+    fn current_or_noise_not_positive_is_refused() {
+        for column in ["id_w", "sid_1k_w", "sid_1m_w"] {
+            for word in ["0", "-0", "-1e-30", "-3.2e-20"] {
+                let text = refused_value("tt_27", 0, column, word);
+                assert!(text.contains("is not positive"), "{text}");
+            }
+            accepted_value("tt_27", 0, column, "1e-300");
+        }
+        refused_value("tt_27", 20, "sid_1m_w", "0");
+        refused_value("ss_m40", 20, "sid_1k_w", "-1e-25");
+    }
+
+    // ------------------------------------------------------------------------
+    // Cells that read na
+    // ------------------------------------------------------------------------
+
+    /// Row 7 is the narrow finger at vds 0.9 V, vsb 0 V, vgs 0.5 V.
+    #[test]
+    fn lookup_that_needs_an_na_cell_is_refused() {
+        for column in MAY_BE_NOT_AVAILABLE {
+            let table = load("na", &table_text(&rows_with(7, column, NOT_AVAILABLE))).unwrap();
+            for (vds, vsb, vgs) in [(0.9, 0.0, 0.5), (0.5, 0.0, 0.5), (0.9, 0.4, 0.5), (0.9, 0.0, 0.25), (0.9, 0.0, 0.999)] {
+                let text = message(table.at(0.42, 0.5, vds, vsb, vgs));
+                let wanted = format!("line 10: {column} reads na, and the point at w 0.42 um, l 0.5 um, vds {vds} V");
+                assert!(text.contains(&wanted) && text.contains("_tt_27.tsv"), "{text}");
+            }
+
+            // neighbours that give the na cell no weight, and another finger
+            for (vds, vsb, vgs) in [(0.1, 0.0, 0.5), (0.9, 0.85, 0.5), (0.9, 0.0, 0.0), (0.9, 0.0, 1.0), (0.1, 0.85, 1.0)] {
+                assert!(table.at(0.42, 0.5, vds, vsb, vgs).is_ok(), "{column} at {vds}, {vsb}, {vgs}");
+            }
+            assert!(table.at(1.0, 0.5, 0.9, 0.0, 0.5).is_ok());
+            let id_w = figures(0.42, 0.5, 0.9, 0.0, 0.5)[0];
+            assert!((table.vgs_for_id_w(0.42, 0.5, 0.9, 0.0, id_w).unwrap() - 0.5).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn na_outside_its_columns_is_refused() {
+        for column in ["w_um", "vgs_v", "id_w", "gm_id", "gds_id", "cgd_w", "vth_v", "vdsat_v"] {
+            let text = message(load("na_column", &table_text(&rows_with(9, column, NOT_AVAILABLE))));
+            let wanted = format!("line 12: {column} reads na, which only gmb_gm, sid_1k_w, sid_1m_w may");
+            assert!(text.contains(&wanted), "{text}");
+        }
+        for word in ["NA", "n/a", "na."] {
+            let text = message(load("na_word", &table_text(&rows_with(9, "sid_1m_w", word))));
+            assert!(text.contains("line 12: sid_1m_w of") && text.contains("not a finite number"), "{text}");
         }
     }
 

@@ -10,7 +10,7 @@ use std::process::Command;
 
 use common::{execute, ferry_command, kit_folder, scratch, Run};
 use ferry_readout::gmid::sweep::{self, grid, sizes, vgs_values};
-use ferry_readout::gmid::{flavour_name, table_path, Table, COLUMNS, CORNERS};
+use ferry_readout::gmid::{flavour_name, table_path, Table, COLUMNS, CORNERS, NOT_AVAILABLE};
 use ferry_readout::models::Flavour;
 
 /// Largest size of the committed tables together, in bytes.
@@ -29,13 +29,14 @@ fn committed_table(flavour: Flavour, corner: &str) -> Table {
         .unwrap_or_else(|e| panic!("{} at {corner}: {e}", flavour_name(flavour)))
 }
 
-/// Table rows as numbers, comments and header left out.
+/// Table rows as numbers, comments and header left out, with na as NaN.
 fn rows(path: &Path) -> Vec<Vec<f64>> {
     let text = fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let number = |word: &str| if word == NOT_AVAILABLE { f64::NAN } else { word.parse().unwrap() };
     text.lines()
         .filter(|line| !line.starts_with('#') && !line.trim().is_empty())
         .skip(1)
-        .map(|line| line.split_whitespace().map(|word| word.parse().unwrap()).collect())
+        .map(|line| line.split_whitespace().map(number).collect())
         .collect()
 }
 
@@ -68,34 +69,79 @@ fn every_committed_table_covers_its_grid() {
     }
 }
 
-/// Currents and capacitances are positive in every row. The noise is too,
-/// except in the native device's linear region, where the kit's channel
-/// thermal noise (tnoimod = 1) goes negative and its sum with the flicker
-/// noise is written as ngspice gives it.
+/// Currents, gm/ID, gds/ID and capacitances are positive in every row. The
+/// cells that read na lie where the kit's models are known to leave their
+/// bounds: the noise in the native device's linear region, where its
+/// channel thermal noise (tnoimod = 1) goes negative, and gmb/gm of the
+/// low-Vt device nearly off at the top VSB. Each table's header counts them.
 #[test]
 fn committed_values_are_positive_where_the_model_allows() {
     let column = |name: &str| COLUMNS.iter().position(|&c| c == name).unwrap();
     let positive = ["id_w", "gm_id", "gds_id", "cgg_w", "cgs_w", "cgd_w"].map(column);
-    let noise = ["sid_1k_w", "sid_1m_w"].map(column);
-    let mut negative_noise = 0;
+    let may_be_na = ["gmb_gm", "sid_1k_w", "sid_1m_w"].map(column);
+    let mut total = 0;
     for flavour in Flavour::ALL {
         for corner in CORNERS {
             let path = table_path(&committed(), flavour, corner);
+            let mut counts = [0; 3];
             for row in rows(&path) {
+                let at = format!("{}: {:?}", path.display(), &row[..5]);
                 for &i in &positive {
-                    assert!(row[i] > 0.0, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..5]);
+                    assert!(row[i] > 0.0, "{at}: {} of {}", COLUMNS[i], row[i]);
                 }
-                for &i in &noise {
-                    if row[i] <= 0.0 {
-                        negative_noise += 1;
-                        let linear_native = flavour == Flavour::Native && row[2] == 0.05;
-                        assert!(linear_native, "{}: {} of {} at {:?}", path.display(), COLUMNS[i], row[i], &row[..5]);
+                for (count, &i) in counts.iter_mut().zip(&may_be_na) {
+                    if row[i].is_nan() {
+                        *count += 1;
+                        let known = match COLUMNS[i] {
+                            "gmb_gm" => flavour == Flavour::LowVt && row[3] == 1.5 && row[4] <= 0.3,
+                            _ => flavour == Flavour::Native && row[2] == 0.05,
+                        };
+                        assert!(known, "{at}: {} reads na", COLUMNS[i]);
+                    } else {
+                        let inside = if COLUMNS[i] == "gmb_gm" { row[i] >= 0.0 } else { row[i] > 0.0 };
+                        assert!(inside, "{at}: {} of {}", COLUMNS[i], row[i]);
                     }
                 }
+                for (i, value) in row.iter().enumerate() {
+                    assert!(value.is_finite() || may_be_na.contains(&i), "{at}: {} of {value}", COLUMNS[i]);
+                }
             }
+
+            let text = fs::read_to_string(&path).unwrap();
+            for (count, &i) in counts.iter().zip(&may_be_na) {
+                let note = format!("# {} reads na in {count} rows", COLUMNS[i]);
+                assert_eq!(text.contains(&note), *count > 0, "{}: {note}", path.display());
+            }
+            total += counts.iter().sum::<usize>();
         }
     }
-    println!("{negative_noise} noise densities at or below zero, all native at vds 0.05 V");
+    println!("{total} cells read na");
+}
+
+/// A lookup at an na cell of a committed table is refused with the file and
+/// the line, and a literal negative number put in its place fails the load.
+#[test]
+fn committed_na_cells_are_refused() {
+    for (flavour, corner) in [(Flavour::LowVt, "ff_m40"), (Flavour::Native, "tt_27")] {
+        let path = table_path(&committed(), flavour, corner);
+        let text = fs::read_to_string(&path).unwrap();
+        let (index, line) = text
+            .lines()
+            .enumerate()
+            .find(|(_, line)| !line.starts_with('#') && line.split_whitespace().any(|word| word == NOT_AVAILABLE))
+            .unwrap_or_else(|| panic!("{}: no na cell", path.display()));
+        let number = index + 1;
+        let at: Vec<f64> = line.split_whitespace().take(5).map(|word| word.parse().unwrap()).collect();
+
+        let error = committed_table(flavour, corner).at(at[0], at[1], at[2], at[3], at[4]).unwrap_err().to_string();
+        let wanted = format!("{}: line {number}: ", path.display());
+        assert!(error.contains(&wanted) && error.contains("reads na"), "{error}");
+
+        let negative = line.replacen(&format!(" {NOT_AVAILABLE}"), " -1e-30", 1);
+        let edited = text.replacen(line, &negative, 1);
+        let error = Table::parse(&edited, &path.display().to_string()).unwrap_err().to_string();
+        assert!(error.contains(&wanted), "{error}");
+    }
 }
 
 #[test]
@@ -104,7 +150,7 @@ fn committed_tables_say_how_they_were_made() {
         for corner in CORNERS {
             let path = table_path(&committed(), flavour, corner);
             let text = fs::read_to_string(&path).unwrap();
-            let lines: Vec<&str> = text.lines().take(5).collect();
+            let lines: Vec<&str> = text.lines().collect();
             let file = path.file_name().unwrap().to_string_lossy();
             let generated = format!(
                 "# Generated by ferry gmid --flavour {} --corner {corner} from {} at {corner}",
@@ -113,7 +159,11 @@ fn committed_tables_say_how_they_were_made() {
             );
             assert!(lines[1].starts_with(&format!("# {file} : ")), "{file}: {}", lines[1]);
             assert!(lines[3].starts_with(&generated), "{file}: {}", lines[3]);
-            assert_eq!(lines[4], COLUMNS.join(" "), "{file}");
+
+            // na counts, then the columns
+            let header = lines.iter().position(|line| !line.starts_with('#')).unwrap();
+            assert!(lines[4..header].iter().all(|line| line.contains(" reads na in ")), "{file}");
+            assert_eq!(lines[header], COLUMNS.join(" "), "{file}");
         }
     }
 }
@@ -273,6 +323,10 @@ fn regenerated_slice_matches_the_committed_table() {
     for (new, old) in fresh.iter().zip(&committed) {
         assert_eq!(new[..5], old[..5], "grid point");
         for ((column, floor), (a, b)) in FLOORS.iter().zip(new[5..].iter().zip(&old[5..])) {
+            assert_eq!(a.is_nan(), b.is_nan(), "{column} at {:?}: {a:e} regenerated, {b:e} committed", &old[..5]);
+            if a.is_nan() {
+                continue;
+            }
             let tolerance = (0.01 * b.abs()).max(*floor);
             assert!((a - b).abs() <= tolerance, "{column} at {:?}: {a:e} regenerated, {b:e} committed", &old[..5]);
         }
@@ -304,7 +358,7 @@ fn committed_table_with_a_ragged_width_is_refused() {
     let top_of_narrow = |line: &&str| line.starts_with("0.55 ") && line.split_whitespace().nth(4) == Some("1.6");
     let kept: Vec<&str> = text.lines().filter(|line| !top_of_narrow(line)).collect();
     assert!(kept.len() < text.lines().count());
-    let error = Table::parse(&kept.join("\n"), "ragged").unwrap_err().to_string();
+    let error = Table::parse(&kept.join("\n"), "ragged_nfet_01v8_lvt_tt_27.tsv").unwrap_err().to_string();
     assert!(error.contains("the grid has no row at w 0.55 um, l 0.15 um, vds 0.05 V, vsb 0 V, vgs 1.6 V"), "{error}");
 }
 

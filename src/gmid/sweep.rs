@@ -12,7 +12,10 @@ use std::sync::Mutex;
 use std::thread;
 use std::time::{Duration, Instant};
 
-use super::{flavour_by_name, flavour_name, table_path, COLUMNS, COORDINATES, CORNERS};
+use super::{
+    flavour_by_name, flavour_name, table_path, unphysical, COLUMNS, COORDINATES, CORNERS, MAY_BE_NOT_AVAILABLE,
+    NOT_AVAILABLE,
+};
 use crate::geometry::um_text;
 use crate::kit::Kit;
 use crate::models::Flavour;
@@ -639,7 +642,51 @@ pub fn significant(value: f64) -> String {
     }
 }
 
+/// The table of a job. A value that breaks its column's bound is written
+/// as na where the kit's models are known to give one (MAY_BE_NOT_AVAILABLE),
+/// and fails the table anywhere else.
 fn table_text(job: &Job, rows: &[(Key, [f64; RAW_VALUES])], path: &Path) -> Result<String, Error> {
+    let celsius = job.corner.temperature.into();
+    let mut body = String::new();
+    let mut not_available = [0usize; COLUMNS.len() - COORDINATES];
+    // rows
+    for ((width, length, vds, vsb, vgs), raw) in rows {
+        let at = || {
+            format!(
+                "w {} um, l {} um, vds {} V, vsb {} V, vgs {} V",
+                um_text((*width).into()),
+                um_text((*length).into()),
+                volts(*vds),
+                volts(*vsb),
+                volts(*vgs)
+            )
+        };
+        let mut words = vec![um_text((*width).into()), um_text((*length).into()), volts(*vds), volts(*vsb), volts(*vgs)];
+        let values = figures(raw, *width);
+        let bad = values.iter().zip(&COLUMNS[COORDINATES..]).find(|(v, _)| !v.is_finite());
+        if let Some((_, column)) = bad {
+            return Err(Error::Simulation(format!("{column} is not finite at {}, so no table is written", at())));
+        }
+
+        // bounds, on each number as written
+        for (index, (&value, &column)) in values.iter().zip(&COLUMNS[COORDINATES..]).enumerate() {
+            let text = significant(value);
+            let written: f64 = text.parse().unwrap_or(value);
+            match unphysical(column, written, celsius) {
+                None => words.push(text),
+                Some(_) if MAY_BE_NOT_AVAILABLE.contains(&column) => {
+                    not_available[index] += 1;
+                    words.push(NOT_AVAILABLE.to_string());
+                }
+                Some(reason) => {
+                    return Err(Error::Simulation(format!("{reason} at {}, so no table is written", at())));
+                }
+            }
+        }
+        let _ = writeln!(body, "{}", words.join(" "));
+    }
+
+    // header
     let rule = format!("# {}", "-".repeat(76));
     let file = path.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
     let mut text = String::new();
@@ -655,25 +702,15 @@ fn table_text(job: &Job, rows: &[(Key, [f64; RAW_VALUES])], path: &Path) -> Resu
         job.corner.section,
         job.corner.temperature
     );
-    let _ = writeln!(text, "{}", COLUMNS.join(" "));
-
-    for ((width, length, vds, vsb, vgs), raw) in rows {
-        let values = figures(raw, *width);
-        let bad = values.iter().zip(&COLUMNS[COORDINATES..]).find(|(v, _)| !v.is_finite());
-        if let Some((_, column)) = bad {
-            return Err(Error::Simulation(format!(
-                "{column} is not finite at w {} um, l {} um, vds {} V, vsb {} V, vgs {} V, so no table is written",
-                um_text((*width).into()),
-                um_text((*length).into()),
-                volts(*vds),
-                volts(*vsb),
-                volts(*vgs)
-            )));
+    for (count, column) in not_available.iter().zip(&COLUMNS[COORDINATES..]) {
+        if *count > 0 {
+            let bound = if column.starts_with("sid") { "at or below 0" } else { "below 0" };
+            let rows = if *count == 1 { "row" } else { "rows" };
+            let _ = writeln!(text, "# {column} reads na in {count} {rows}, where the model gives it {bound}");
         }
-        let mut words = vec![um_text((*width).into()), um_text((*length).into()), volts(*vds), volts(*vsb), volts(*vgs)];
-        words.extend(values.iter().map(|&v| significant(v)));
-        let _ = writeln!(text, "{}", words.join(" "));
     }
+    let _ = writeln!(text, "{}", COLUMNS.join(" "));
+    text.push_str(&body);
     Ok(text)
 }
 
@@ -864,6 +901,85 @@ mod tests {
         let rows = vec![((1000, 500, 100, 0, 0), raw)];
         let text = table_text(&job, &rows, Path::new("x.tsv")).unwrap_err().to_string();
         assert!(text.contains("gm_id is not finite at w 1 um, l 0.5 um, vds 0.1 V, vsb 0 V, vgs 0 V"), "{text}");
+    }
+
+    /// One row of table text for a raw row, its words by column name.
+    fn one_row(corner_name: &str, raw: [f64; RAW_VALUES]) -> Result<(String, Vec<String>), Error> {
+        let job = job(Flavour::LowVt, corner_name, None, Some(500));
+        let rows = vec![((1000, 500, 100, 1500, 200), raw)];
+        let text = table_text(&job, &rows, Path::new("x.tsv"))?;
+        let last = text.lines().last().unwrap().split_whitespace().map(String::from).collect();
+        Ok((text, last))
+    }
+
+    fn word(words: &[String], column: &str) -> String {
+        words[COLUMNS.iter().position(|&c| c == column).unwrap()].clone()
+    }
+
+    #[test]
+    fn kit_values_past_a_bound_are_written_as_na() {
+        let (text, words) = one_row("tt_27", raw_row()).unwrap();
+        assert!(!words.contains(&NOT_AVAILABLE.to_string()) && !text.contains("reads na"), "{text}");
+        assert_eq!(word(&words, "gmb_gm"), "0.16471");
+
+        // gmbs, sid_1k and sid_1m: index in the raw row, column, note
+        let cases = [
+            (3, "gmb_gm", "# gmb_gm reads na in 1 row, where the model gives it below 0"),
+            (12, "sid_1k_w", "# sid_1k_w reads na in 1 row, where the model gives it at or below 0"),
+            (13, "sid_1m_w", "# sid_1m_w reads na in 1 row, where the model gives it at or below 0"),
+        ];
+        for (index, column, note) in cases {
+            for value in [-1e-30, -3.7e-25] {
+                let mut raw = raw_row();
+                raw[index] = value;
+                let (text, words) = one_row("tt_27", raw).unwrap();
+                assert_eq!(word(&words, column), NOT_AVAILABLE, "{column} of {value}");
+                assert_eq!(words.iter().filter(|w| *w == NOT_AVAILABLE).count(), 1, "{text}");
+                let lines: Vec<&str> = text.lines().collect();
+                assert_eq!(lines[4], note);
+                assert_eq!(lines[5], COLUMNS.join(" "));
+            }
+        }
+
+        let mut raw = raw_row();
+        raw[13] = 0.0;
+        assert_eq!(word(&one_row("tt_27", raw).unwrap().1, "sid_1m_w"), NOT_AVAILABLE);
+        raw[13] = 1e-40;
+        assert_eq!(word(&one_row("tt_27", raw).unwrap().1, "sid_1m_w"), "1e-40");
+        raw[3] = 0.0;
+        assert_eq!(word(&one_row("tt_27", raw).unwrap().1, "gmb_gm"), "0");
+    }
+
+    #[test]
+    fn values_past_a_bound_elsewhere_write_no_table() {
+        let with = |index: usize, value: f64| {
+            let mut raw = raw_row();
+            raw[index] = value;
+            raw
+        };
+        let past = |index: usize, value: f64, corner_name: &str| {
+            one_row(corner_name, with(index, value)).unwrap_err().to_string()
+        };
+        let at = "at w 1 um, l 0.5 um, vds 0.1 V, vsb 1.5 V, vgs 0.2 V, so no table is written";
+
+        // gm of q/kT times 1.001 and 0.999 of the row's current
+        for (corner_name, celsius) in [("tt_27", 27.0), ("ss_m40", -40.0)] {
+            let limit = crate::gmid::gm_id_limit(celsius);
+            let text = past(1, 3.4e-5 * limit * 1.001, corner_name);
+            assert!(text.contains("gm_id of") && text.contains("above q/kT") && text.contains(at), "{text}");
+            assert!(one_row(corner_name, with(1, 3.4e-5 * limit * 0.999)).is_ok());
+        }
+
+        for (index, value, wanted) in [
+            (0, -3.4e-5, "id_w of"),
+            (2, -1e-12, "gds_id of"),
+            (4, -3e-15, "cgg_w of"),
+            (5, 3e-16, "cgs_w of"),
+            (6, 3e-16, "cgd_w of"),
+        ] {
+            let text = past(index, value, "tt_27");
+            assert!(text.contains(wanted) && text.contains(at), "{text}");
+        }
     }
 
     #[test]
