@@ -7,7 +7,7 @@ PDK              ?= sky130A
 CARGO            ?= cargo
 PYTHON           ?= python3
 CARGO_TARGET_DIR := target
-FERRY            := $(CARGO_TARGET_DIR)/debug/ferry
+FERRY            := $(CARGO_TARGET_DIR)/release/ferry
 CONFIG           := signoff/readout.toml
 
 export PDK_ROOT PDK CARGO_TARGET_DIR
@@ -21,7 +21,7 @@ all: signoff
 # ----------------------------------------------------------------------------
 
 ferry:
-	$(CARGO) build --locked --bin ferry
+	$(CARGO) build --locked --release --bin ferry --example bench_cells
 
 cells: ferry
 	$(FERRY) build --out build
@@ -194,6 +194,20 @@ column-record:
 	$(PYTHON) doc/column_tables.py collect runs/$(RUN)
 
 # ----------------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------------
+
+BENCH_REPETITIONS ?= 100
+BENCH_CELLS       := $(CARGO_TARGET_DIR)/release/examples/bench_cells
+
+.PHONY: bench
+
+# Cell generation of the matrix's finger devices, ferry against Magic's
+# PCells, on the first core that the caller allows. Not part of make test.
+bench: ferry
+	$(PYTHON) bench/cell_bench.py --ferry $(FERRY) --cells $(BENCH_CELLS) --repetitions $(BENCH_REPETITIONS)
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -207,6 +221,8 @@ test: test-crate test-checks check-rings check-centroid check-bodies check-datas
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory check-cg
 	@$(MAKE) --no-print-directory pending
+	@echo "---- sign-off verdict ----"
+	@tail -n 1 build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 clean:

@@ -109,7 +109,7 @@ def collect(target):
         json.dump(figures, handle, indent=1, sort_keys=True)
         handle.write("\n")
 
-    ferry = os.path.join(ROOT, "target", "debug", "ferry")
+    ferry = os.path.join(ROOT, "target", "release", "ferry")
     # ferry size exits 1 when a row is predicted to miss, which the record
     # keeps, and 2 when it cannot predict; the table is checked when read
     size = subprocess.run([ferry, "size"], cwd=ROOT, capture_output=True, text=True)

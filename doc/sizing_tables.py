@@ -40,7 +40,7 @@ ATTEMPT_2 = "runs/2026-12-24-sizing-19bdad6"
 COLUMN_2  = "runs/2026-12-24-column-af08b9d"
 
 DECK      = "build/sizing"
-FERRY     = os.path.join("target", "debug", "ferry")
+FERRY     = os.path.join("target", "release", "ferry")
 
 Q = 1.602176634e-19
 
