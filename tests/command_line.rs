@@ -34,15 +34,6 @@ fn help_needs_no_kit() {
     }
 }
 
-/// Exit status, standard output and standard error of one run.
-fn outcome(command: &mut Command) -> (i32, String, String) {
-    let output = command.output().unwrap();
-    let status = output.status.code().expect("ferry ended by a signal");
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    (status, stdout, stderr)
-}
-
 #[test]
 fn help_and_list_refuse_arguments_alike() {
     for args in [["help", "extra"], ["--help", "extra"], ["list", "extra"]] {
@@ -270,20 +261,6 @@ fn every_view_written(out: &Path) {
         assert!(out.join("spice").join(format!("{name}.spice")).is_file(), "{name}");
     }
     assert!(scratch_files(out).is_empty(), "{:?}", scratch_files(out));
-}
-
-/// Files under `folder` left with a scratch name.
-fn scratch_files(folder: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in fs::read_dir(folder).unwrap() {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            found.extend(scratch_files(&path));
-        } else if path.to_string_lossy().ends_with(".partial") {
-            found.push(path);
-        }
-    }
-    found
 }
 
 /// `head -1`: the reader takes the first line and goes away while the

@@ -5,58 +5,9 @@
 mod common;
 
 use std::fs;
-use std::path::{Path, PathBuf};
 
-use common::{ferry_command, scratch};
+use common::{edit_rows, edited_tables, ferry_command, size, size_with, tables};
 use ferry_readout::gmid::{COLUMNS, CORNERS};
-
-fn tables() -> &'static Path {
-    Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/data/gmid"))
-}
-
-/// Exit status, standard output and standard error of one run.
-fn size(args: &[&str]) -> (i32, String, String) {
-    let output = ferry_command(&[&["size"][..], args].concat()).output().unwrap();
-    let status = output.status.code().expect("ferry size ended by a signal");
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    (status, stdout, stderr)
-}
-
-fn size_with(folder: &Path) -> (i32, String, String) {
-    size(&["--tables", folder.to_str().unwrap()])
-}
-
-/// A copy of the committed tables, each passed through its edit by name.
-fn edited_tables(name: &str, edit: impl Fn(&str, &str) -> String) -> PathBuf {
-    let folder = scratch(name);
-    for entry in fs::read_dir(tables()).unwrap() {
-        let path = entry.unwrap().path();
-        let file = path.file_name().unwrap().to_str().unwrap().to_string();
-        let text = fs::read_to_string(&path).unwrap();
-        fs::write(folder.join(&file), edit(&file, &text)).unwrap();
-    }
-    folder
-}
-
-/// Table text with `change` applied to the data rows, the words of each
-/// row given in the order of COLUMNS.
-fn edit_rows(text: &str, change: impl Fn(&mut Vec<String>)) -> String {
-    let mut header_seen = false;
-    let mut lines = Vec::new();
-    for line in text.lines() {
-        let trimmed = line.trim();
-        if trimmed.is_empty() || trimmed.starts_with('#') || !header_seen {
-            header_seen |= !trimmed.is_empty() && !trimmed.starts_with('#');
-            lines.push(line.to_string());
-            continue;
-        }
-        let mut words: Vec<String> = trimmed.split_whitespace().map(str::to_string).collect();
-        change(&mut words);
-        lines.push(words.join(" "));
-    }
-    lines.join("\n") + "\n"
-}
 
 fn column(name: &str) -> usize {
     COLUMNS.iter().position(|c| *c == name).unwrap()

@@ -8,14 +8,14 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-use common::{ferry, scratch};
+use common::{ferry, scratch, share_point_at};
 use ferry_readout::gmid::CORNERS;
 use ferry_readout::gmid::Table;
 use ferry_readout::models::Flavour;
 use ferry_readout::sizing::{
     chosen, filter_capacitance, filter_resistance, margin, photodiode_capacitance, predict, predict_all,
     predictions_json, row_margins, share_candidates, share_choice, share_holds, share_point, transfer_lag,
-    transfer_nonlinearity, Corner, Prediction, SharePoint, ROWS, SHARE_MARGINS, T_TRANSFER,
+    transfer_nonlinearity, Corner, Prediction, ROWS, SHARE_MARGINS, T_TRANSFER,
 };
 
 fn tables() -> &'static Path {
@@ -256,39 +256,26 @@ fn transfer_lag_by_hand() {
 // Share of M7
 // ----------------------------------------------------------------------------
 
-fn share_point_with(share: f64, margin_of: impl Fn(&str) -> f64) -> SharePoint {
-    let sizing = chosen();
-    SharePoint {
-        m7: sizing.m7,
-        m7_flavour: sizing.m7_flavour,
-        m6: sizing.m6,
-        share,
-        margins: ROWS.iter().map(|(row, _, _)| (*row, "tt_27".to_string(), 0.0, margin_of(row))).collect(),
-        bandwidth_no_m7: None,
-        bandwidth_loss: 0.5,
-    }
-}
-
 /// A point holds at each row's margin and fails just under it.
 #[test]
 fn share_holds_at_each_margin() {
     for (row, needed) in SHARE_MARGINS {
-        let at = share_point_with(0.5, |r| if r == row { needed } else { 1.0 });
-        let under = share_point_with(0.5, |r| if r == row { needed - 1e-3 } else { 1.0 });
+        let at = share_point_at("tt_27", 0.5, |r| if r == row { needed } else { 1.0 });
+        let under = share_point_at("tt_27", 0.5, |r| if r == row { needed - 1e-3 } else { 1.0 });
         assert!(share_holds(&at), "{row} at its margin");
         assert!(!share_holds(&under), "{row} under its margin");
     }
     // the nonlinearity is not held
-    assert!(share_holds(&share_point_with(0.5, |r| if r == "nonlinearity" { -2.0 } else { 1.0 })));
+    assert!(share_holds(&share_point_at("tt_27", 0.5, |r| if r == "nonlinearity" { -2.0 } else { 1.0 })));
 }
 
 /// The largest holding share is picked, whichever comes first, and a larger
 /// share that does not hold is passed over.
 #[test]
 fn share_choice_takes_the_largest_holding_share() {
-    let low = || share_point_with(0.4, |_| 1.0);
-    let high = || share_point_with(0.6, |_| 1.0);
-    let failing = || share_point_with(0.9, |r| if r == "supply_current" { -0.1 } else { 1.0 });
+    let low = || share_point_at("tt_27", 0.4, |_| 1.0);
+    let high = || share_point_at("tt_27", 0.6, |_| 1.0);
+    let failing = || share_point_at("tt_27", 0.9, |r| if r == "supply_current" { -0.1 } else { 1.0 });
     for points in [vec![low(), high(), failing()], vec![failing(), high(), low()]] {
         assert_eq!(share_choice(&points).unwrap().unwrap().share, 0.6);
     }

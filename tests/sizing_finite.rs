@@ -5,19 +5,14 @@
 mod common;
 
 use std::collections::BTreeMap;
-use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
-use common::{ferry_command, scratch};
-use ferry_readout::gmid::COLUMNS;
+use common::{edit_rows, edited_tables, share_point_at, size_with, tables};
+use ferry_readout::gmid::{COLUMNS, CORNERS};
 use ferry_readout::sizing::{
     chosen, margin, predict, predictions_json, refuse_non_finite, row_figure, row_margins, share_choice,
     worst_corners, Corner, Prediction, SharePoint, ROWS,
 };
-
-fn tables() -> &'static Path {
-    Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/data/gmid"))
-}
 
 /// The tt_27 prediction of the committed sizing, relabelled as each corner.
 fn relabelled(corners: &[&str]) -> BTreeMap<String, Prediction> {
@@ -71,6 +66,14 @@ fn assert_names(err: &str, row: &str, corner: &str) {
 // ----------------------------------------------------------------------------
 // Worst corners
 // ----------------------------------------------------------------------------
+
+/// Finite figures at all 15 corners are judged, one worst corner a row.
+#[test]
+fn finite_figures_are_judged() {
+    let all = relabelled(&CORNERS);
+    assert_eq!(row_margins(&all).unwrap().len(), ROWS.len());
+    assert_eq!(worst_corners(&all).unwrap().len(), ROWS.len());
+}
 
 /// The worse corner is picked whether it sorts first or last.
 #[test]
@@ -144,17 +147,9 @@ fn predictions_json_refuses_non_finite_figures() {
 // Share of M7
 // ----------------------------------------------------------------------------
 
+/// A point whose every row has its worst corner at ss_85.
 fn point(share: f64, margin: f64) -> SharePoint {
-    let sizing = chosen();
-    SharePoint {
-        m7: sizing.m7,
-        m7_flavour: sizing.m7_flavour,
-        m6: sizing.m6,
-        share,
-        margins: ROWS.iter().map(|(row, _, _)| (*row, "ss_85".to_string(), 1.0, margin)).collect(),
-        bandwidth_no_m7: None,
-        bandwidth_loss: 0.5,
-    }
+    share_point_at("ss_85", share, |_| margin)
 }
 
 #[test]
@@ -187,41 +182,15 @@ fn share_choice_takes_the_larger_share_in_either_order() {
 /// A copy of the committed tables with gm/ID set to 0 on every row of the
 /// low-Vt tables of the given corners.
 fn zero_gm_id(name: &str, corners: &[&str]) -> PathBuf {
-    let folder = scratch(name);
     let gm_id = COLUMNS.iter().position(|c| *c == "gm_id").unwrap();
     let spoilt: Vec<String> = corners.iter().map(|c| format!("nfet_01v8_lvt_{c}.tsv")).collect();
-    for entry in fs::read_dir(tables()).unwrap() {
-        let path = entry.unwrap().path();
-        let file = path.file_name().unwrap().to_str().unwrap().to_string();
-        let text = fs::read_to_string(&path).unwrap();
-        if !spoilt.contains(&file) {
-            fs::write(folder.join(&file), text).unwrap();
-            continue;
+    edited_tables(name, |file, text| {
+        if spoilt.iter().any(|s| s == file) {
+            edit_rows(text, |words| words[gm_id] = "0".to_string())
+        } else {
+            text.to_string()
         }
-
-        // comments and the header line stay, data rows get gm/ID 0
-        let mut header_seen = false;
-        let mut lines = Vec::new();
-        for line in text.lines() {
-            let trimmed = line.trim();
-            if trimmed.is_empty() || trimmed.starts_with('#') || !header_seen {
-                header_seen |= !trimmed.is_empty() && !trimmed.starts_with('#');
-                lines.push(line.to_string());
-                continue;
-            }
-            let mut words: Vec<&str> = trimmed.split_whitespace().collect();
-            words[gm_id] = "0";
-            lines.push(words.join(" "));
-        }
-        fs::write(folder.join(&file), lines.join("\n") + "\n").unwrap();
-    }
-    folder
-}
-
-fn size_with(folder: &Path) -> (i32, String, String) {
-    let output = ferry_command(&["size", "--tables", folder.to_str().unwrap()]).output().unwrap();
-    let status = output.status.code().expect("ferry size ended by a signal");
-    (status, String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+    })
 }
 
 /// With gm/ID 0 the follower has no gain, so the transfer curve and its
@@ -241,7 +210,7 @@ fn zero_gm_id_at_one_corner_gives_no_prediction() {
 
 #[test]
 fn zero_gm_id_at_every_corner_gives_no_prediction() {
-    let corners = ferry_readout::gmid::CORNERS;
+    let corners = CORNERS;
     let folder = zero_gm_id("sizing_finite_every_corner", &corners);
     let (status, stdout, stderr) = size_with(&folder);
     assert_eq!(status, 2, "{stdout}{stderr}");

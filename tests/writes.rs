@@ -6,35 +6,11 @@ mod common;
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use common::*;
 use ferry_readout::gmid::table_path;
 use ferry_readout::models::Flavour;
 use ferry_readout::{matrix, readout};
-
-/// Exit status, standard output and standard error of one run.
-fn outcome(command: &mut Command) -> (i32, String, String) {
-    let output = command.output().unwrap();
-    let status = output.status.code().expect("ferry ended by a signal");
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    (status, stdout, stderr)
-}
-
-/// Files under `folder` left with a scratch name.
-fn scratch_files(folder: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in fs::read_dir(folder).unwrap() {
-        let path = entry.unwrap().path();
-        if path.is_dir() {
-            found.extend(scratch_files(&path));
-        } else if path.to_string_lossy().ends_with(".partial") {
-            found.push(path);
-        }
-    }
-    found
-}
 
 /// An earlier file at `path`, with a second name for it in `keep` that an
 /// in-place write would change too.

@@ -11,7 +11,6 @@ pub mod resistor;
 pub mod ring;
 mod row;
 
-use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::circuit::Circuit;

@@ -12,7 +12,6 @@ pub mod column;
 pub mod column_load;
 pub mod pixel;
 
-use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::circuit::Circuit;

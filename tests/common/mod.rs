@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// mod.rs : kit copies, scratch folders and the ferry command
+// mod.rs : kit copies, scratch folders, tables and the ferry command
 // ----------------------------------------------------------------------------
 
 #![allow(dead_code)]
@@ -10,6 +10,7 @@ use std::process::{Command, Output};
 
 pub use ferry_readout::kit::{FET_MODELS, LAYER_PROPERTIES};
 use ferry_readout::kit::Kit;
+use ferry_readout::sizing::{chosen, SharePoint, ROWS};
 use ferry_readout::{matrix, Primitive};
 
 pub fn kit() -> Kit {
@@ -118,4 +119,96 @@ pub fn views_of(out: &Path, cell: &str) -> Vec<PathBuf> {
         .map(|(folder, ending)| out.join(folder).join(format!("{cell}.{ending}")))
         .filter(|path| path.exists())
         .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Scratch names and edited tables
+// ----------------------------------------------------------------------------
+
+/// Files under `folder` left with a scratch name.
+pub fn scratch_files(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in fs::read_dir(folder).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            found.extend(scratch_files(&path));
+        } else if path.to_string_lossy().ends_with(".partial") {
+            found.push(path);
+        }
+    }
+    found
+}
+
+/// The committed gm/ID tables.
+pub fn tables() -> &'static Path {
+    Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/data/gmid"))
+}
+
+/// A copy of the committed tables, each passed through its edit by name.
+pub fn edited_tables(name: &str, edit: impl Fn(&str, &str) -> String) -> PathBuf {
+    let folder = scratch(name);
+    for entry in fs::read_dir(tables()).unwrap() {
+        let path = entry.unwrap().path();
+        let file = path.file_name().unwrap().to_str().unwrap().to_string();
+        let text = fs::read_to_string(&path).unwrap();
+        fs::write(folder.join(&file), edit(&file, &text)).unwrap();
+    }
+    folder
+}
+
+/// Table text with `change` applied to the data rows, the words of each
+/// row given in the order of COLUMNS.
+pub fn edit_rows(text: &str, change: impl Fn(&mut Vec<String>)) -> String {
+    let mut header_seen = false;
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') || !header_seen {
+            header_seen |= !trimmed.is_empty() && !trimmed.starts_with('#');
+            lines.push(line.to_string());
+            continue;
+        }
+        let mut words: Vec<String> = trimmed.split_whitespace().map(str::to_string).collect();
+        change(&mut words);
+        lines.push(words.join(" "));
+    }
+    lines.join("\n") + "\n"
+}
+
+/// Exit status, standard output and standard error of one run.
+pub fn outcome(command: &mut Command) -> (i32, String, String) {
+    let output = command.output().unwrap();
+    let status = output.status.code().expect("ferry ended by a signal");
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    (status, stdout, stderr)
+}
+
+/// Exit status, standard output and standard error of one ferry size run.
+pub fn size(args: &[&str]) -> (i32, String, String) {
+    outcome(&mut ferry_command(&[&["size"][..], args].concat()))
+}
+
+/// ferry size on the tables in `folder`.
+pub fn size_with(folder: &Path) -> (i32, String, String) {
+    size(&["--tables", folder.to_str().unwrap()])
+}
+
+// ----------------------------------------------------------------------------
+// Share of M7
+// ----------------------------------------------------------------------------
+
+/// A point of the share sweep of the committed sizing, every row's worst
+/// corner at `corner` with the margin that `margin_of` gives it.
+pub fn share_point_at(corner: &str, share: f64, margin_of: impl Fn(&str) -> f64) -> SharePoint {
+    let sizing = chosen();
+    SharePoint {
+        m7: sizing.m7,
+        m7_flavour: sizing.m7_flavour,
+        m6: sizing.m6,
+        share,
+        margins: ROWS.iter().map(|(row, _, _)| (*row, corner.to_string(), 0.0, margin_of(row))).collect(),
+        bandwidth_no_m7: None,
+        bandwidth_loss: 0.5,
+    }
 }
