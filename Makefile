@@ -158,6 +158,20 @@ sizing-record: ferry
 	$(PYTHON) doc/sizing_tables.py collect runs/$(RUN)
 
 # ----------------------------------------------------------------------------
+# Analytic noise model
+# ----------------------------------------------------------------------------
+
+MODEL_JOBS       ?= 2
+
+.PHONY: noise-model
+
+# The paper's output-noise model against ngspice's .noise on column and
+# column_nom7, gated at tt_27 and printed at ss_85, sf_85 and ff_m40, with
+# the report in build/noise_model/report.txt.
+noise-model: schematics
+	$(FERRY) model --out build/noise_model -j $(MODEL_JOBS)
+
+# ----------------------------------------------------------------------------
 # Column characterisation
 # ----------------------------------------------------------------------------
 
@@ -217,7 +231,7 @@ test-crate:
 test-checks: cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet check-sizing mirror-ratio passives
+test: test-crate test-checks check-rings check-centroid check-bodies check-datasheet check-sizing noise-model mirror-ratio passives
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.out
 	@$(MAKE) --no-print-directory check-cg
 	@$(MAKE) --no-print-directory pending

@@ -33,6 +33,7 @@
 pub mod files;
 pub mod geometry;
 pub mod kit;
+pub mod ngspice;
 pub mod rules;
 
 // views
@@ -51,6 +52,7 @@ pub mod centroid;
 // studies
 pub mod gmid;
 pub mod sizing;
+pub mod noise_model;
 
 // readout, from the sizing
 pub mod readout;

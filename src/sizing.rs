@@ -35,7 +35,7 @@ pub const K: f64 = 1.380_649e-23;
 pub const NOISE_BAND: (f64, f64) = (1e3, 100e6);
 
 /// Corner frequency between the tabulated noise densities.
-const NOISE_KNEE: (f64, f64) = (1e3, 1e6);
+pub const NOISE_KNEE: (f64, f64) = (1e3, 1e6);
 
 /// Drain-source voltage at which the tables give a switch's channel
 /// conductance, which is read as id / vds there.
@@ -215,6 +215,14 @@ fn bias(corner: &Corner, flavour: Flavour, device: Device, vds: f64, vsb: f64, v
         noise_1k: p.sid_1k_w * w,
         noise_1m: p.sid_1m_w * w,
     })
+}
+
+/// One device carrying `id` at a bias, from the table's gate voltage for
+/// that current, so that an operating point from ngspice reads the table at
+/// its own current.
+pub fn bias_at_current(corner: &Corner, flavour: Flavour, device: Device, vds: f64, vsb: f64, id: f64) -> Result<Bias, Error> {
+    let vgs = corner.table(flavour).vgs_for_id_w(device.finger_um, device.l, vds, vsb, id / device.width())?;
+    bias(corner, flavour, device, vds, vsb, vgs)
 }
 
 /// Bisection for a root of a falling or rising function on [lo, hi], which
@@ -454,9 +462,10 @@ pub fn small_signal(corner: &Corner, sizing: &ColumnSizing, op: &Operating) -> R
 // ----------------------------------------------------------------------------
 
 /// Thermal density and flicker density at 1 kHz of a drain current noise
-/// given at 1 kHz and 1 MHz, for a density of S_th + S_1k (1 kHz / f).
-fn split_noise(at_1k: f64, at_1m: f64) -> (f64, f64) {
-    let ratio = NOISE_KNEE.0 / NOISE_KNEE.1;
+/// given at 1 kHz and 1 MHz, for a density of S_th + S_1k (1 kHz / f)^ef
+/// with the flicker exponent ef. The sizing takes ef as 1.
+pub fn split_noise(at_1k: f64, at_1m: f64, exponent: f64) -> (f64, f64) {
+    let ratio = (NOISE_KNEE.0 / NOISE_KNEE.1).powf(exponent);
     let flicker = ((at_1k - at_1m) / (1.0 - ratio)).max(0.0);
     ((at_1m - flicker * ratio).max(0.0), flicker)
 }
@@ -486,7 +495,7 @@ impl NoiseTerms {
 }
 
 /// Trapezoidal integral of a density over NOISE_BAND on a log scale.
-fn integrate(density: impl Fn(f64) -> f64) -> f64 {
+pub fn integrate(density: impl Fn(f64) -> f64) -> f64 {
     let steps = 4000;
     let (f_lo, f_hi) = NOISE_BAND;
     let ratio = (f_hi / f_lo).ln() / steps as f64;
@@ -512,11 +521,11 @@ pub fn noise_terms(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &
 
     // thermal and flicker parts of a channel at the column
     let thermal = |at_1k: f64, at_1m: f64, gain: f64| {
-        let density = split_noise(at_1k, at_1m).0 * gain * gain;
+        let density = split_noise(at_1k, at_1m, 1.0).0 * gain * gain;
         integrate(|f| density * z2(f))
     };
     let flicker = |at_1k: f64, at_1m: f64, gain: f64| {
-        let density = split_noise(at_1k, at_1m).1 * gain * gain;
+        let density = split_noise(at_1k, at_1m, 1.0).1 * gain * gain;
         integrate(|f| density * NOISE_KNEE.0 / f * z2(f))
     };
     let channel = |bias: &Bias| thermal(bias.noise_1k, bias.noise_1m, 1.0) + flicker(bias.noise_1k, bias.noise_1m, 1.0);
@@ -527,7 +536,7 @@ pub fn noise_terms(corner: &Corner, sizing: &ColumnSizing, op: &Operating, ss: &
     let resistance = filter_resistance(sizing.filter_l_um);
     let filter_pole = 1.0 / (2.0 * PI * (resistance + 1.0 / reference.gm) * filter_capacitance(sizing.filter_c_um));
     let resistor_noise = kt4 * resistance * op.m6.gm * op.m6.gm;
-    let (reference_thermal, reference_flicker) = split_noise(reference.noise_1k, reference.noise_1m);
+    let (reference_thermal, reference_flicker) = split_noise(reference.noise_1k, reference.noise_1m, 1.0);
     let mirror_density = |f: f64| {
         let filtered = 1.0 / (1.0 + (f / filter_pole).powi(2));
         ((reference_thermal + reference_flicker * NOISE_KNEE.0 / f) * mirror * mirror + resistor_noise) * filtered * z2(f)

@@ -12,7 +12,7 @@ use std::sync::OnceLock;
 
 use ferry_readout::gmid::sweep;
 use ferry_readout::models::Flavour;
-use ferry_readout::sizing;
+use ferry_readout::{noise_model, sizing};
 use ferry_readout::kit::Kit;
 use ferry_readout::{centroid, files, geometry, matrix, readout, write_views, Error, Primitive};
 
@@ -20,6 +20,7 @@ const USAGE: &str = "usage: ferry build [--out DIR] [CELL ...]
        ferry centroid [CELL ...]
        ferry gmid [--out DIR] [--flavour F] [--corner C] [--width W] [--length L] [-j N]
        ferry list
+       ferry model [--spice DIR] [--tables DIR] [--out DIR] [-j N]
        ferry size [--tables DIR] [--params FILE] [--json FILE] [--sweep]
        ferry help";
 
@@ -45,6 +46,19 @@ gmid   sweeps one finger of each width and length on the grid of each
        folder under build/gmid, and N runs go at a time, the available
        cores unless -j gives N
 list   prints the kinds of cell with the range of each size, and the matrix
+model  compares the analytic output-noise model of the column with
+       ngspice's .noise, for column and column_nom7 at tt_27, where it
+       gates, and at ss_85, sf_85 and ff_m40, where it only prints. Each
+       run holds the column as the noise bench does, takes the operating
+       point and .noise from ngspice and the device noise currents from the
+       gm/ID tables in DIR (data/gmid unless --tables names another), with
+       the netlists of ferry build in --spice (build/spice). It prints the
+       integrated noise from 1 kHz to 100 MHz and the densities at 1 kHz,
+       100 kHz and 1 MHz beside .noise, and each term's share, writes that
+       report as OUT/report.txt, and fails when a figure at tt_27 differs
+       from .noise by more than 25 %. Runs go in folders under OUT
+       (build/noise_model unless --out names another), N at a time, the
+       available cores unless -j gives N
 size   prints the column's sizing and the figures that it predicts from
        the gm/ID tables in DIR (data/gmid unless --tables names another) at
        every corner, with each binding row's worst corner and margin.
@@ -175,6 +189,7 @@ fn run(args: &[String]) -> Result<(), Failure> {
         "build" => build(rest),
         "centroid" => check_centroids(rest),
         "gmid" => gmid(rest),
+        "model" => noise_model(rest),
         "size" => return size(rest),
         other => Err(format!("unknown command {other}\n{USAGE}")),
     };
@@ -345,39 +360,43 @@ fn check_centroids(args: &[String]) -> Result<(), String> {
 /// Folder of the committed tables, from where ferry is run.
 const COMMITTED_TABLES: &str = "data/gmid";
 
-fn gmid(args: &[String]) -> Result<(), String> {
-    let mut options: [(&str, Option<String>); 6] = [
-        ("--out", None),
-        ("--flavour", None),
-        ("--corner", None),
-        ("--width", None),
-        ("--length", None),
-        ("-j", None),
-    ];
-    let names = options.each_ref().map(|(name, _)| *name);
+/// Options that each take one value, as NAME VALUE pairs in any order, each
+/// given at most once.
+fn value_options<const N: usize>(args: &[String], names: [&str; N]) -> Result<[Option<String>; N], String> {
+    let mut values: [Option<String>; N] = std::array::from_fn(|_| None);
     let mut words = args.iter();
     while let Some(word) = words.next() {
-        let Some((name, value)) = options.iter_mut().find(|(name, _)| name == word) else {
+        let Some(index) = names.iter().position(|name| name == word) else {
             return Err(format!("unknown option {word}\n{USAGE}"));
         };
-        let given = option_value(&mut words, &names).ok_or_else(|| format!("{name} needs a value\n{USAGE}"))?;
-        if value.replace(given.clone()).is_some() {
-            return Err(format!("{name} is given twice\n{USAGE}"));
+        let given = option_value(&mut words, &names).ok_or_else(|| format!("{word} needs a value\n{USAGE}"))?;
+        if values[index].replace(given.clone()).is_some() {
+            return Err(format!("{word} is given twice\n{USAGE}"));
         }
     }
-    let [(_, out), (_, flavour), (_, corner), (_, width), (_, length), (_, workers)] = options;
+    Ok(values)
+}
+
+/// The runs at a time that -j gives, or the available cores.
+fn workers(text: Option<String>, what: &str) -> Result<usize, String> {
+    match text {
+        None => Ok(std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+        Some(text) => match text.parse::<usize>() {
+            Ok(n) if n >= 1 => Ok(n),
+            Err(err) if *err.kind() == IntErrorKind::PosOverflow => {
+                Err(format!("-j of {text} is too large a number of {what} at a time"))
+            }
+            _ => Err(format!("-j of {text} is not a whole number of at least 1")),
+        },
+    }
+}
+
+fn gmid(args: &[String]) -> Result<(), String> {
+    let [out, flavour, corner, width, length, workers_text] =
+        value_options(args, ["--out", "--flavour", "--corner", "--width", "--length", "-j"])?;
 
     // values
-    let workers = match workers {
-        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
-        Some(text) => match text.parse::<usize>() {
-            Ok(n) if n >= 1 => n,
-            Err(err) if *err.kind() == IntErrorKind::PosOverflow => {
-                return Err(format!("-j of {text} is too large a number of sweeps at a time"))
-            }
-            _ => return Err(format!("-j of {text} is not a whole number of at least 1")),
-        },
-    };
+    let workers = workers(workers_text, "sweeps")?;
     for (what, text) in [("width", &width), ("length", &length)] {
         if let Some(text) = text.as_deref().filter(|text| text.parse::<f64>().is_ok_and(|um| um <= 0.0)) {
             return Err(format!("{what} {text} um is refused, because a {what} must be above zero"));
@@ -418,6 +437,31 @@ fn gmid(args: &[String]) -> Result<(), String> {
         started.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Noise model
+// ----------------------------------------------------------------------------
+
+fn noise_model(args: &[String]) -> Result<(), String> {
+    let [spice, tables, out, workers_text] = value_options(args, ["--spice", "--tables", "--out", "-j"])?;
+    let workers = workers(workers_text, "runs")?;
+    let here = std::env::current_dir().map_err(|err| format!("working folder: {err}"))?;
+    let spice = here.join(spice.unwrap_or_else(|| "build/spice".to_string()));
+    let tables = here.join(tables.unwrap_or_else(|| COMMITTED_TABLES.to_string()));
+    let out = here.join(out.unwrap_or_else(|| "build/noise_model".to_string()));
+
+    let kit = open_kit()?;
+    say!("noise model: {} runs, {} at a time, in {}", noise_model::jobs().len(), workers, out.display());
+    let outcomes = noise_model::run(&kit, &spice, &tables, &here, &out, workers).map_err(|e| e.to_string())?;
+    let (text, misses) = noise_model::report(&outcomes);
+    files::write_whole(&out.join("report.txt"), text.as_bytes()).map_err(|e| e.to_string())?;
+    show(&text);
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("the noise model differs from .noise in {} gated figures, see {}", misses.len(), out.join("report.txt").display()))
+    }
 }
 
 /// Whether `out` resolves to data/gmid under the working folder or under

@@ -6,11 +6,7 @@ use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Child, Command, Stdio};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
-use std::thread;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 use super::{
     flavour_by_name, flavour_name, table_path, unphysical, COLUMNS, COORDINATES, CORNERS, MAY_BE_NOT_AVAILABLE,
@@ -20,7 +16,7 @@ use crate::geometry::um_text;
 use crate::kit::Kit;
 use crate::models::Flavour;
 use crate::primitives::finger::FingerDevice;
-use crate::{create_folder, files, Error, Primitive};
+use crate::{create_folder, files, ngspice, Error, Primitive};
 
 const DECK: &str = include_str!("../../tb/gmid/sweep.sp");
 const SPICE_INIT: &str = include_str!("../../tb/gmid/.spiceinit");
@@ -98,9 +94,6 @@ pub fn grid(flavour: Flavour) -> Grid {
         },
     }
 }
-
-/// A run that takes this long has hung; a whole sweep takes seconds.
-const RUN_LIMIT: Duration = Duration::from_secs(600);
 
 /// Values that the deck writes on each row after its four coordinates.
 const RAW_VALUES: usize = 14;
@@ -301,24 +294,6 @@ fn cells(kit: &Kit, job: &Job) -> Result<Vec<Cell>, Error> {
         .collect()
 }
 
-/// The template with every name in double braces filled in. A name that
-/// the template lacks, or one left unfilled, is an error in the template.
-fn fill(template: &str, names: &[(&str, String)]) -> Result<String, Error> {
-    let mut text = template.to_string();
-    for (name, value) in names {
-        let key = format!("{{{{{name}}}}}");
-        if !text.contains(&key) {
-            return Err(Error::Simulation(format!("the sweep deck has no {key}")));
-        }
-        text = text.replace(&key, value);
-    }
-    if let Some(start) = text.find("{{") {
-        let rest: String = text[start..].chars().take(24).collect();
-        return Err(Error::Simulation(format!("the sweep deck leaves {rest} unfilled")));
-    }
-    Ok(text)
-}
-
 fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
     let library = kit.root.join(LIBRARY);
     if !library.is_file() {
@@ -336,7 +311,7 @@ fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
     }
     let list = |values: &[i64]| values.iter().map(|&v| volts(v)).collect::<Vec<_>>().join(" ");
 
-    fill(
+    ngspice::fill(
         DECK,
         &[
             ("title", format!("gm/ID sweep of {} at {}", job.flavour.model(), job.corner.name)),
@@ -351,6 +326,7 @@ fn deck(kit: &Kit, job: &Job, cells: &[Cell]) -> Result<String, Error> {
             ("fingers", keys.join(" ")),
             ("model", job.flavour.model().to_string()),
         ],
+        "the sweep deck",
     )
 }
 
@@ -395,45 +371,23 @@ pub fn run(
     }
     create_folder(out)?;
 
-    // worker pool
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<Written, Error>>>> = Mutex::new(vec![None; prepared.len()]);
-    thread::scope(|scope| {
-        for _ in 0..workers.clamp(1, prepared.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(item) = prepared.get(index) else {
-                    break;
-                };
-                let result = run_one(item, out).map_err(|e| {
-                    Error::Simulation(format!("{} at {}: {e}", flavour_name(item.job.flavour), item.job.corner.name))
-                });
-                if let Ok(written) = &result {
-                    report(written);
-                }
-                results.lock().unwrap()[index] = Some(result);
-            });
+    ngspice::each(&prepared, workers, |item| {
+        let result = run_one(item, out).map_err(|e| {
+            Error::Simulation(format!("{} at {}: {e}", flavour_name(item.job.flavour), item.job.corner.name))
+        });
+        if let Ok(written) = &result {
+            report(written);
         }
-    });
-
-    let mut written = Vec::new();
-    let mut failures = Vec::new();
-    for result in results.into_inner().unwrap().into_iter().flatten() {
-        match result {
-            Ok(w) => written.push(w),
-            Err(e) => failures.push(e.to_string()),
-        }
-    }
-    if failures.is_empty() {
-        Ok(written)
-    } else {
-        Err(Error::Simulation(format!(
+        result
+    })
+    .map_err(|failures| {
+        Error::Simulation(format!(
             "{} of {} sweeps failed, and their tables were not written\n  {}",
             failures.len(),
             prepared.len(),
             failures.join("\n  ")
-        )))
-    }
+        ))
+    })
 }
 
 fn io(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
@@ -443,39 +397,12 @@ fn io(path: &Path) -> impl Fn(std::io::Error) -> Error + '_ {
 fn run_one(item: &Prepared, out: &Path) -> Result<Written, Error> {
     let start = Instant::now();
     let folder = &item.folder;
-    if folder.exists() {
-        fs::remove_dir_all(folder).map_err(io(folder))?;
-    }
-    create_folder(folder)?;
     let mut files = vec![
-        (".spiceinit".to_string(), SPICE_INIT.to_string()),
         ("sweep.sp".to_string(), item.deck.clone()),
+        (".spiceinit".to_string(), SPICE_INIT.to_string()),
     ];
     files.extend(item.cells.iter().map(|cell| (cell.file.clone(), cell.spice.clone())));
-    for (name, text) in &files {
-        let path = folder.join(name);
-        fs::write(&path, text).map_err(io(&path))?;
-    }
-
-    // ngspice
-    let log_path = folder.join("sweep.log");
-    let log = fs::File::create(&log_path).map_err(io(&log_path))?;
-    let errors = log.try_clone().map_err(io(&log_path))?;
-    let child = Command::new("ngspice")
-        .args(["-b", "sweep.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .stdout(log)
-        .stderr(errors)
-        .spawn()
-        .map_err(|err| Error::Simulation(format!("ngspice could not be started: {err}")))?;
-    wait(child, &log_path)?;
-
-    let log = fs::read_to_string(&log_path).map_err(io(&log_path))?;
-    if let Some(line) = log.lines().find(|line| line.to_ascii_lowercase().contains("error")) {
-        return Err(Error::Simulation(format!("{} reports: {}", log_path.display(), line.trim())));
-    }
+    ngspice::run_in(folder, &files, "sweep.log")?;
 
     // table
     let rows_path = folder.join("rows.txt");
@@ -490,30 +417,6 @@ fn run_one(item: &Prepared, out: &Path) -> Result<Written, Error> {
         rows: rows.len(),
         seconds: start.elapsed().as_secs_f64(),
     })
-}
-
-/// Waits for ngspice within RUN_LIMIT and kills it past that.
-fn wait(mut child: Child, log: &Path) -> Result<(), Error> {
-    let deadline = Instant::now() + RUN_LIMIT;
-    loop {
-        match child.try_wait() {
-            Ok(Some(status)) if status.success() => return Ok(()),
-            Ok(Some(status)) => {
-                return Err(Error::Simulation(format!("ngspice ended with {status}, see {}", log.display())))
-            }
-            Ok(None) if Instant::now() < deadline => thread::sleep(Duration::from_millis(50)),
-            Ok(None) => {
-                let _ = child.kill();
-                let _ = child.wait();
-                return Err(Error::Simulation(format!(
-                    "ngspice ran past {} s and was stopped, see {}",
-                    RUN_LIMIT.as_secs(),
-                    log.display()
-                )));
-            }
-            Err(err) => return Err(Error::Simulation(format!("waiting for ngspice: {err}"))),
-        }
-    }
 }
 
 // ----------------------------------------------------------------------------
@@ -1002,13 +905,5 @@ mod tests {
             let back: f64 = significant(value).parse().unwrap();
             assert!((back - value).abs() <= 5e-5 * value.abs(), "{value}");
         }
-    }
-
-    #[test]
-    fn deck_is_filled_whole() {
-        let names = [("a", "1".to_string())];
-        assert_eq!(fill("x {{a}} y", &names).unwrap(), "x 1 y");
-        assert!(fill("x y", &names).unwrap_err().to_string().contains("no {{a}}"));
-        assert!(fill("{{a}} {{b}}", &names).unwrap_err().to_string().contains("{{b}} unfilled"));
     }
 }
