@@ -103,6 +103,11 @@ corner with the 4 pF column load as cload. Each includes supplies.spice,
 which feeds the column and idles rows 1 to 3 (RS and TX off, RST on), and
 hold.spice, which holds the FD and the photodiode of row 0 through noiseless
 1e10 H inductors behind switches.
+Since dbc6a39 each switch is a behavioural current, which adds no noise.
+In run 2026-12-24-column-af08b9d, on which this datasheet rests, they were
+ngspice sw elements, which .noise took in their open state, and the noise
+figures below carry 0.37 to 0.70 µVrms of their off resistance's noise
+(Analytic noise model, section 4).
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ The column's schematic and its four benches now measure every binding row
 at all 15 corners (Readout column), and findings 1 to 6, 9 and 11 to 14 and
 17 are covered by those runs in whole or in part. The rows name the run.
 The plan's second round added five findings after the first landing, which
-section 3 lists.
+section 3 lists, and two later findings follow in section 4.
 
 
 1. First review
@@ -131,8 +131,12 @@ measure each.
        give 47 to 65 and 50 to 66 µVrms, and the committed sizing misses
        the row at the 85 °C corners (Column sizing, sections 5 and 6). The
        noise bench floats the FD on the column schematic and gives 50.1 to
-       68.2 µVrms (Readout column, section 3, run 2026-12-24-column-82a2298). The analytic
-       noise model is not built yet.
+       68.2 µVrms (Readout column, section 3, run 2026-12-24-column-82a2298).
+       make noise-model holds the analytic model with the floating FD
+       within 25 % of .noise at tt_27, with and without M7, on the
+       integrated figure and on the densities at 1 kHz, 100 kHz and 1 MHz:
+       the widest difference is +3.9 % (Analytic noise model, section 3,
+       run 2026-12-24-noise-model-dbc6a39).
    * - 6
      - Bandwidth and conversion gain are tied at ss_85. Their product is
        gm4 q/(2π CL CFD) whatever gm7 is. A follower small enough for 2.5 fF
@@ -342,3 +346,43 @@ project's words, with the cover that exists now.
        deck shows the committed 1.5 fF already too much: 15.5 to 19.5 µV/e-
        at the dark level (Column sizing, section 5).
 
+
+4. Later findings
+=================
+
+Two findings were added to the review after its second round (Design review
+of the readout plan, Later findings). Rows 19 and 20 below restate its
+findings 16 and 17 in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - 19
+     - The sign fault of the noise model could pass a comparison of the
+       integrated noise alone. In the review's probe, flipping the feedback
+       sign moved the integral by +28 to +41 % with M7 and by +9 to +13 %
+       without it, against a 25 % bound (the review's finding 16).
+     - high
+     - The comparison also holds the densities at 1 kHz, 100 kHz and 1 MHz,
+       the fault flips the model's own feedback term, and the variant
+       without M7 is expected to pass under it.
+     - make noise-model, and the noise_model_sign fault that signoff runs.
+       Under the fault the column with M7 at tt_27 moves by +36 % in the
+       integral and by +62 to +71 % in the densities and fails, and the
+       variant without M7 moves by at most 23.5 % and passes (Analytic noise
+       model, section 5, run 2026-12-24-noise-model-dbc6a39).
+   * - 20
+     - A kT/C check held to 10 % would fail on the kit's own switch noise,
+       which integrates 0.82 to 0.94 of kT/C in a static .noise (the
+       review's finding 17).
+     - medium
+     - The trnoise amplitude is sized from kT/C with the node's whole
+       capacitance, the check allows 20 % and prints its ratio at every
+       corner.
+     - Not built yet; it comes with the CDS column.

@@ -17,7 +17,7 @@ Two commands do all the work on a fresh machine, from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | builds the `ferry` command in the release profile (target/release/ferry), writes every layout and netlist of the size matrix and the readout schematics into build/, and runs `signoff run signoff/readout.toml` |
-| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the sizing's predictions against the committed deck figures, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off with the column's benches, the conversion-gain check on that run and signoff/pending, and ends on the sign-off's verdict line |
+| `make test` | runs the crate's tests, the checks' tests, the ring, centroid and resistor-body checks, the datasheet check, the sizing's predictions against the committed deck figures, the analytic noise model against .noise, the mirror ratio and the passives' figures on extracted netlists, then the full sign-off with the column's benches, the conversion-gain check on that run and signoff/pending, and ends on the sign-off's verdict line |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every part of the specification that is not built or not met yet.
@@ -34,6 +34,8 @@ The exit status tells a missed row from a failed prediction, as listed below. Ev
 | 0 | every binding row is predicted met at every corner |
 | 1 | at least one row is predicted to miss |
 | 2 | the figures cannot be predicted (a table missing or refused, a model error, a NaN or infinite figure at some corner), or an option is wrong or an output file cannot be written |
+
+`ferry model` evaluates the paper's output-noise model of the column (its equations 3 to 10, with the floating FD and the sign corrected) at an ngspice operating point of column and column_nom7, with the device noise currents from the gm/ID tables, and compares it with ngspice's .noise at the same point (`make noise-model`, part of `make test`). It prints the integrated noise from 1 kHz to 100 MHz and the densities at 1 kHz, 100 kHz and 1 MHz beside .noise, with each term's share, and fails when a figure at tt_27 differs by more than 25 %. The same figures at ss_85, sf_85 and ff_m40 are printed and gate nothing. doc/noise_model.rst gives the model and its figures.
 
 The column's benches are in tb/column. `make characterise` runs the variant without M7 and the long forms of the benches at every corner on the schematic (not part of CI), and `make column-record RUN=NAME` keeps that and the last sign-off run in runs/NAME for doc/column.rst.
 
@@ -81,6 +83,7 @@ A run leaves its output in build/. The sign-off empties build/signoff/readout/ a
 | doc/passives.rst | the unit-cap arrays' capacitance, the resistors' resistance and the photodiodes' junction capacitance on their extracted netlists, against hand calculations |
 | doc/sizing.rst | the gm/ID tables, the column's sizing, its headroom at 15 corners and its predictions against the schematic-level deck |
 | doc/column.rst | the column's schematic against every row of the specification at 15 corners, with and without M7 |
+| doc/noise_model.rst | the analytic output-noise model against .noise, with its terms and its sign fault |
 
 Cell names give every size in nanometres, so nfet_w420_l150_nf1 has one finger 420 nm wide and 150 nm long.
 `ferry list` prints the kinds of cell with their ranges, and the matrix.
