@@ -414,6 +414,60 @@ fn size_options_do_not_take_another_option_as_their_value() {
     }
 }
 
+/// ferry model in a folder of its own, with no ngspice on its PATH.
+fn model_without_ngspice(folder: &Path, args: &[&str]) -> (i32, String, String) {
+    let bin = folder.join("bin");
+    fs::create_dir_all(&bin).unwrap();
+    let mut command = ferry_command(&[&["model"][..], args].concat());
+    command.current_dir(folder).env("PATH", &bin);
+    outcome(&mut command)
+}
+
+#[test]
+fn model_refuses_its_options_and_missing_inputs() {
+    let folder = scratch("model_options");
+    let cases: [(&[&str], &str); 5] = [
+        (&["--bogus"], "unknown option --bogus"),
+        (&["-j", "0"], "-j of 0 is not a whole number of at least 1"),
+        (&["--spice"], "--spice needs a value"),
+        (&["--out", "a", "--out", "b"], "--out is given twice"),
+        (&[], "ferry build writes it"),
+    ];
+    for (args, wanted) in cases {
+        let (status, _, stderr) = model_without_ngspice(&folder, args);
+        assert_eq!(status, 1, "{args:?}: {stderr}");
+        assert!(stderr.contains(wanted), "{args:?}: {wanted} missing from:\n{stderr}");
+    }
+    assert!(!folder.join("build").join("noise_model").join("report.txt").exists());
+}
+
+/// With the netlists in place, a missing ngspice fails every run.
+#[test]
+fn model_without_ngspice_fails() {
+    let folder = scratch("model_no_ngspice");
+    let spice = folder.join("netlists");
+    ferry_readout::readout::write_schematics(&common::kit(), &ferry_readout::sizing::chosen(), &spice).unwrap();
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    fs::create_dir_all(folder.join("tb")).unwrap();
+    copy_folder(&root.join("tb/column"), &folder.join("tb/column"));
+    let tables = root.join("data/gmid");
+    let args = ["--spice", "netlists/spice", "--tables", tables.to_str().unwrap(), "-j", "1"];
+    let (status, _, stderr) = model_without_ngspice(&folder, &args);
+    assert_eq!(status, 1, "{stderr}");
+    assert!(stderr.contains("8 of 8 runs failed") && stderr.contains("ngspice could not be started"), "{stderr}");
+    assert!(!folder.join("build/noise_model/report.txt").exists());
+}
+
+fn copy_folder(from: &Path, to: &Path) {
+    fs::create_dir_all(to).unwrap();
+    for entry in fs::read_dir(from).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_file() {
+            fs::copy(&path, to.join(path.file_name().unwrap())).unwrap();
+        }
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Committed tables
 // ----------------------------------------------------------------------------
