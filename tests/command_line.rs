@@ -355,14 +355,18 @@ fn output_that_cannot_be_written_fails_after_the_work() {
 // Option values
 // ----------------------------------------------------------------------------
 
-/// ferry gmid run in a folder of its own, with no ngspice on its PATH, so
-/// that no value that gets through can start a sweep.
-fn gmid_without_ngspice(folder: &Path, args: &[&str]) -> (i32, String, String) {
+/// A ferry command run in a folder of its own, with no ngspice on its PATH,
+/// so that no value that gets through can start a simulation.
+fn without_ngspice(folder: &Path, args: &[&str]) -> (i32, String, String) {
     let bin = folder.join("bin");
     fs::create_dir_all(&bin).unwrap();
-    let mut command = ferry_command(&[&["gmid"][..], args].concat());
+    let mut command = ferry_command(args);
     command.current_dir(folder).env("PATH", &bin);
     outcome(&mut command)
+}
+
+fn gmid_without_ngspice(folder: &Path, args: &[&str]) -> (i32, String, String) {
+    without_ngspice(folder, &[&["gmid"][..], args].concat())
 }
 
 #[test]
@@ -414,13 +418,8 @@ fn size_options_do_not_take_another_option_as_their_value() {
     }
 }
 
-/// ferry model in a folder of its own, with no ngspice on its PATH.
 fn model_without_ngspice(folder: &Path, args: &[&str]) -> (i32, String, String) {
-    let bin = folder.join("bin");
-    fs::create_dir_all(&bin).unwrap();
-    let mut command = ferry_command(&[&["model"][..], args].concat());
-    command.current_dir(folder).env("PATH", &bin);
-    outcome(&mut command)
+    without_ngspice(folder, &[&["model"][..], args].concat())
 }
 
 #[test]
